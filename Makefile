@@ -5,8 +5,10 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
+JOBS ?= $(shell nproc)
+TONE_DIR := build/signoff/dac.sim.tone/spec/tone/tt
 
-.PHONY: all deps logic test check tone mismatch unit lane logic-tr clean
+.PHONY: all deps logic test check tone mismatch unit lane logic-tr cx avdd-drop clean
 
 all: logic
 
@@ -16,27 +18,42 @@ deps:
 
 # --- logic: rtl/dac_logic.sv -> sky130_fd_sc_hd -> SPICE netlist in the kit's port order ---
 logic:
-	@echo "logic: not built yet" >&2; exit 1
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c rtl/synth.tcl
+	openroad -exit -no_init -log build/logic/openroad.log rtl/cdl.tcl > /dev/null
+	$(PYTHON) rtl/netlist.py build/logic/dac_logic.cdl \
+	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/logic/dac_logic.sp
 
 # --- characterisation benches (results recorded in docs/) ---
 mismatch:
-	@echo "mismatch: not built yet" >&2; exit 1
+	$(SIGNOFF) sim -j 2 benches/char.toml mismatch --corner tt --samples 2
 unit:
-	@echo "unit: not built yet" >&2; exit 1
+	$(SIGNOFF) sim -j 2 benches/char.toml unit --corner tt,ss_cold,ff_hot
 lane:
-	@echo "lane: not built yet" >&2; exit 1
+	$(SIGNOFF) sim -j 2 benches/char.toml lane --corner tt,ss_cold,ff_hot
+cx:
+	$(SIGNOFF) sim -j 2 benches/char.toml cx --corner tt,ss_cold,ff_hot
+avdd-drop:
+	$(SIGNOFF) sim -j 1 benches/char.toml avdd_drop --corner tt
 logic-tr:
-	@echo "logic-tr: not built yet" >&2; exit 1
+	$(MAKE) logic
+	$(SIGNOFF) sim -j 2 benches/char.toml logic_tr --corner $(CORNER)
 
 # --- tests and sign-off ---
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/ (the locked *.limits.toml are included by them, not run)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: test logic
-	$(SIGNOFF) run signoff/dac.toml
+	@set -e; for c in $(CONFIGS); do echo "signoff run $$c"; $(SIGNOFF) run -j $(JOBS) $$c; done
 
+# the main job: whole DAC on transistors at typical; prints sfdr_db and power_mw, writes the spectrum
 tone: deps logic
-	@echo "tone: not built yet" >&2; exit 1
+	$(SIGNOFF) sim -j 1 signoff/dac.toml tone --corner tt
+	$(PYTHON) scripts/spectrum_png.py $(TONE_DIR)/tone.dat --period 1e-9 --samples 128 --bin 31 \
+	  --out build/tone_spectrum_tt.png --title "tone, tt, schematic: 31/128 fs at 1 GS/s"
+	@echo "spectrum: build/tone_spectrum_tt.png"
 
 clean:
 	rm -rf build

@@ -1,3 +1,38 @@
-* placeholder: ports fixed by the plan; the block is not built yet
+* dac_resnet: interstage resistors R_x (xp-outp, xn-outn) and the on-chip matching resistors
+* R_m = 100 ohm (outp-vss, outn-vss), all sky130_fd_pr__res_generic_po.
+*
+* Model (models_resistors.spice): R = sw_rp1 * l / (w - 1e6*(4 sw_polycd - poly_dw)) + r, w and l
+* in um, sw_rp1 = 48.2 ohm/sq typical (55.6 high, 42.1 low), poly_dw = -0.056 um, sw_polycd = 0:
+* R = 48.2 l / (w - 0.056). No head (contact) term and no capacitance in the model; tc1 8.9e-4/K.
+*   R_m: w = 4, l = 8.18  -> 48.2 x 8.18 / 3.944 = 99.97 ohm; 4 um wide for 2 mA at full scale.
+*   R_x: w = 10, l = 2.06 -> 48.2 x 2.06 / 9.944 = 9.99 ohm.
+*
+* Choice of R_x (pole sum, architecture section 4), per side, R_L = R_m || 100 ohm = 50.0 ohm.
+* The cells' share of C_x and C_o from benches/cx.sp (make cx: tt, ss_cold, ff_hot; code 63, the
+* p side's switches on, the n side's off), plus this network's estimates below (1.5 fF on X;
+* 4.5 fF and the bench's 0.5 pF on the output):
+*   C_x = 31.8 .. 82.8 fF at tt (30.4 .. 101.4 over corners): 32 units' switch drains, wiring
+*   C_o = 538.6 .. 587.0 fF at tt (537.2 .. 603.2): 0.5 pF, 31 units' drains, R_m, wiring
+*   on side, tt: b1 = R_L (C_x + C_o) + R_x C_x = 33.5 + 0.8 = 34.3 ps,
+*                b2 = R_L R_x C_x C_o = 2.4e-23 s^2; poles tau1 = 33.6 ps, tau2 = 0.7 ps
+*   R_x = 0 (single stage): tau = R_L (C_x + C_o) = 33.5 ps
+*   With the bench's 0.5 pF the dominant pole stays at R_L (C_x + C_o) whatever R_x is; R_x buys
+*   isolation of the MSB switching nodes, not a shorter pole.
+* Rules: MSB-to-LSB timing difference R_x C_x = 0.3 .. 1.0 ps <= 2 ps (R_x <= 2 ps / C_x = 20 ohm);
+*   X-drop systematic DNL ~ 512 R_x / R_out,u = 512 x 10 / 32 Mohm = 1.6e-4 LSB <= 0.03 LSB
+*   (R_out,u >= 32 Mohm: make unit, least of tt, ss_cold, ff_hot).
+* Not measured: the layout's real wiring (the core is not drawn yet).
+
 .subckt dac_resnet xp xn outp outn vss
-.ends
+XRXP xp outp sky130_fd_pr__res_generic_po w=10 l=2.06
+XRXN xn outn sky130_fd_pr__res_generic_po w=10 l=2.06
+XRMP outp vss sky130_fd_pr__res_generic_po w=4 l=8.18
+XRMN outn vss sky130_fd_pr__res_generic_po w=4 l=8.18
+* wire load estimate: poly over field oxide (~0.1 fF/um^2 plus fringe), split between the ends
+Cxp1 xp vss 1.5f
+Cxp2 outp vss 1.5f
+Cxn1 xn vss 1.5f
+Cxn2 outn vss 1.5f
+Cmp outp vss 3f
+Cmn outn vss 3f
+.ends dac_resnet

@@ -1,0 +1,57 @@
+cx: node capacitances of X and of the output that the cells add, AC at 100 MHz
+* dac_bias biases both arrays (code 63: every p switch on, every n switch off); each drain node is
+* held at its level (X and out on the p side at 0.22 and 0.2 V, the n side at 0 V) by a source
+* that carries 1 V of AC in turn, so imag(I)/(2 pi f) is the node's capacitance: the cells'
+* drains with their switches on (p) or off (n), and the arrays' wire load estimates. The resistor
+* network adds its own estimates (ip/dac_resnet.sp) and the bench its 0.5 pF.
+* Run: signoff sim benches/char.toml cx --corner tt (make cx runs three corners)
+.include ip/dac_cell.sp
+.include ip/dac_array1.sp
+.include ip/dac_array2.sp
+vavdd avdd 0 {vdd}
+iref iref 0 507.9u
+rref iref 0 10meg
+xbias avdd 0 iref vbp vbc 0 dac_bias
+* code 63 on the p side: gp low, gn high
+vg0p g0p 0 0
+vg0n g0n 0 {vdd}
+vg1p g1p 0 0
+vg1n g1n 0 {vdd}
+vg2p g2p 0 0
+vg2n g2n 0 {vdd}
+vg3p g3p 0 0
+vg3n g3n 0 {vdd}
+vg4p g4p 0 0
+vg4n g4n 0 {vdd}
+vg5p g5p 0 0
+vg5n g5n 0 {vdd}
+vg6p g6p 0 0
+vg6n g6n 0 {vdd}
+xa1 avdd vbp vbc g1p g1n g2p g2n xp xn dac_array1
+xa2 avdd vbp vbc g0p g0n g3p g3n g4p g4n g5p g5n g6p g6n outp outn dac_array2
+* drains held at their levels (on side 0.2 V, off side 0 V), AC on each in turn
+vxp xp 0 dc 0.22 ac 1
+vxn xn 0 dc 0.0
+vop outp 0 dc 0.2
+von outn 0 dc 0.0
+.control
+ac lin 1 100meg 100meg
+let cxp = abs(imag(i(vxp)))/(2*pi*1e8)*1e15
+alter @vxp[acmag] = 0
+alter @vxn[acmag] = 1
+ac lin 1 100meg 100meg
+let cxn = abs(imag(i(vxn)))/(2*pi*1e8)*1e15
+alter @vxn[acmag] = 0
+alter @vop[acmag] = 1
+ac lin 1 100meg 100meg
+let cop = abs(imag(i(vop)))/(2*pi*1e8)*1e15
+alter @vop[acmag] = 0
+alter @von[acmag] = 1
+ac lin 1 100meg 100meg
+let con = abs(imag(i(von)))/(2*pi*1e8)*1e15
+echo "cx_on_ff = $&ac1.cxp"
+echo "cx_off_ff = $&ac2.cxn"
+echo "co_cells_on_ff = $&ac3.cop"
+echo "co_cells_off_ff = $&ac4.con"
+.endc
+.end

@@ -1,0 +1,173 @@
+"""Tests of scripts/step.py: code errors and settling from a synthetic step record.
+
+The synthetic DAC: word j's output starts moving at E_j + DELAY and settles with one pole of time
+constant tau, so a full-scale (63 LSB) step enters +-0.5 LSB at DELAY + tau ln(126).
+"""
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import step  # noqa: E402
+
+PERIOD = 1e-9
+FIRST = 3.5e-9
+DELAY = 200e-12
+LSB = 6.35e-3
+DT = 2e-12
+WORDS = list(range(64)) + [63] * 4 + [0] * 4 + [63] * 4
+
+
+def synth(words=WORDS, tau_fall=40e-12, tau_rise=40e-12, gain=1.0, units=None, sign=1.0):
+    """t, v(outp)-v(outn), v(clkp)-v(clkn) of an ideal DAC with one output pole."""
+    n = len(words) + 4
+    t = np.arange(0, FIRST + n * PERIOD, DT)
+    vclk = 0.9 * np.sin(2 * np.pi * (t - FIRST) / PERIOD)   # rises through 0 at FIRST + k*PERIOD
+    if units is None:
+        level = lambda c: (2 * c - 63) * LSB * gain / 2
+    else:
+        level = units
+    v = np.full_like(t, level(0))
+    prev = level(0)
+    for j, c in enumerate(words):
+        t0 = FIRST + j * PERIOD + DELAY
+        tgt = level(c)
+        tau = tau_fall if tgt < prev else tau_rise
+        m = t >= t0
+        start = float(np.interp(t0, t, v))
+        v[m] = tgt + (start - tgt) * np.exp(-(t[m] - t0) / tau)
+        prev = tgt
+    return t, sign * v, vclk
+
+
+def write_case(tmp_path, t, v, c, words=WORDS, first=FIRST, name="w"):
+    wave = tmp_path / f"{name}.dat"
+    np.savetxt(wave, np.column_stack([t, v, c]), fmt="%.9e")
+    wf = tmp_path / f"{name}.txt"
+    wf.write_text(f"# period {PERIOD:e}\n# first_edge {first:e}\n" + "\n".join(map(str, words)) + "\n")
+    return str(wave), str(wf)
+
+
+def run(wave, words):
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "step.py"), wave, words],
+                       capture_output=True, text=True)
+    figs = {}
+    for line in p.stdout.splitlines():
+        k, _, val = line.partition(" = ")
+        figs[k] = float(val)
+    return p.returncode, figs, p.stderr
+
+
+def test_clock_crossings_are_at_the_edges():
+    t, v, c = synth()
+    x = step.rising_crossings(t, c)
+    assert np.min(np.abs(x - FIRST)) < 1e-14
+    assert np.min(np.abs(x - (FIRST + 7 * PERIOD))) < 1e-14
+
+
+def test_known_settling_and_no_errors(tmp_path):
+    rc, f, err = run(*write_case(tmp_path, *synth()))
+    assert rc == 0, err
+    assert f["code_errors"] == 0
+    expect = (DELAY + 40e-12 * math.log(126)) * 1e12          # 393.4 ps
+    assert abs(f["settle_ps"] - expect) < 2.0
+    assert abs(f["lsb_run_mv"] - LSB * 1e3) < 0.01
+
+
+def test_factor_of_two_in_tau_shows(tmp_path):
+    rc, f, _ = run(*write_case(tmp_path, *synth(tau_fall=80e-12, tau_rise=80e-12)))
+    assert rc == 0
+    expect = (DELAY + 80e-12 * math.log(126)) * 1e12
+    assert abs(f["settle_ps"] - expect) < 2.0
+    assert f["settle_ps"] > 500
+
+
+@pytest.mark.parametrize("slow", ["fall", "rise"])
+def test_worst_of_both_steps_either_order(tmp_path, slow):
+    kw = {"tau_fall": 40e-12, "tau_rise": 40e-12}
+    kw[f"tau_{slow}"] = 60e-12
+    rc, f, _ = run(*write_case(tmp_path, *synth(**kw)))
+    assert rc == 0
+    slow_ps = (DELAY + 60e-12 * math.log(126)) * 1e12
+    fast_ps = (DELAY + 40e-12 * math.log(126)) * 1e12
+    assert abs(f["settle_ps"] - slow_ps) < 2.0
+    assert abs(f[f"settle_{slow}_ps"] - slow_ps) < 2.0
+    other = "rise" if slow == "fall" else "fall"
+    assert abs(f[f"settle_{other}_ps"] - fast_ps) < 2.0
+
+
+def test_gain_error_of_five_percent_passes(tmp_path):
+    rc, f, _ = run(*write_case(tmp_path, *synth(gain=1.05)))
+    assert rc == 0
+    assert f["code_errors"] == 0
+    assert abs(f["lsb_run_mv"] - 1.05 * LSB * 1e3) < 0.01
+
+
+def test_one_missing_unit_fails(tmp_path):
+    # the 1-unit cell b0 is missing: odd codes read one unit low (as the even code below them)
+    level = lambda c: (2 * (c - (c & 1)) - 63) * LSB / 2
+    t, v, c = synth(units=level)
+    rc, f, _ = run(*write_case(tmp_path, t, v, c))
+    assert rc == 0
+    assert f["code_errors"] >= 30
+
+
+def test_record_shifted_by_one_word_fails(tmp_path):
+    t, v, c = synth()
+    rc, f, _ = run(*write_case(tmp_path, t, v, c, first=FIRST + PERIOD))
+    # a swapped retiming edge reads the holds one word late: the scale comes out inverted
+    assert rc != 0 or f["code_errors"] >= 60
+
+
+def test_inverted_output_fails(tmp_path):
+    rc, _, err = run(*write_case(tmp_path, *synth(sign=-1.0)))
+    assert rc != 0 and "LSB_run" in err
+
+
+def test_missing_file_fails(tmp_path):
+    _, words = write_case(tmp_path, *synth())
+    rc, _, err = run(str(tmp_path / "nope.dat"), words)
+    assert rc != 0 and "cannot read" in err
+
+
+def test_garbled_file_fails(tmp_path):
+    wave, words = write_case(tmp_path, *synth())
+    with open(wave, "a") as f:
+        f.write("1.0e-7 garbage 0.1\n")
+    rc, _, err = run(wave, words)
+    assert rc != 0 and "not a number" in err
+
+
+def test_nan_fails(tmp_path):
+    t, v, c = synth()
+    v[1000] = np.nan
+    rc, _, err = run(*write_case(tmp_path, t, v, c))
+    assert rc != 0 and "NaN" in err
+
+
+def test_truncated_record_fails(tmp_path):
+    t, v, c = synth()
+    keep = t < FIRST + 70 * PERIOD
+    rc, _, err = run(*write_case(tmp_path, t[keep], v[keep], c[keep]))
+    assert rc != 0
+
+
+def test_time_going_back_fails(tmp_path):
+    t, v, c = synth()
+    t = t.copy()
+    t[500], t[501] = t[501], t[500]
+    rc, _, err = run(*write_case(tmp_path, t, v, c))
+    assert rc != 0 and "increasing" in err
+
+
+def test_words_file_without_header_fails(tmp_path):
+    wave, _ = write_case(tmp_path, *synth())
+    wf = tmp_path / "bad.txt"
+    wf.write_text("\n".join(map(str, WORDS)) + "\n")
+    rc, _, err = run(wave, str(wf))
+    assert rc != 0 and "period" in err

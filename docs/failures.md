@@ -1,0 +1,102 @@
+# Design failures
+
+Each failure met while building drumroll-dac: what was seen, its cause, and the fix. Newest
+blocks last within a section.
+
+## Bias, cells and arrays
+
+- **Reference stack could not conduct.** With the reference sources' gates (vbp) tied to the
+  reference cascode's drain, that node sits near avdd - V_SG,src (about 0.5 V at ss) while the
+  replica on-switch below it, gated at vss, needs about 1 V at its source. Cause: a low-voltage
+  cascode diode taken above the switch. Fix: vbp is taken from the replica switch's drain, the
+  iref node (ip/dac_bias.sp).
+- **False operating point at ss_cold, iref at about -1 kV.** The bench's ideal current source and
+  the loop through the vbc branch held a state with the reference stack off. Cause: nothing bounds
+  iref from below before the stack conducts. Fix: an n+/p-well diode from iref to vss, reverse
+  biased in operation (iref at 0.3-0.7 V), which only holds iref above about -0.7 V.
+- **Unit sources in triode at tt (V_SD 0.22 V, margin -81 mV).** Cause: the weak PMOS diode that
+  sets vbc was too wide (W = 3 um), so its V_SG, and with it the sources' V_SD, was too small.
+  Fix: W = 0.9 um at L = 0.25 um (V_SD,src 0.33-0.48 V over corners).
+- **Low-V_T switches fall into triode at ff_hot, with the body on the common node.**
+  pfet_01v8_lvt has |V_T| about 0.11 V at ff, 85 C without body effect, so the on switch's drain
+  (up to 0.25 V) is above V_G + |V_T|. First fix: pfet_01v8 switches, each pair in its own n-well
+  tied to the common node (superseded, next entry).
+- **Full-scale step settled in 719 ps (limit 600) and the common node swung 307 mV** (step bench,
+  tt, first whole-circuit run). The output undershot by 7.8 LSB and crept back over 400 ps. Cause:
+  with each switch pair in a well tied to its common node c, the off switch's gate couples to c
+  through the well (about 85 fF a 16-unit line). The low-crossing drivers turn the new switch on
+  first and the old one off later and slowly, so c is pulled down by one gate and pushed up by
+  the other some 150-300 ps apart, and its charge flows through the on switch into the output
+  during the whole slow turn-off edge. A one-cell transient (16 units, the same gate edges)
+  showed 385 ps to settle and 266 mV on c. Fix: pfet_01v8_lvt switches, W 3 um, L 0.35 um, in the
+  cell's avdd well: the body effect (V_SB about 0.9 V) keeps them saturated at ff_hot (least
+  margin 86 mV), V_C falls to 1.06 V at ss_cold, and the off gate couples to the well, not to c.
+  After the fix: one-cell transient 143-155 ps and 42-58 mV over corners; step bench at tt
+  324 ps and 55 mV; dc bench least saturation margin 103 mV (was 78).
+- **Side currents from load-current ratios alone were wrong by up to 31.5 x the R_m mismatch.**
+  Cause: R_m,p and R_m,n differ (mismatch and corners), so scaling one side's load current by a
+  nominal ratio bends the transfer. Fix: scripts/inl.py solves both R_m conductances by least
+  squares over the 64 codes and checks I_p + I_n against the core's avdd current.
+- **ngspice control mechanics in the dc bench.** Vectors made after an `op` vanish with the next
+  plot (made before the first `op`); `$cell.` inside an `@m` name needs `{$cell}`; `echo` keeps
+  six digits (the record is written with `print ... > dc.dat`).
+
+## Logic
+
+- **Yosys `check -assert`: "used but has no driver" on every lane.** Cause: kit cells read as
+  black boxes with unknown pin directions. Fix: `read_liberty -lib` before synthesis.
+- **abc mapped an OR gate to `lpflow_inputiso1p_1`,** a power-domain isolation cell. Fix: the
+  same dont_use list as the stock sky130hd flow (`lpflow_*`, `probe*`).
+- **`splitnets -ports` after mapping cut the port drivers.** Fix: dropped; rtl/netlist.py renames
+  the bus bits to scalar names instead.
+- **The `netlist` key includes a file as it is: the kit cells were missing** ("unknown subckt
+  ... sky130_fd_sc_hd__or2_0"). Fix: `make logic` appends the kit subcircuits the netlist uses,
+  copied from the kit's SPICE with junction areas estimated (the kit's cell SPICE has none).
+- **Merged flip-flops left a port undriven.** With a decode that makes two lanes equal, Yosys
+  merged their flip-flops and `write_cdl` left one output port unconnected; rtl/netlist.py
+  stopped the build. Fix: `insbuf` on every output, so each port has its own driver.
+- **`>` inside `let`/`if` in an ngspice control block is output redirection,** and silently gave
+  wrong counts (and stray files named after the expression). Fix: `gt`/`lt`.
+- **A 5 ps `.tran` step forced 5 ps steps** (minutes under load). Fix: tmax 20 ps in the logic
+  bench (clock-to-Q moved by 0.7 ps, power by 0.2 %).
+
+## Retime block
+
+- **Flip-flop clock-to-Q of 139 ps at tt** (budget 70 ps). Cause: output inverters after the
+  slave, whose small gates drove an inverter into a ~25 fF driver input. Fix: the slave's
+  transmission gates drive the drivers directly, with larger master inverters (52.5 ps).
+- **Lane 0's qp and qn 12 ps apart.** Cause: one master inverter was driven from the other, so
+  its droop when the slave opened reached both outputs. Fix: each master inverter has its own
+  predriver.
+- **Divider delay d = 300 ps at tt** (window 80-250 ps). Cause: a NAND/NOR flip-flop with
+  two-inverter buffers. Fix: a lane-type flip-flop with d = nor(q, runb) and one inverter per
+  output (155 ps at tt).
+- **Master not settled at the clock edge at ss_cold.** Cause: a 0.5/1.5 um predriver carrying the
+  master's 12.5 um. Fix: predrivers 1/3 um, master input gate 1 um.
+- **A very weak driver pfet (wp/wn 0.16) gave a 0.01 V crossing, but the gate took 120 ps after
+  the crossing to turn its switch off.** Fix: wp/wn about 0.4.
+- **Lanes tuned on the kit's discrete model libraries were 9 ps slower and 3.6 ps skewed on the
+  combined models that the sign-off runs use.** Fix: tuned on the combined models only.
+- **ckb fell 6 ps before ck rose.** Cause: ckb carries about 2.5 times ck's load. Fix: receiver
+  sides sized 5/18 um (ck) and 9/23 um (ckb).
+- **Lane skew 7.4 ps on the real cells, then 6.7 ps after the switch change.** Cause: the lanes
+  were sized for a 150 fF stand-in line, then for the heavier normal-V_T lines; the small lanes'
+  fixed 10 fF of route weighs more in them. Fix: lanes 4-6 scaled by 1.01, 1.095, 1.15 (lane
+  bench, tt: skew 1.4 ps; 1.5 ps ss_cold, 3.2 ps ff_hot).
+- **A deck that included ip/dac_core.sp defined dac_cell twice** (both arrays included it), a
+  fatal ngspice error because of the `.param` inside. Fix: ip/dac_core.sp includes dac_cell
+  once; benches take listed cells by name.
+
+## Benches and tools
+
+- **The step bench's `meas` on `v(a)-v(b)` and on `$cell.` names gave no vector.** Fix: the
+  difference is made with `let` first, and the loop variable is written `{$cell}`.
+- **First step run read every code one word late** (step.py: LSB_run negative). Cause: the pair
+  captured after pin edge 8 was assumed to be captured after edge 9. Fix: the stimuli's timing
+  constant (scripts/patterns.py), from the ramp read in that run.
+- **`signoff sim` with more than one corner stopped at once: "dac_logic has no schematic"**, when
+  dac_logic was given with the `netlist` key; one corner at a time ran. The check of a deck's
+  fixed supplies asks every cell for its schematic's ports. Fix: dac_logic is given with the
+  `schematic` key, naming the same synthesised netlist (build/logic/dac_logic.sp); its kit cells,
+  appended with estimated junction areas, are the ones simulated (signoff takes a subcircuit
+  from the kit only where the file has none).
