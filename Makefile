@@ -25,15 +25,15 @@ logic:
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/logic/dac_logic.sp
 
 # --- characterisation benches (results recorded in docs/) ---
-mismatch:
+mismatch: logic
 	$(SIGNOFF) sim -j 2 benches/char.toml mismatch --corner tt --samples 2
-unit:
+unit: logic
 	$(SIGNOFF) sim -j 2 benches/char.toml unit --corner tt,ss_cold,ff_hot
-lane:
+lane: logic
 	$(SIGNOFF) sim -j 2 benches/char.toml lane --corner tt,ss_cold,ff_hot
-cx:
+cx: logic
 	$(SIGNOFF) sim -j 2 benches/char.toml cx --corner tt,ss_cold,ff_hot
-avdd-drop:
+avdd-drop: logic
 	$(SIGNOFF) sim -j 1 benches/char.toml avdd_drop --corner tt
 logic-tr:
 	$(MAKE) logic

@@ -22,7 +22,32 @@ Every block is transistors on the kit's models; nothing is trimmed.
 
 ## Results
 
-RESULTS_TABLE
+From the CI run of 2026-12-21 on commit 0f97cc1 (`bash .ci/run` on a clean clone: `signoff run
+signoff/dac.toml`, verdict SIGNOFF OPEN, every failure on `signoff/pending`). Every figure is
+**schematic**: all blocks as transistors on the kit's combined models, with junction areas and
+estimated wire loads; no block is drawn or extracted yet, and there is no model yet. Worst over
+the row's corners (tt; ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C) and, where the row has
+them, both temperature ends and 16 fixed-seed mismatch samples.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| function_tt: step pattern, words read wrong | 0 | 0 | tt | schematic |
+| function: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | schematic |
+| sfdr: 31/128 fs at 1 GS/s (binding on the extracted core) | >= 36 dB | 46.03 dB | ss_cold (46.03 at all three) | schematic |
+| inl (binding on the extracted core) | <= 0.5 LSB | 0.119 LSB | ff_hot, -40 C, sample 1 | schematic |
+| dnl (binding on the extracted core) | <= 0.3 LSB | 0.148 LSB | ff_hot, -40 C, sample 5 | schematic |
+| settling to 0.5 LSB from the retiming edge (binding on the extracted core) | <= 600 ps | 377 ps | ss_cold (tt 324, ff_hot 283) | schematic |
+| full_scale error | <= 3 % | 1.46 % | ff_hot, -40 C, sample 15 | schematic |
+| power at 1 GS/s | <= 30 mW | 11.16 mW | tt | schematic |
+| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.02 dB | tt | schematic |
+| model_agreement | <= 2 dB | not measured | | no model yet |
+| logic_bench, logic_reset | 0 | not measured | | not built yet |
+| logic_routed, logic_setup, logic_hold | 0, >= 0 ns | not measured | | no flow yet |
+
+The held quantised record alone reads 46.06 dB (tests/test_sfdr.py), so the tone's SFDR is at
+the quantisation limit; its spectrum at tt is docs/tone_spectrum_tt.png (`make tone`, same circuit). Runs in that CI run (8 cores, all corners in parallel), against each
+bench's `minutes`: tone 3 runs x 12.2 min (16), tone_fast 1 x 9.9 min (13), step 3 x 6.9 min (9),
+dc 96 x 4 s (1). Whole CI: 801 s.
 
 ## Two commands
 
