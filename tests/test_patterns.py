@@ -5,6 +5,8 @@ import re
 import subprocess
 import sys
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import patterns  # noqa: E402
@@ -62,3 +64,15 @@ def test_pwl_plays_the_words_at_their_times():
             assert got == w, (k, bus, got, w)
     # before the first pair every bit is 0 (code 0, as in reset)
     assert all(_bit_at(inc, "da", b, t_data0 - 1e-12) == 0 for b in range(6))
+
+
+def test_step_deck_windows_follow_the_stimuli():
+    """benches/step.sp measures the common node over the two full-scale steps at fixed times:
+    they must be the retiming edges of the first word of the 0 hold and of the last 63 hold."""
+    period, words, first_edge, _, _ = patterns.timing("step")
+    fall = next(j for j in range(1, len(words)) if words[j] == 0 and words[j - 1] == 63)
+    rise = max(j for j in range(1, len(words)) if words[j] == 63 and words[j - 1] == 0)
+    deck = open(os.path.join(ROOT, "benches", "step.sp")).read()
+    line = next(l for l in deck.splitlines() if l.strip().startswith("foreach w "))
+    got = [float(x) for x in line.split()[2:]]
+    assert got == pytest.approx([first_edge + fall * period, first_edge + rise * period], abs=1e-13)

@@ -36,7 +36,7 @@ them, both temperature ends and 16 fixed-seed mismatch samples.
 | sfdr: 31/128 fs at 1 GS/s (binding on the extracted core) | >= 36 dB | 46.03 dB | ss_cold (46.03 at all three) | schematic |
 | inl (binding on the extracted core) | <= 0.5 LSB | 0.119 LSB | ff_hot, -40 C, sample 1 | schematic |
 | dnl (binding on the extracted core) | <= 0.3 LSB | 0.148 LSB | ff_hot, -40 C, sample 5 | schematic |
-| settling to 0.5 LSB from the retiming edge (binding on the extracted core) | <= 600 ps | 377 ps | ss_cold (tt 324, ff_hot 283) | schematic |
+| settling to 0.5 LSB from the retiming edge (binding on the extracted core) | <= 600 ps | 377 ps | ss_cold (tt 323.5, ff_hot 282.5) | schematic |
 | full_scale error | <= 3 % | 1.46 % | ff_hot, -40 C, sample 15 | schematic |
 | power at 1 GS/s | <= 30 mW | 11.16 mW | tt | schematic |
 | sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.02 dB | tt | schematic |

@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while building drumroll-dac: what was seen, its cause, and the fix. Newest
-blocks last within a section.
+blocks last within a section. Every figure here is from a schematic run (no block is drawn yet),
+made by the bench named beside it with `signoff sim` at the corner named.
 
 ## Bias, cells and arrays
 
