@@ -22,8 +22,9 @@ Every block is transistors on the kit's models; nothing is trimmed.
 
 ## Results
 
-From the CI run of 2026-12-21 on commit 0f97cc1 (`bash .ci/run` on a clean clone: `signoff run
-signoff/dac.toml`, verdict SIGNOFF OPEN, every failure on `signoff/pending`). Every figure is
+From the CI run of 2026-12-21 on commit 57a19ff (`bash .ci/run` on a clean clone, pinned to two
+cores with taskset: `signoff run signoff/dac.toml`, verdict SIGNOFF OPEN, every failure on
+`signoff/pending`). Every figure is
 **schematic**: all blocks as transistors on the kit's combined models, with junction areas and
 estimated wire loads; no block is drawn or extracted yet, and there is no model yet. Worst over
 the row's corners (tt; ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C) and, where the row has
@@ -33,28 +34,30 @@ them, both temperature ends and 16 fixed-seed mismatch samples.
 |---|---|---|---|---|
 | function_tt: step pattern, words read wrong | 0 | 0 | tt | schematic |
 | function: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| sfdr: 31/128 fs at 1 GS/s (binding on the extracted core) | >= 36 dB | 46.03 dB | ss_cold (46.03 at all three) | schematic |
+| sfdr: 31/128 fs at 1 GS/s (binding on the extracted core) | >= 36 dB | 45.98 dB | tt (ss_cold 46.12, ff_hot 46.05) | schematic |
 | inl (binding on the extracted core) | <= 0.5 LSB | 0.119 LSB | ff_hot, -40 C, sample 1 | schematic |
 | dnl (binding on the extracted core) | <= 0.3 LSB | 0.148 LSB | ff_hot, -40 C, sample 5 | schematic |
-| settling to 0.5 LSB from the retiming edge (binding on the extracted core) | <= 600 ps | 377 ps | ss_cold (tt 323.5, ff_hot 282.5) | schematic |
+| settling to 0.5 LSB from the retiming edge (binding on the extracted core) | <= 600 ps | 376.4 ps | ss_cold (tt 323.3, ff_hot 282.2) | schematic |
 | full_scale error | <= 3 % | 1.46 % | ff_hot, -40 C, sample 15 | schematic |
-| power at 1 GS/s | <= 30 mW | 11.16 mW | tt | schematic |
-| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.02 dB | tt | schematic |
+| power at 1 GS/s | <= 30 mW | 11.17 mW | tt | schematic |
+| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 45.99 dB | tt | schematic |
 | model_agreement | <= 2 dB | not measured | | no model yet |
 | logic_bench, logic_reset | 0 | not measured | | not built yet |
 | logic_routed, logic_setup, logic_hold | 0, >= 0 ns | not measured | | no flow yet |
 
 The held quantised record alone reads 46.06 dB (tests/test_sfdr.py), so the tone's SFDR is at
-the quantisation limit; its spectrum at tt is docs/tone_spectrum_tt.png (`make tone`, same circuit). Runs in that CI run (8 cores, all corners in parallel), against each
-bench's `minutes`: tone 3 runs x 12.2 min (16), tone_fast 1 x 9.9 min (13), step 3 x 6.9 min (9),
-dc 96 x 4 s (1). Whole CI: 801 s.
+the quantisation limit; its spectrum at tt is docs/tone_spectrum_tt.png (drawn by
+scripts/spectrum_png.py from that run's tt record; `make tone` draws the same). Run times in that
+CI run (2 cores, two runs at a time), with each bench's `minutes` as signoff/dac.toml now sets
+them from it: tone 3 runs of 108-200 s (7 min), tone_fast 1 of 77 s (3), step 3 of 209-224 s (8),
+dc 96 of 2-3 s (2). Whole CI: 754 s.
 
 ## Two commands
 
 On a fresh machine with the tools below, from a clone of this repository:
 
     make tone     # the main job: 1 GS/s tone at typical on transistors; prints sfdr_db and
-                  # power_mw, writes build/tone_spectrum_tt.png (about 10 minutes)
+                  # power_mw, writes build/tone_spectrum_tt.png (about 4 minutes)
     make check    # the tests: unit tests, then `signoff run` on every configuration in signoff/
 
 Both install the Python packages the project imports (requirements.txt) and build the logic

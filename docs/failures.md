@@ -33,7 +33,8 @@ made by the bench named beside it with `signoff sim` at the corner named.
   cell's avdd well: the body effect (V_SB about 0.9 V) keeps them saturated at ff_hot (least
   margin 86 mV), V_C falls to 1.06 V at ss_cold, and the off gate couples to the well, not to c.
   After the fix: one-cell transient 143-155 ps and 42-58 mV over corners; step bench at tt
-  324 ps and 55 mV; dc bench least saturation margin 103 mV (was 78).
+  324 ps and 55 mV. The dc bench's least saturation margin is now 80 mV (ss_cold, -40 C, 16
+  samples; CI run of 57a19ff); this note said 103 mV before that run was read.
 - **Side currents from load-current ratios alone were wrong by up to 31.5 x the R_m mismatch.**
   Cause: R_m,p and R_m,n differ (mismatch and corners), so scaling one side's load current by a
   nominal ratio bends the transfer. Fix: scripts/inl.py solves both R_m conductances by least
@@ -101,3 +102,12 @@ made by the bench named beside it with `signoff sim` at the corner named.
   `schematic` key, naming the same synthesised netlist (build/logic/dac_logic.sp); its kit cells,
   appended with estimated junction areas, are the ones simulated (signoff takes a subcircuit
   from the kit only where the file has none).
+- **CI on the 2-core CI machine failed: the step bench at tt timed out at its 9 minutes**
+  (signoff: a time-out fails the row; 944 s into the run). Its `minutes` came from runs on an
+  8-core machine, where one step run took 5.3 min; on two cores, with the other corners and the
+  tones queued behind it, one run took over 9. Cause: a 5 ps cap on the time step in every
+  transient bench (the edges already set the step where anything moves), and ngspice's default
+  dense solver. Fix: KLU for every sign-off run (`[spice] options`), caps of 20 ps for the tones
+  and 10 ps for the step (scripts/patterns.py gives the figures each change moved: sfdr_db 46.03
+  to 45.98 at tt, settle_ps 323.5 to 323.3), and `minutes` from a run of `.ci/run` pinned to two
+  cores.
