@@ -81,7 +81,8 @@ with numpy, matplotlib and pytest, and the sky130A kit under `$PDK_ROOT`.
 | `scripts/` | `sfdr.py`, `inl.py`, `step.py` (measurements), `patterns.py` (stimuli), `spectrum_png.py` |
 | `signoff/` | `dac.toml` (the configuration), `dac.limits.toml` (copy of the locked limits), `pending` |
 | `tests/` | unit tests of the measurements, the stimuli and the RTL; `cases/` holds their inputs |
-| `docs/` | `failures.md`, `review.md`, plots |
+| `docs/` | `failures.md`, `review.md` (R1-R14), plots |
+| `doc/` | `design_review.rst`: the second review's cases (S1-S3), their runs and rules |
 
 Characterisation runs (results in docs/review.md and the blocks' comments):
 `make mismatch` (A_VT, A_beta of pfet_01v8), `make unit` (a unit cell's R_out and margins at three

@@ -1,10 +1,10 @@
 # Answers to the design review
 
-Each finding of the plan's design review (R1-R14), and each case of its second review (S1-S3),
-with the test or run that shows it handled, or the part of the design that will. Figures name
-the run that made them; all are schematic (no block is drawn yet). The sign-off benches' figures
-(dc, step, tone) are from the CI run of commit 57a19ff (`signoff run signoff/dac.toml`); the
-others from the make targets and `signoff sim` lines named, run from the project's root.
+Each finding of the plan's design review (R1-R14), with the test or run that shows it handled,
+or the part of the design that will. Figures name the run that made them; all are schematic (no
+block is drawn yet). The sign-off benches' figures (dc, step, tone) are from the CI run of commit
+57a19ff (`signoff run signoff/dac.toml`); the others from the make targets and `signoff sim`
+lines named, run from the project's root.
 
 ## First review (R1-R14)
 
@@ -27,10 +27,5 @@ others from the make targets and `signoff sim` lines named, run from the project
 
 ## Second review (S1-S3)
 
-Cases found by reading the plan; each was run on the shortest bench that shows it.
-
-| # | case | what was run | result | status |
-|---|---|---|---|---|
-| S1 | the input timing had no hold limit, and a plain set_input_delay 1.0 hides hold failures at da/db | `signoff sim benches/char.toml logic_tr --corner tt,ff_hot --at tdata=0`: the synthesised logic as transistors with da/db moving as the clock rises at its pin | 0 code errors at tt and ff_hot; this netlist has no clock tree yet, so the case stands for the routed logic | rule written down: da/db may change from 0 ns after clk_div rises at its pin; the flow's SDC gets set_input_delay -max 1.0 and -min 0.0 with a propagated clock (rtl/dac_logic.sv header; signoff/pending `flow-input-hold`) |
-| S2 | a supply drop between dac_bias and the arrays moves every unit's current, unseen by a C-only extraction | `signoff sim benches/char.toml avdd_drop --corner tt`: both arrays' avdd 1 mV below dac_bias's | full scale moves -0.62 % per mV (the plan's 0.57 %/mV): 0.5 mV alone would take the 2.7 % full-scale sum past 3 % | holds for the plan; the layout (not drawn yet) must feed dac_bias from the core's mesh and fail above 0.4 mV (signoff/pending `core-layout-avdd-bias`) |
-| S3 | the DNL budget left out the avdd spread that the INL budget allows | the same bench: dac_array1 (t1, t2) 1 mV below dac_array2 and dac_bias | DNL at 31->32 and 47->48 moves by 0.097 LSB per mV | holds for the plan; the DNL budget gets 0.05 LSB for avdd drop and gradient together, and the layout script must fail when a major carry exceeds it (signoff/pending `core-layout-avdd-carries`) |
+The cases of the plan's second review, what was run for each, and the rule each left for a part
+not built yet, are in doc/design_review.rst.
