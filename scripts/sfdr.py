@@ -17,9 +17,13 @@ A missing, short, non-monotonic, garbled or non-finite file exits non-zero with 
 """
 import argparse
 import math
+import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wavefile  # noqa: E402
 
 POINTS_PER_PERIOD = 32
 
@@ -31,32 +35,10 @@ class RecordError(Exception):
 def read_wave(path):
     """(time, value) arrays from a two-column wrdata file; RecordError on anything else."""
     try:
-        with open(path) as fh:
-            lines = fh.readlines()
-    except OSError as e:
-        raise RecordError(f"cannot read {path}: {e.strerror}")
-    rows = []
-    for no, line in enumerate(lines, 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise RecordError(f"{path}:{no}: expected 2 columns (time, value), got {len(fields)}")
-        try:
-            t, v = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise RecordError(f"{path}:{no}: not a number: {line.strip()!r}")
-        if not (math.isfinite(t) and math.isfinite(v)):
-            raise RecordError(f"{path}:{no}: non-finite value: {line.strip()!r}")
-        rows.append((t, v))
-    if len(rows) < 2:
-        raise RecordError(f"{path}: no waveform ({len(rows)} data lines)")
-    data = np.array(rows)
-    t, v = data[:, 0], data[:, 1]
-    back = np.nonzero(np.diff(t) < 0)[0]
-    if back.size:
-        raise RecordError(f"{path}: time goes backwards after t = {t[back[0]]:.6g} s")
-    return t, v
+        a = wavefile.read_wrdata(path, ("time", "value"), 2)
+    except wavefile.WaveError as e:
+        raise RecordError(str(e))
+    return a[:, 0], a[:, 1]
 
 
 def resample(t, v, period, samples):

@@ -22,9 +22,13 @@ each one too. Exits non-zero with one line on stderr when the input can't be mea
 """
 import argparse
 import math
+import os
 import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wavefile  # noqa: E402
 
 SAMPLE_AT = 0.9      # of a period after the retiming edge: where each word is read
 HOLD_MIN = 4         # equal words that make a hold
@@ -71,29 +75,11 @@ def read_words(path):
 
 
 def read_wave(path):
+    """(time, vout, vclk) arrays from the step bench's three-column wrdata file."""
     try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        raise MeasureError(f"cannot read wave file {path}: {e.strerror}")
-    rows = []
-    for n, line in enumerate(text.splitlines(), 1):
-        s = line.split()
-        if not s:
-            continue
-        if len(s) != 3:
-            raise MeasureError(f"{path}:{n}: expected 3 columns (time, vout, vclk), got {len(s)}")
-        try:
-            rows.append([float(x) for x in s])
-        except ValueError:
-            raise MeasureError(f"{path}:{n}: not a number in '{line.strip()}'")
-    if len(rows) < 4:
-        raise MeasureError(f"{path}: too few points ({len(rows)})")
-    a = np.array(rows)
-    if not np.all(np.isfinite(a)):
-        raise MeasureError(f"{path}: NaN or infinite value")
-    if np.any(np.diff(a[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time is not strictly increasing")
+        a = wavefile.read_wrdata(path, ("time", "vout", "vclk"), 4)
+    except wavefile.WaveError as e:
+        raise MeasureError(str(e))
     return a[:, 0], a[:, 1], a[:, 2]
 
 

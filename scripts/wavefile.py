@@ -1,0 +1,44 @@
+"""Reader of the transient benches' ngspice `wrdata` files (written with `set wr_singlescale`):
+a time column, then one column for each vector, whitespace-separated. Used by scripts/sfdr.py
+and scripts/step.py."""
+import math
+
+import numpy as np
+
+
+class WaveError(Exception):
+    """The file cannot give a waveform."""
+
+
+def read_wrdata(path, names, min_points):
+    """An array of (rows, len(NAMES)) from PATH, time first. WaveError for a file that can't be
+    read, a line with another number of fields or with a non-number, a NaN or infinite value,
+    fewer than MIN_POINTS rows, or time going backwards (equal times, as at a breakpoint, pass)."""
+    try:
+        with open(path) as fh:
+            lines = fh.read().splitlines()
+    except OSError as e:
+        raise WaveError(f"cannot read {path}: {e.strerror}")
+    rows = []
+    for no, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise WaveError(f"{path}:{no}: expected {len(names)} columns ({', '.join(names)}), "
+                            f"got {len(fields)}")
+        try:
+            row = [float(x) for x in fields]
+        except ValueError:
+            raise WaveError(f"{path}:{no}: not a number in {line.strip()!r}")
+        if not all(math.isfinite(x) for x in row):
+            raise WaveError(f"{path}:{no}: NaN or infinite value in {line.strip()!r}")
+        rows.append(row)
+    if len(rows) < min_points:
+        raise WaveError(f"{path}: {len(rows)} data lines, need at least {min_points}")
+    a = np.array(rows)
+    back = np.nonzero(np.diff(a[:, 0]) < 0)[0]
+    if back.size:
+        raise WaveError(f"{path}: time is not increasing: it goes backwards after "
+                        f"t = {a[back[0], 0]:.6g} s")
+    return a
