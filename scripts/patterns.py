@@ -33,9 +33,10 @@ RST_RISE_T = 2.2          # rst_n rises at this many periods
 FIRST_CAPTURE_EDGE = 8    # the pin edge whose clk_div rise captures the first counted pair
 LEAD_IN = 16              # tone: words played before the 128-word record
 # Largest time step of each bench's .tran. The edges set the step wherever anything moves
-# (ngspice's truncation-error control); the cap only fills the flat stretches. At tt with KLU,
-# against 5 ps caps: the tone at 20 ps gives sfdr_db 45.977 (46.03 at 5 ps) in 201 s (582 s), the
-# 1.25 GS/s tone 45.992 (46.02); the step at 10 ps reads settle_ps 323.3 (323.5) in 137 s (314 s).
+# (ngspice's truncation-error control); the cap only fills the flat stretches. Single runs at tt,
+# KLU and these caps against the earlier 5 ps caps: the tone reads sfdr_db 45.977 in 201 s (46.03
+# in 582 s, without KLU), the 1.25 GS/s tone 45.992 (46.02); the step reads settle_ps 323.3 in
+# 137 s (323.5 in 314 s, with KLU).
 TMAX = {"tone": 20e-12, "tone_fast": 20e-12, "step": 10e-12}
 
 
