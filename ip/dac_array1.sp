@@ -6,12 +6,4 @@
 .subckt dac_array1 avdd vbp vbc g1p g1n g2p g2n xp xn
 xt1 avdd vbp vbc g1p g1n xp xn dac_cell n=16
 xt2 avdd vbp vbc g2p g2n xp xn dac_cell n=16
-* wire load estimate: X rails, ~60 um of metal 2 over the two cells a side
-Cwxp xp avdd 10f
-Cwxn xn avdd 10f
-* wire load estimate: gate lines, ~60 um of metal 1 each
-Cw1p g1p avdd 8f
-Cw1n g1n avdd 8f
-Cw2p g2p avdd 8f
-Cw2n g2n avdd 8f
 .ends dac_array1

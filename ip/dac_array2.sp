@@ -9,18 +9,4 @@ xb3 avdd vbp vbc g3p g3n outp outn dac_cell n=8
 xb2 avdd vbp vbc g4p g4n outp outn dac_cell n=4
 xb1 avdd vbp vbc g5p g5n outp outn dac_cell n=2
 xb0 avdd vbp vbc g6p g6n outp outn dac_cell n=1
-* wire load estimate: output rails, ~80 um of metal 2 over the cells a side
-Cwop outp avdd 14f
-Cwon outn avdd 14f
-* wire load estimate: gate lines, metal 1 in proportion to the cell's width (~60 um for 16 units)
-Cw0p g0p avdd 8f
-Cw0n g0n avdd 8f
-Cw3p g3p avdd 5f
-Cw3n g3n avdd 5f
-Cw4p g4p avdd 3f
-Cw4n g4n avdd 3f
-Cw5p g5p avdd 2f
-Cw5n g5n avdd 2f
-Cw6p g6p avdd 2f
-Cw6n g6n avdd 2f
 .ends dac_array2

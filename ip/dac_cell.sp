@@ -50,7 +50,4 @@ XMP dp gp c avdd sky130_fd_pr__pfet_01v8_lvt w={wfw*nfw} l=0.35 nf={nfw}
 XMN dn gn c avdd sky130_fd_pr__pfet_01v8_lvt w={wfw*nfw} l=0.35 nf={nfw}
 + ad={floor((nfw+1)/2)*wfw*0.29} as={floor((nfw+2)/2)*wfw*0.29}
 + pd={2*floor((nfw+1)/2)*(wfw+0.29)} ps={2*floor((nfw+2)/2)*(wfw+0.29)}
-* wire load estimate: s and c straps, 0.5 fF a unit each
-Cws s avdd {0.5f*n}
-Cwc c avdd {0.5f*n}
 .ends dac_cell

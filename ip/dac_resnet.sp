@@ -3,9 +3,12 @@
 *
 * Model (models_resistors.spice): R = sw_rp1 * l / (w - 1e6*(4 sw_polycd - poly_dw)) + r, w and l
 * in um, sw_rp1 = 48.2 ohm/sq typical (55.6 high, 42.1 low), poly_dw = -0.056 um, sw_polycd = 0:
-* R = 48.2 l / (w - 0.056). No head (contact) term and no capacitance in the model; tc1 8.9e-4/K.
-*   R_m: w = 4, l = 8.18  -> 48.2 x 8.18 / 3.944 = 99.97 ohm; 4 um wide for 2 mA at full scale.
-*   R_x: w = 10, l = 2.06 -> 48.2 x 2.06 / 9.944 = 9.99 ohm.
+* R = 48.2 l / (w - 0.056) + r. No capacitance in the model; tc1 8.9e-4/K.
+* Heads: neither the model nor the capacitance-only extraction has the poly contacts, which
+* Magic's table puts at 152 ohm each. They go in through r = 2 x 152 / (licons a head), with the
+* licon count that layout/dac_core.py draws, and the body is shortened to leave the total.
+*   R_m: w = 4, one row of 11 licons a head: r = 27.64; l = 5.921 -> 72.36 + 27.64 = 100.0 ohm
+*   R_x: w = 10, two rows of 29 licons a head: r = 5.24; l = 0.982 -> 4.76 + 5.24 = 10.0 ohm
 *
 * Choice of R_x (pole sum, architecture section 4), per side, R_L = R_m || 100 ohm = 50.0 ohm.
 * The cells' share of C_x and C_o from benches/cx.sp (make cx: tt, ss_cold, ff_hot; code 63, the
@@ -24,15 +27,8 @@
 * Not measured: the layout's real wiring (the core is not drawn yet).
 
 .subckt dac_resnet xp xn outp outn vss
-XRXP xp outp sky130_fd_pr__res_generic_po w=10 l=2.06
-XRXN xn outn sky130_fd_pr__res_generic_po w=10 l=2.06
-XRMP outp vss sky130_fd_pr__res_generic_po w=4 l=8.18
-XRMN outn vss sky130_fd_pr__res_generic_po w=4 l=8.18
-* wire load estimate: poly over field oxide (~0.1 fF/um^2 plus fringe), split between the ends
-Cxp1 xp vss 1.5f
-Cxp2 outp vss 1.5f
-Cxn1 xn vss 1.5f
-Cxn2 outn vss 1.5f
-Cmp outp vss 3f
-Cmn outn vss 3f
+XRXP xp outp sky130_fd_pr__res_generic_po w=10 l=0.982 r=5.24
+XRXN xn outn sky130_fd_pr__res_generic_po w=10 l=0.982 r=5.24
+XRMP outp vss sky130_fd_pr__res_generic_po w=4 l=5.921 r=27.64
+XRMN outn vss sky130_fd_pr__res_generic_po w=4 l=5.921 r=27.64
 .ends dac_resnet
