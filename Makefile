@@ -24,7 +24,7 @@ logic:
 	$(PYTHON) rtl/netlist.py build/logic/dac_logic.cdl \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/logic/dac_logic.sp
 
-# --- characterisation benches (results recorded in docs/) ---
+# --- characterisation benches (results recorded in doc/) ---
 mismatch: logic
 	$(SIGNOFF) sim -j 2 benches/char.toml mismatch --corner tt --samples 2
 unit: logic

@@ -4,7 +4,7 @@ Design review: cases that held for the plan
 Cases raised by a second reading of the plan and the specification. Each was run on the
 shortest bench that shows it; each held for the plan as written. All three belong to parts not
 built yet, so each stands as a rule in the part's description and a row on ``signoff/pending``.
-The answers to the plan's first review (R1-R14) are in ``docs/review.md``. Figures are
+The answers to the plan's first review (R1-R14) are in ``doc/review.md``. Figures are
 schematic, from the runs named.
 
 S1. Input hold at da/db

@@ -27,7 +27,7 @@
 *   0.11 V there and it falls into triode). A normal-V_T switch would need its own n-well tied to
 *   the common node c to fit the stack; that well's accumulation capacitance couples each gate to
 *   c (a 16-unit line ~85 fF), and with the drivers' low crossing (turn-on edge first) the common
-*   node then swung 0.22-0.31 V and the output took 0.72 ns to settle (docs/failures.md). In the
+*   node then swung 0.22-0.31 V and the output took 0.72 ns to settle (doc/failures.md). In the
 *   avdd well the off switch's gate couples to the well, not to c: c moves 42-58 mV over corners.
 *   W = 3 um: V_C at ss, -40 C of 1.06 V leaves the source and cascode margins of 90 and 168 mV;
 *   W = 6 would lower V_C by 0.1 V at twice the drivers' load. A 16-unit line is ~150 fF off

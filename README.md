@@ -46,7 +46,7 @@ them, both temperature ends and 16 fixed-seed mismatch samples.
 | logic_routed, logic_setup, logic_hold | 0, >= 0 ns | not measured | | no flow yet |
 
 The held quantised record alone reads 46.06 dB (tests/test_sfdr.py), so the tone's SFDR is at
-the quantisation limit; its spectrum at tt is docs/tone_spectrum_tt.png (drawn by
+the quantisation limit; its spectrum at tt is doc/tone_spectrum_tt.png (drawn by
 scripts/spectrum_png.py from that run's tt record; `make tone` draws the same). Run times in that
 CI run (2 cores, two runs at a time), with each bench's `minutes` as signoff/dac.toml now sets
 them from it: tone 3 runs of 108-200 s (7 min), tone_fast 1 of 77 s (3), step 3 of 209-224 s (8),
@@ -81,10 +81,9 @@ with numpy, matplotlib and pytest, and the sky130A kit under `$PDK_ROOT`.
 | `scripts/` | `sfdr.py`, `inl.py`, `step.py` (measurements; `wavefile.py` reads their wrdata files), `patterns.py` (stimuli), `spectrum_png.py` |
 | `signoff/` | `dac.toml` (the configuration), `dac.limits.toml` (copy of the locked limits), `pending` |
 | `tests/` | unit tests of the measurements, the stimuli and the RTL; `cases/` holds their inputs |
-| `docs/` | `failures.md`, `review.md` (R1-R14), plots |
-| `doc/` | `design_review.rst`: the second review's cases (S1-S3), their runs and rules |
+| `doc/` | `failures.md`, `review.md` (R1-R14), `design_review.rst` (S1-S3), plots |
 
-Characterisation runs (results in docs/review.md and the blocks' comments):
+Characterisation runs (results in doc/review.md and the blocks' comments):
 `make mismatch` (A_VT, A_beta of pfet_01v8), `make unit` (a unit cell's R_out and margins at three
 corners), `make lane` (the retime lanes on their real cells: delays, skew, crossing),
 `make logic-tr` (the synthesised logic as transistors; `CORNER=ff_hot` etc.).
