@@ -7,8 +7,8 @@
 * Heads: neither the model nor the capacitance-only extraction has the poly contacts, which
 * Magic's table puts at 152 ohm each. They go in through r = 2 x 152 / (licons a head), with the
 * licon count that layout/dac_core.py draws, and the body is shortened to leave the total.
-*   R_m: w = 4, one row of 11 licons a head: r = 27.64; l = 5.921 -> 72.36 + 27.64 = 100.0 ohm
-*   R_x: w = 10, two rows of 29 licons a head: r = 5.24; l = 0.982 -> 4.76 + 5.24 = 10.0 ohm
+*   R_m: w = 4, one row of 11 licons a head: r = 27.64; l = 5.92 -> 72.35 + 27.64 = 99.99 ohm
+*   R_x: w = 10, two rows of 29 licons a head: r = 5.24; l = 0.98 -> 4.75 + 5.24 = 9.99 ohm
 *
 * Choice of R_x (pole sum, architecture section 4), per side, R_L = R_m || 100 ohm = 50.0 ohm.
 * The cells' share of C_x and C_o from benches/cx.sp (make cx: tt, ss_cold, ff_hot; code 63, the
@@ -27,8 +27,8 @@
 * Not measured: the layout's real wiring (the core is not drawn yet).
 
 .subckt dac_resnet xp xn outp outn vss
-XRXP xp outp sky130_fd_pr__res_generic_po w=10 l=0.982 r=5.24
-XRXN xn outn sky130_fd_pr__res_generic_po w=10 l=0.982 r=5.24
-XRMP outp vss sky130_fd_pr__res_generic_po w=4 l=5.921 r=27.64
-XRMN outn vss sky130_fd_pr__res_generic_po w=4 l=5.921 r=27.64
+XRXP xp outp sky130_fd_pr__res_generic_po w=10 l=0.98 r=5.24
+XRXN xn outn sky130_fd_pr__res_generic_po w=10 l=0.98 r=5.24
+XRMP outp vss sky130_fd_pr__res_generic_po w=4 l=5.92 r=27.64
+XRMN outn vss sky130_fd_pr__res_generic_po w=4 l=5.92 r=27.64
 .ends dac_resnet
