@@ -13,6 +13,16 @@ where the held waveform's images lie, are left out).
     sfdr_db  = 20 log10(|X[BIN]| / max |X[spur]|)
     spur_bin = the bin of that largest spur
 
+With --codes WORDS (a words file of scripts/patterns.py, the played codes, cyclic with the record's
+length), the circuit's own error is measured too: the ideal held record of the last SAMPLES codes,
+2 code - 63 at the same 32 points a period, is aligned to the output by circular
+cross-correlation, then fitted to it by least squares for offset, gain and a short linear response
+(taps of the aligned record shifted by -2..+5 points, 1/32 of a period apart). The residual is the
+error; its largest bin in 1..SAMPLES/2 other than BIN, against the output's tone:
+
+    error_spur_dbc = 20 log10(max |E[spur]| / |X[BIN]|)
+    error_spur_bin = the bin of that largest error spur
+
 A missing, short, non-monotonic, garbled or non-finite file exits non-zero with one line on stderr.
 """
 import argparse
@@ -26,6 +36,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wavefile  # noqa: E402
 
 POINTS_PER_PERIOD = 32
+TAPS = range(-2, 6)      # the error fit's linear response, in points around the alignment
 
 
 class RecordError(Exception):
@@ -71,6 +82,48 @@ def sfdr(mag, tone_bin):
     return 20 * math.log10(mag[tone_bin] / mag[worst]), worst
 
 
+def record_codes(path, samples):
+    """The last SAMPLES codes of a words file, as an array; RecordError unless the file holds at
+    least SAMPLES codes and repeats with that period."""
+    try:
+        _, codes = wavefile.read_words(path)
+    except wavefile.WaveError as e:
+        raise RecordError(str(e))
+    if len(codes) < samples:
+        raise RecordError(f"{path}: {len(codes)} codes, need at least {samples}")
+    for i in range(len(codes) - samples):
+        if codes[i] != codes[i + samples]:
+            raise RecordError(f"{path}: the codes do not repeat every {samples} words "
+                              f"(word {i} is {codes[i]}, word {i + samples} is {codes[i + samples]})")
+    return np.array(codes[-samples:])
+
+
+def error_spur(y, codes, samples, tone_bin):
+    """(error_spur_dbc, error_spur_bin) of the resampled output Y against the held CODES."""
+    ideal = np.repeat(2.0 * codes - 63.0, POINTS_PER_PERIOD)
+
+    # Align by the circular cross-correlation's peak (either sign).
+    yc, xc = y - y.mean(), ideal - ideal.mean()
+    corr = np.fft.irfft(np.fft.rfft(yc) * np.conj(np.fft.rfft(xc)), n=len(y))
+    shift = int(np.argmax(np.abs(corr)))
+
+    # Fit offset, gain and the short linear response.
+    columns = [np.ones_like(y)] + [np.roll(ideal, shift + k) for k in TAPS]
+    basis = np.column_stack(columns)
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    error = y - basis @ coef
+
+    tone = spectrum(y, samples)[tone_bin]
+    if not tone > 0:
+        raise RecordError("no tone in the record (bin %d is zero)" % tone_bin)
+    mag = spectrum(error, samples)
+    spurs = [k for k in range(1, samples // 2 + 1) if k != tone_bin]
+    worst = max(spurs, key=lambda k: mag[k])
+    if not mag[worst] > 0:
+        raise RecordError("the error is zero in every bin: the record matches exactly")
+    return 20 * math.log10(mag[worst] / tone), worst
+
+
 def measure(path, period, samples, tone_bin):
     """(sfdr_db, spur_bin, magnitudes) of the file at PATH."""
     t, v = read_wave(path)
@@ -85,6 +138,7 @@ def arguments(argv):
     p.add_argument("--period", type=float, required=True, help="sample period, seconds")
     p.add_argument("--samples", type=int, required=True, help="record length, periods (even)")
     p.add_argument("--bin", type=int, required=True, help="tone bin of the record")
+    p.add_argument("--codes", help="words file of the played codes: also measure the error spur")
     a = p.parse_args(argv)
     if not (a.period > 0 and math.isfinite(a.period)):
         p.error("--period must be a positive number of seconds")
@@ -98,12 +152,19 @@ def arguments(argv):
 def main(argv=None):
     a = arguments(argv)
     try:
-        db, worst, _ = measure(a.wave, a.period, a.samples, a.bin)
+        t, v = read_wave(a.wave)
+        y = resample(t, v, a.period, a.samples)
+        db, worst = sfdr(spectrum(y, a.samples), a.bin)
+        if a.codes:
+            err_db, err_bin = error_spur(y, record_codes(a.codes, a.samples), a.samples, a.bin)
     except RecordError as e:
         sys.stderr.write(f"sfdr.py: {e}\n")
         return 1
     print(f"sfdr_db = {db:.3f}")
     print(f"spur_bin = {worst}")
+    if a.codes:
+        print(f"error_spur_dbc = {err_db:.3f}")
+        print(f"error_spur_bin = {err_bin}")
     return 0
 
 

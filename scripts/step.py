@@ -38,42 +38,6 @@ class MeasureError(Exception):
     pass
 
 
-def read_words(path):
-    meta, codes = {}, []
-    try:
-        with open(path) as f:
-            lines = f.read().splitlines()
-    except OSError as e:
-        raise MeasureError(f"cannot read words file {path}: {e.strerror}")
-    for n, line in enumerate(lines, 1):
-        s = line.strip()
-        if not s:
-            continue
-        if s.startswith("#"):
-            parts = s[1:].split()
-            if len(parts) == 2 and parts[0] in ("period", "first_edge", "t_stop"):
-                try:
-                    meta[parts[0]] = float(parts[1])
-                except ValueError:
-                    raise MeasureError(f"{path}:{n}: bad number in '{s}'")
-            continue
-        try:
-            c = int(s)
-        except ValueError:
-            raise MeasureError(f"{path}:{n}: not a code: '{s}'")
-        if not 0 <= c <= 63:
-            raise MeasureError(f"{path}:{n}: code {c} outside 0..63")
-        codes.append(c)
-    for key in ("period", "first_edge"):
-        if key not in meta:
-            raise MeasureError(f"{path}: header line '# {key} SECONDS' missing")
-    if meta["period"] <= 0:
-        raise MeasureError(f"{path}: period must be positive")
-    if not codes:
-        raise MeasureError(f"{path}: no codes")
-    return meta, codes
-
-
 def read_wave(path):
     """(time, vout, vclk) arrays from the step bench's three-column wrdata file."""
     try:
@@ -179,10 +143,10 @@ def main(argv=None):
     ap.add_argument("words")
     args = ap.parse_args(argv)
     try:
-        meta, codes = read_words(args.words)
+        meta, codes = wavefile.read_words(args.words)
         t, vout, vclk = read_wave(args.wave)
         r = measure(t, vout, vclk, meta["period"], meta["first_edge"], codes)
-    except MeasureError as e:
+    except (MeasureError, wavefile.WaveError) as e:
         print(f"step.py: {e}", file=sys.stderr)
         return 1
     print(f"code_errors = {r['code_errors']}")

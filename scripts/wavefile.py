@@ -1,6 +1,6 @@
 """Reader of the transient benches' ngspice `wrdata` files (written with `set wr_singlescale`):
-a time column, then one column for each vector, whitespace-separated. Used by scripts/sfdr.py
-and scripts/step.py."""
+a time column, then one column for each vector, whitespace-separated. Also the words files
+of scripts/patterns.py. Used by scripts/sfdr.py and scripts/step.py."""
 import math
 
 import numpy as np
@@ -42,3 +42,41 @@ def read_wrdata(path, names, min_points):
         raise WaveError(f"{path}: time is not increasing: it goes backwards after "
                         f"t = {a[back[0], 0]:.6g} s")
     return a
+
+
+def read_words(path):
+    """(header, codes) of a words file from scripts/patterns.py: '# period S' and '# first_edge S'
+    header lines, then one code 0..63 a line. WaveError for anything else."""
+    meta, codes = {}, []
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise WaveError(f"cannot read words file {path}: {e.strerror}")
+    for n, line in enumerate(lines, 1):
+        s = line.strip()
+        if not s:
+            continue
+        if s.startswith("#"):
+            parts = s[1:].split()
+            if len(parts) == 2 and parts[0] in ("period", "first_edge", "t_stop"):
+                try:
+                    meta[parts[0]] = float(parts[1])
+                except ValueError:
+                    raise WaveError(f"{path}:{n}: bad number in '{s}'")
+            continue
+        try:
+            c = int(s)
+        except ValueError:
+            raise WaveError(f"{path}:{n}: not a code: '{s}'")
+        if not 0 <= c <= 63:
+            raise WaveError(f"{path}:{n}: code {c} outside 0..63")
+        codes.append(c)
+    for key in ("period", "first_edge"):
+        if key not in meta:
+            raise WaveError(f"{path}: header line '# {key} SECONDS' missing")
+    if meta["period"] <= 0:
+        raise WaveError(f"{path}: period must be positive")
+    if not codes:
+        raise WaveError(f"{path}: no codes")
+    return meta, codes
