@@ -8,13 +8,13 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 TONE_DIR := build/signoff/dac.sim.tone/spec/tone/tt
 
-.PHONY: all deps logic test check tone mismatch unit lane logic-tr cx avdd-drop clean
+.PHONY: all deps logic layout extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings clean
 
-all: logic
+all: logic extract
 
 # Python packages the project imports (numpy, matplotlib, pytest); tools are checked, not installed here.
 deps:
-	@$(PYTHON) -c 'import numpy, matplotlib, pytest' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	@$(PYTHON) -c 'import numpy, matplotlib, pytest, klayout.db' 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 # --- logic: rtl/dac_logic.sv -> sky130_fd_sc_hd -> SPICE netlist in the kit's port order ---
 logic:
@@ -23,6 +23,15 @@ logic:
 	openroad -exit -no_init -log build/logic/openroad.log rtl/cdl.tcl > /dev/null
 	$(PYTHON) rtl/netlist.py build/logic/dac_logic.cdl \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/logic/dac_logic.sp
+
+# --- the drawn core: layout/dac_core.py -> GDS; Magic's extraction plus the poly contact heads ---
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+layout:
+	mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/dac_core.py
+extract: layout
+	$(SIGNOFF) extract layout/extract.toml dac_core
+	$(PYTHON) scripts/heads.py build/extracted/dac_core.spice ip/dac_resnet.sp build/layout/dac_core.spice
 
 # --- characterisation benches (results recorded in doc/) ---
 mismatch: logic
@@ -39,17 +48,41 @@ logic-tr:
 	$(MAKE) logic
 	$(SIGNOFF) sim -j 2 benches/char.toml logic_tr --corner $(CORNER)
 
+# margins and start-up run at tt, ss_cold and ff_hot unless CORNER is given (CORNER=sf_cold)
+MAIN_CORNERS := tt,ss_cold,ff_hot
+PICKED_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(MAIN_CORNERS))
+margins: logic
+	$(SIGNOFF) sim -j 3 benches/char.toml margins --schematic --corner $(PICKED_CORNERS)
+startup: logic
+	$(SIGNOFF) sim -j 3 benches/char.toml startup --corner $(PICKED_CORNERS)
+
+# the crossings of doc/crossings.md, once, outside CI (about 15 minutes on 8 cores)
+# The locked dc rows run every corner at -40 and 85 C, so dc takes each group's own temperature.
+HOT_CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rchigh,sf_hot,fs_hot
+COLD_CROSSINGS := ff_cold_high,ss_cold_rclow,sf_cold,fs_cold
+ROOM_CROSSINGS := sf_typ,fs_typ
+CROSSINGS := $(HOT_CROSSINGS),$(COLD_CROSSINGS),$(ROOM_CROSSINGS)
+crossings: logic
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml unit --corner $(CROSSINGS)
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml margins --schematic --corner $(CROSSINGS)
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml startup --corner $(CROSSINGS)
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml dc --corner $(HOT_CROSSINGS) --samples 8 --at temp=85
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml dc --corner $(COLD_CROSSINGS) --samples 8 --at temp=-40
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml dc --corner $(ROOM_CROSSINGS) --samples 8 --at temp=27
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml lane --corner $(CROSSINGS)
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml step --corner ss_hot_low
+
 # --- tests and sign-off ---
 test: deps
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/ (the locked *.limits.toml are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-check: test logic
+check: test logic extract
 	@set -e; for c in $(CONFIGS); do echo "signoff run $$c"; $(SIGNOFF) run -j $(JOBS) $$c; done
 
 # the main job: whole DAC on transistors at typical; prints sfdr_db and power_mw, writes the spectrum
-tone: deps logic
+tone: deps logic extract
 	$(SIGNOFF) sim -j 1 signoff/dac.toml tone --corner tt
 	$(PYTHON) scripts/spectrum_png.py $(TONE_DIR)/tone.dat --period 1e-9 --samples 128 --bin 31 \
 	  --out build/tone_spectrum_tt.png --title "tone, tt, schematic: 31/128 fs at 1 GS/s"

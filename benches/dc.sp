@@ -15,10 +15,13 @@
 * and load), checks I_p + I_n against T, and prints inl_lsb, dnl_lsb (worst |INL|, |DNL| of either
 * side, end-point line, LSB_run = (I(63) - I(0))/63 of the run's own currents) and fs_error_pct =
 * |I_p(63) - 4 mA| / 4 mA x 100. The record is written to dc.dat in the run folder.
-* The deck itself prints the least saturation margin V_SD - V_dsat (source, cascode, on switch)
-* of each stack at codes 0 and 63 (sat_t0_mv .. sat_b0_mv, and the least, sat_margin_mv), and of
-* the bias block's reference source and cascode (sat_ref_mv).
+* The deck reads nets and zero-volt sources only, never a device (@m...): the extracted core's
+* devices are renumbered, and a missing name would void every run. The stacks' saturation margins
+* are in benches/margins.sp (schematic only).
 * Run: signoff sim signoff/dac.toml dc --corner tt [--samples 16] [--at temp=-40]
+
+* dac_bias is a listed cell in signoff/dac.toml, which drops this copy; signoff/core.toml uses it
+.include ip/dac_bias.sp
 
 vavdd avdd 0 {vdd}
 vtc avdd avdd_c 0
@@ -78,15 +81,11 @@ let ilp = vector(64)
 let iln = vector(64)
 let vp = vector(64)
 let vn = vector(64)
-* least margins: 7 stacks (t1 t2 t0 b3 b2 b1 b0), and the reference
-let msat = vector(7)*0 + 10
-let mref = vector(2)*0 + 10
 let lane = vector(7)
 let vhi = vector(2)
 * loop variables, made here in the const plot so that they outlive each op's plot
 let k = 0
 let j = 0
-let ci = 0
 let d5 = 0
 let d4 = 0
 let d3 = 0
@@ -95,11 +94,6 @@ let d1 = 0
 let d0 = 0
 let gp = 0
 let gn = 0
-let ms = 0
-let mc = 0
-let mw = 0
-let m4 = vector(4)
-let m3 = vector(3)
 * the supply, for the gates' high level: one operating point at code 0 (the netlist's levels)
 op
 let vhi[0] = v(avdd)
@@ -133,42 +127,8 @@ while k < 64
   let iln[k] = i(vln)
   let vp[k] = v(outp)
   let vn[k] = v(outn)
-  if k = 0 or k = 63
-    * on switch: n side at code 0, p side at code 63
-    let ci = 0
-    foreach cell xa1.xt1 xa1.xt2 xa2.xt0 xa2.xb3 xa2.xb2 xa2.xb1 xa2.xb0
-      let ms = abs(@m.xcore.{$cell}.xms.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.{$cell}.xms.msky130_fd_pr__pfet_01v8[vdsat])
-      let mc = abs(@m.xcore.{$cell}.xmc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.{$cell}.xmc.msky130_fd_pr__pfet_01v8[vdsat])
-      if k = 0
-        let mw = abs(@m.xcore.{$cell}.xmn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.{$cell}.xmn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-      else
-        let mw = abs(@m.xcore.{$cell}.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.{$cell}.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-      end
-      let m4[0] = msat[ci]
-      let m4[1] = ms
-      let m4[2] = mc
-      let m4[3] = mw
-      let msat[ci] = vecmin(m4)
-      let ci = ci + 1
-    end
-    let m3[0] = mref[0]
-    let m3[1] = abs(@m.xbias.xmrs.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmrs.msky130_fd_pr__pfet_01v8[vdsat])
-    let m3[2] = abs(@m.xbias.xmrc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbias.xmrc.msky130_fd_pr__pfet_01v8[vdsat])
-    let mref[0] = vecmin(m3)
-  end
   let k = k + 1
 end
 print kk t ivss ilp iln vp vn > dc.dat
-let sat_t1_mv = msat[0]*1e3
-let sat_t2_mv = msat[1]*1e3
-let sat_t0_mv = msat[2]*1e3
-let sat_b3_mv = msat[3]*1e3
-let sat_b2_mv = msat[4]*1e3
-let sat_b1_mv = msat[5]*1e3
-let sat_b0_mv = msat[6]*1e3
-let sat_margin_mv = vecmin(msat)*1e3
-let sat_ref_mv = mref[0]*1e3
-set numdgt=5
-print sat_margin_mv sat_t0_mv sat_t1_mv sat_t2_mv sat_b3_mv sat_b2_mv sat_b1_mv sat_b0_mv sat_ref_mv
 .endc
 .end

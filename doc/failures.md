@@ -42,6 +42,23 @@ made by the bench named beside it with `signoff sim` at the corner named.
 - **ngspice control mechanics in the dc bench.** Vectors made after an `op` vanish with the next
   plot (made before the first `op`); `$cell.` inside an `@m` name needs `{$cell}`; `echo` keeps
   six digits (the record is written with `print ... > dc.dat`).
+- **vbc's NMOS sink in triode at every corner but ff** (design review T3; benches/margins.sp,
+  sat_sink_mv -11 to -152 mV). Cause: vbc is pinned by the cells at avdd - V_SD,src - V_SG,cas,
+  0.10-0.45 V over corners, and a 4/1 NMOS in strong inversion needs 0.23-0.29 V. Fix: XMN1 and
+  XMN2 at 100/2, in weak inversion, which saturates above about 4 kT/q (least margin 16 mV at
+  ss_cold). Their current still runs 4-12 % below the diode's, most where vbc is lowest.
+- **Self-cascode replica (source replica gated by vbc) moved V_SD,src by 0.12 V from -40 to 85 C**
+  (margins, ss: 0.38 to 0.50 V; cascode margin 45-48 mV at ss and sf, 1.71 V, 85 C). Cause: a
+  triode device's drop scales with 1/mobility, faster than V_dsat. Fix: the replica source takes
+  the units' gate voltage (its drop is a fixed fraction of V_ov) and a 3.3 kohm poly resistor adds
+  the margin.
+- **The old weak PMOS diode with a saturated sink left 35-38 mV of cascode margin at ss and sf,
+  85 C.** Cause: with the full current the diode's V_SG, and so V_SD,src, rose by 0.05-0.1 V and
+  kept its large temperature coefficient. Fix: the replica stack above.
+- **Reference cascode margin 63 mV at ss, 1.71 V, 85 C, res high** (margins, sat_ref_mv), 23 mV
+  below the units' cascodes. Cause: the replica on-switch's drain sits at vbp, 0.3-0.5 V above a
+  unit switch's, and at that V_DS it needs more V_SG (drain-induced barrier lowering), which lifts
+  the reference's common node. Fix: the replica is 8.75 units wide (100 mV).
 
 ## Logic
 
