@@ -33,27 +33,27 @@ extract: layout
 	$(SIGNOFF) extract layout/extract.toml dac_core
 	$(PYTHON) scripts/heads.py build/extracted/dac_core.spice ip/dac_resnet.sp build/layout/dac_core.spice
 
-# --- characterisation benches (results recorded in doc/) ---
-mismatch: logic
+# --- characterisation benches (results recorded in doc/); benches/char.toml names the extracted core ---
+mismatch: logic extract
 	$(SIGNOFF) sim -j 2 benches/char.toml mismatch --corner tt --samples 2
-unit: logic
+unit: logic extract
 	$(SIGNOFF) sim -j 2 benches/char.toml unit --corner tt,ss_cold,ff_hot
-lane: logic
+lane: logic extract
 	$(SIGNOFF) sim -j 2 benches/char.toml lane --corner tt,ss_cold,ff_hot
-cx: logic
+cx: logic extract
 	$(SIGNOFF) sim -j 2 benches/char.toml cx --corner tt,ss_cold,ff_hot
-avdd-drop: logic
+avdd-drop: logic extract
 	$(SIGNOFF) sim -j 1 benches/char.toml avdd_drop --corner tt
 logic-tr:
-	$(MAKE) logic
+	$(MAKE) logic extract
 	$(SIGNOFF) sim -j 2 benches/char.toml logic_tr --corner $(CORNER)
 
 # margins and start-up run at tt, ss_cold and ff_hot unless CORNER is given (CORNER=sf_cold)
 MAIN_CORNERS := tt,ss_cold,ff_hot
 PICKED_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(MAIN_CORNERS))
-margins: logic
+margins: logic extract
 	$(SIGNOFF) sim -j 3 benches/char.toml margins --schematic --corner $(PICKED_CORNERS)
-startup: logic
+startup: logic extract
 	$(SIGNOFF) sim -j 3 benches/char.toml startup --corner $(PICKED_CORNERS)
 
 # the crossings of doc/crossings.md, once, outside CI (about 15 minutes on 8 cores)
@@ -62,7 +62,7 @@ HOT_CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rchigh,sf_hot,fs_hot
 COLD_CROSSINGS := ff_cold_high,ss_cold_rclow,sf_cold,fs_cold
 ROOM_CROSSINGS := sf_typ,fs_typ
 CROSSINGS := $(HOT_CROSSINGS),$(COLD_CROSSINGS),$(ROOM_CROSSINGS)
-crossings: logic
+crossings: logic extract
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml unit --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml margins --schematic --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml startup --corner $(CROSSINGS)

@@ -5,11 +5,11 @@
 * flip-flops clocked by clk_div and cleared by rst_n, as the logic launches them (their D inputs
 * from PWL sources with 50 ps edges through 1 kohm, on their own supply so that dvdd is dac_retime's
 * alone). clk_div carries those 14 clock pins and 75 fF of pin and route (100 fF in all).
-* Each lane drives its real cell: dac_core (the arrays' cells t0..b0 with their gate-line wire load
-* estimates, and the resistor network) biased by dac_bias from 507.9 uA drawn out of iref, each
-* output loaded by the bench's 100 ohm || 0.5 pF, on its own avdd; dac_retime adds 10 fF of route
-* to each gate line. A 16-unit line is ~13 fF with its switches on and ~86 fF with them off
-* (the cell's own figures) plus 18 fF of wiring.
+* Each lane drives its real cell: dac_core (with benches/char.toml, the drawn core's extracted
+* netlist: the cells t0..b0 with their gate lines, and the resistor network) biased by dac_bias
+* from 507.9 uA drawn out of iref, each output loaded by the bench's 100 ohm || 0.5 pF, on its own
+* avdd; dac_retime adds 10 fF of route to each gate line. A 16-unit line is ~13 fF with its
+* switches on and ~86 fF with them off (the cell's own figures) plus 11-18 fF of drawn wiring.
 *
 * Timeline (pin edges E at whole ns): reset until 5.3 ns, synchroniser edges at 6 and 7 ns, first
 * clk_div rise after 8 ns (E0 of word 0). Word k is launched at 8 + 2k ns + d; A_k plays at

@@ -30,18 +30,18 @@ XMr2p rstn rst dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xsync dvdd vss ck ckb rst rstn run runb rt_sync
 xdiv dvdd vss ck ckb rst run runb clk_div sel selb rt_div2
 * lanes: sized so that all seven reach their gate crossing together (skew <= 3 ps at tt), on the
-* real cells' lines (dac_cell's lvt switches: a 16-unit line ~37 fF off and ~27 fF on, plus the
-* arrays' wiring estimates and the 10 fF of route in rt_lane; benches/lane.sp). The driver nfet
-* wn is sized to the line, its pfet wp sets the crossing (0.11 V at tt); the flip-flop (wm, wt)
-* carries the driver's input. The small lanes are sized up beyond their load ratio because the
-* 10 fF route and the flip-flop's fixed parts (keeper, reset, master) weigh more in them: lanes
-* 4-6 were scaled by 1.01, 1.095 and 1.15 from a first cut on heavier lines (lane bench, tt:
-* 139.9-141.3 ps pin edge to crossing, skew 1.4 ps).
-xl0 dvdd vss ck ckb sel selb rst a0 b0 g0p g0n rt_lane wm=2.5 wt=2.5 wn=14 wp=5.5
+* drawn core's extracted gate lines (lane 0's run on two met3 tracks to t0, 17.7 fF against 11.5
+* for lane 1) and the 10 fF of route in rt_lane. The driver nfet wn is sized to the line, its pfet
+* wp sets the crossing (0.10 V at tt); the flip-flop (wm, wt) carries the driver's input. The small
+* lanes are sized up beyond their load ratio because the route and the flip-flop's fixed parts
+* weigh more in them, and lanes 5 and 6 take a larger wp/wn, because at a crossing of a few mV their
+* falling edge's crossing slid 9 ps late at ss_cold (lane bench on the extracted core: skew 2.55 ps
+* at tt, 4.53 ss_cold, 1.08 ff_hot).
+xl0 dvdd vss ck ckb sel selb rst a0 b0 g0p g0n rt_lane wm=2.725 wt=2.725 wn=15.26 wp=5.995
 xl1 dvdd vss ck ckb sel selb rst a1 b1 g1p g1n rt_lane wm=2.5 wt=2.5 wn=14 wp=5.5
 xl2 dvdd vss ck ckb sel selb rst a2 b2 g2p g2n rt_lane wm=2.5 wt=2.5 wn=14 wp=5.5
 xl3 dvdd vss ck ckb sel selb rst a3 b3 g3p g3n rt_lane wm=1.62 wt=1.62 wn=7.8 wp=2.6
-xl4 dvdd vss ck ckb sel selb rst a4 b4 g4p g4n rt_lane wm=1.19 wt=1.19 wn=4.75 wp=1.36
-xl5 dvdd vss ck ckb sel selb rst a5 b5 g5p g5n rt_lane wm=1.02 wt=1.02 wn=3.39 wp=0.821
-xl6 dvdd vss ck ckb sel selb rst a6 b6 g6p g6n rt_lane wm=0.966 wt=0.966 wn=2.76 wp=0.575
+xl4 dvdd vss ck ckb sel selb rst a4 b4 g4p g4n rt_lane wm=1.288 wt=1.288 wn=5.137 wp=1.471
+xl5 dvdd vss ck ckb sel selb rst a5 b5 g5p g5n rt_lane wm=1.068 wt=1.068 wn=3.547 wp=0.989
+xl6 dvdd vss ck ckb sel selb rst a6 b6 g6p g6n rt_lane wm=0.997 wt=0.997 wn=2.85 wp=0.772
 .ends dac_retime

@@ -60,6 +60,25 @@ made by the bench named beside it with `signoff sim` at the corner named.
   unit switch's, and at that V_DS it needs more V_SG (drain-induced barrier lowering), which lifts
   the reference's common node. Fix: the replica is 8.75 units wide (100 mV).
 
+## Layout and extraction
+
+- **Via cuts on top of each other in the straps' channel** (KLayout via.1a_b and via.2, 21 in
+  all, the first assembly of the core). Cause: t2's stub from the array and its stub from the
+  cell row overlapped by 0.75 um, and each got its own via array onto a met1 jog. Fix: stubs that
+  overlap are joined by one met2 box and no jog.
+- **The step bench found no vector `v(xdut.xcore.xa1.xt1.c)` on the extracted core**, which voided
+  every step run (signoff sim signoff/dac.toml step, tt). Cause: the extracted core is flat and its
+  nets are named xa1_xt1_c; signoff renames a deck's probes only where the cell is instanced in
+  the deck itself, while the step deck reaches the core through dac_top and builds the names from
+  a loop variable. Fix: the step deck probes the extracted names (xdut.xcore.xa1_xt1_c).
+- **Lane skew of 7.6 ps at tt on the extracted core** (lane bench with the extracted core: lane 6
+  7 ps late, lane 0 3 ps late, against 2.1 ps on the schematic). Cause: the lanes were sized on
+  estimated gate-line loads; the drawn lane 0 reaches t0 over two met3 tracks (17.7 fF against
+  11.5 fF for lane 1), and the small lanes' drawn lines weigh more than their estimates. Fix:
+  lanes 0, 4, 5 and 6 resized on the extracted lines, with a larger wp/wn in lanes 5 and 6, whose
+  falling crossing at a few mV had slid 9 ps late at ss_cold (2.55 ps at tt, 4.53 ss_cold, 1.08
+  ff_hot).
+
 ## Logic
 
 - **Yosys `check -assert`: "used but has no driver" on every lane.** Cause: kit cells read as
