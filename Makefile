@@ -24,14 +24,14 @@ logic:
 	$(PYTHON) rtl/netlist.py build/logic/dac_logic.cdl \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/logic/dac_logic.sp
 
-# --- the drawn core: layout/dac_core.py -> GDS; Magic's extraction plus the poly contact heads ---
+# --- the drawn core: layout/dac_core.py -> GDS; Magic's extraction -> the netlist signoff simulates ---
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/dac_core.py
 extract: layout
 	$(SIGNOFF) extract layout/extract.toml dac_core
-	$(PYTHON) scripts/heads.py build/extracted/dac_core.spice ip/dac_resnet.sp build/layout/dac_core.spice
+	$(PYTHON) scripts/core_netlist.py build/extracted/dac_core.spice ip/dac_resnet.sp build/layout/dac_core.spice
 
 # --- characterisation benches (results recorded in doc/); benches/char.toml names the extracted core ---
 mismatch: logic extract

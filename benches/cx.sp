@@ -1,13 +1,11 @@
-cx: node capacitances of X and of the output that the cells add, AC at 100 MHz
-* dac_bias biases both arrays (code 63: every p switch on, every n switch off); each drain node is
-* held at its level (X and out on the p side at 0.22 and 0.2 V, the n side at 0 V) by a source
-* that carries 1 V of AC in turn, so imag(I)/(2 pi f) is the node's capacitance: the cells'
-* drains with their switches on (p) or off (n), and the arrays' wire load estimates. The resistor
-* network adds its own estimates (ip/dac_resnet.sp) and the bench its 0.5 pF.
+cx: node capacitances of X and of the output in the core, AC at 100 MHz
+* dac_bias biases the core (code 63: every p switch on, every n switch off); each of xp, xn, outp
+* and outn is held at its level (X and out on the p side at 0.22 and 0.2 V, the n side at 0 V) by
+* a source that carries 1 V of AC in turn, so imag(I)/(2 pi f) is the node's capacitance: the
+* cells' drains with their switches on (p) or off (n), and with benches/char.toml the drawn
+* wiring and resistors of the extracted core (--schematic: the devices alone). R_x and R_m carry
+* only a real current here. The bench's 0.5 pF comes on top of C_o.
 * Run: signoff sim benches/char.toml cx --corner tt (make cx runs three corners)
-.include ip/dac_cell.sp
-.include ip/dac_array1.sp
-.include ip/dac_array2.sp
 vavdd avdd 0 {vdd}
 iref iref 0 507.9u
 rref iref 0 10meg
@@ -27,8 +25,8 @@ vg5p g5p 0 0
 vg5n g5n 0 {vdd}
 vg6p g6p 0 0
 vg6n g6n 0 {vdd}
-xa1 avdd vbp vbc g1p g1n g2p g2n xp xn dac_array1
-xa2 avdd vbp vbc g0p g0n g3p g3n g4p g4n g5p g5n g6p g6n outp outn dac_array2
+xcore avdd 0 vbp vbc g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n xp xn outp outn
++ dac_core
 * drains held at their levels (on side 0.2 V, off side 0 V), AC on each in turn
 vxp xp 0 dc 0.22 ac 1
 vxn xn 0 dc 0.0

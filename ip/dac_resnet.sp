@@ -11,20 +11,18 @@
 *   R_x: w = 10, two rows of 29 licons a head: r = 5.24; l = 0.98 -> 4.75 + 5.24 = 9.99 ohm
 *
 * Choice of R_x (pole sum, architecture section 4), per side, R_L = R_m || 100 ohm = 50.0 ohm.
-* The cells' share of C_x and C_o from benches/cx.sp (make cx: tt, ss_cold, ff_hot; code 63, the
-* p side's switches on, the n side's off), plus this network's estimates below (1.5 fF on X;
-* 4.5 fF and the bench's 0.5 pF on the output):
-*   C_x = 31.8 .. 82.8 fF at tt (30.4 .. 101.4 over corners): 32 units' switch drains, wiring
-*   C_o = 538.6 .. 587.0 fF at tt (537.2 .. 603.2): 0.5 pF, 31 units' drains, R_m, wiring
-*   on side, tt: b1 = R_L (C_x + C_o) + R_x C_x = 33.5 + 0.8 = 34.3 ps,
-*                b2 = R_L R_x C_x C_o = 2.4e-23 s^2; poles tau1 = 33.6 ps, tau2 = 0.7 ps
-*   R_x = 0 (single stage): tau = R_L (C_x + C_o) = 33.5 ps
+* C_x and C_o of the drawn core from benches/cx.sp on its extracted netlist (make cx; code 63,
+* the p side's switches on): C_x = 85.8 fF at tt (78.5 ss_cold, 108.4 ff_hot), C_o = 89.3 fF of
+* cells, wiring and R_m (82.8, 109.2) plus the bench's 0.5 pF.
+*   on side, tt: b1 = R_L (C_x + C_o) + R_x C_x = 33.8 + 0.9 = 34.6 ps,
+*                b2 = R_L R_x C_x C_o = 2.5e-23 s^2; poles tau1 = 33.9 ps, tau2 = 0.7 ps
+*   R_x = 0 (single stage): tau = R_L (C_x + C_o) = 33.8 ps
 *   With the bench's 0.5 pF the dominant pole stays at R_L (C_x + C_o) whatever R_x is; R_x buys
 *   isolation of the MSB switching nodes, not a shorter pole.
-* Rules: MSB-to-LSB timing difference R_x C_x = 0.3 .. 1.0 ps <= 2 ps (R_x <= 2 ps / C_x = 20 ohm);
-*   X-drop systematic DNL ~ 512 R_x / R_out,u = 512 x 10 / 32 Mohm = 1.6e-4 LSB <= 0.03 LSB
-*   (R_out,u >= 32 Mohm: make unit, least of tt, ss_cold, ff_hot).
-* Not measured: the layout's real wiring (the core is not drawn yet).
+* Rules: MSB-to-LSB timing difference R_x C_x = 0.8 .. 1.1 ps <= 2 ps (R_x <= 2 ps / 108 fF =
+*   18 ohm); X-drop systematic DNL ~ 512 R_x / R_out,u = 512 x 10 / 27.6 Mohm = 1.9e-4 LSB
+*   <= 0.03 LSB (R_out,u >= 27.6 Mohm: unit bench, least over the corners and crossings).
+* So R_x stays at 10 ohm.
 
 .subckt dac_resnet xp xn outp outn vss
 XRXP xp outp sky130_fd_pr__res_generic_po w=10 l=0.98 r=5.24

@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+"""The netlist that signoff simulates for the drawn core, from Magic's extraction.
+
+    python3 scripts/core_netlist.py EXTRACTED SCHEMATIC OUT
+
+Heads: Magic extracts each res_generic_po with its body's w and l and no head, and the kit's model
+has none either (its r defaults to 0). The schematic carries the heads through r=, sized from the
+licons that the layout draws. Every res_generic_po of EXTRACTED gets the r= of the schematic's
+resistor with the same w and l.
+
+Fingers: Magic gives every finger its own device. The unit sources (gate vbp) keep theirs, so each
+draws its own mismatch; the fingers of every other device that share all four nets and L are
+merged into one device of their summed width, junction areas and perimeters, with nf the finger
+count, as LVS merges them. Dummies, whose four terminals are one net, are dropped. A dc run of the
+core then takes about 9 s instead of 23 s (dc bench, tt), with every wiring capacitor kept.
+
+OUT is EXTRACTED with these changes. A resistor with no schematic match, a schematic resistor
+without r=, a count that differs, or a device line it cannot read exits non-zero.
+"""
+import re
+import sys
+
+MODEL = "sky130_fd_pr__res_generic_po"
+KEEP_GATE = "vbp"        # the unit sources: one device a finger
+
+
+class HeadError(Exception):
+    pass
+
+
+def params(line):
+    return {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*([^\s]+)", line)}
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
+
+
+def number(text, where):
+    """A SPICE number, with its scale suffix (3.9k, 1.2meg, 45f)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise HeadError(f"{where}: not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def schematic_heads(path):
+    """[(w, l, r text, instance)] of every res_generic_po in the schematic."""
+    found = []
+    with open(path) as f:
+        for no, line in enumerate(f, 1):
+            if line.lstrip().startswith("*") or MODEL not in line:
+                continue
+            p = params(line)
+            where = f"{path}:{no}"
+            if "r" not in p:
+                raise HeadError(f"{where}: {line.split()[0]} has no r= (its heads)")
+            found.append((number(p["w"], where), number(p["l"], where), p["r"], line.split()[0]))
+    if not found:
+        raise HeadError(f"{path}: no {MODEL} in the schematic")
+    return found
+
+
+def add_heads(lines, heads, where="extracted"):
+    """LINES with r= added to each res_generic_po; HeadError unless every one matches."""
+    out, count = [], 0
+    for no, line in enumerate(lines, 1):
+        if MODEL in line and not line.lstrip().startswith("*"):
+            p = params(line)
+            if "r" in p:
+                raise HeadError(f"{where}:{no}: already has r=")
+            w, l = number(p.get("w", "nan"), where), number(p.get("l", "nan"), where)
+            match = [h for h in heads if abs(h[0] - w) < 1e-3 and abs(h[1] - l) < 1e-3]
+            if not match:
+                raise HeadError(f"{where}:{no}: no schematic resistor with w={w:g} l={l:g}")
+            r = match[0][2]
+            print(f"core_netlist: {line.split()[0]} w={w:g} l={l:g} r={r} (as {match[0][3]})")
+            line = line.rstrip("\n") + f" r={r}\n"
+            count += 1
+        out.append(line)
+    if count != len(heads):
+        raise HeadError(f"{where}: {count} {MODEL} extracted, {len(heads)} in the schematic")
+    return out
+
+
+def merge_fingers(lines, where="extracted"):
+    """LINES with parallel MOS fingers merged and shorted dummies dropped (see the module's text)."""
+    out, groups = [], {}
+    dropped = merged = 0
+    for no, line in enumerate(lines, 1):
+        words = line.split()
+        if not (words and words[0][0] in "Xx" and len(words) > 5 and "fet_" in words[5]):
+            out.append(line)
+            continue
+        drain, gate, source, body, model = words[1:6]
+        p = params(line)
+        try:
+            geometry = {k: number(p[k], f"{where}:{no}") for k in ("w", "l", "ad", "as", "pd", "ps")}
+        except KeyError as e:
+            raise HeadError(f"{where}:{no}: {words[0]} has no {e.args[0]}=")
+        if drain == gate == source == body:
+            dropped += 1
+            continue
+        if gate == KEEP_GATE:
+            out.append(line)
+            continue
+        key = (model, geometry["l"], gate, body, tuple(sorted((drain, source))))
+        if key not in groups:
+            groups[key] = {"name": words[0], "drain": drain, "source": source, "fingers": []}
+            out.append(key)
+        group = groups[key]
+        if drain != group["drain"]:
+            geometry["ad"], geometry["as"] = geometry["as"], geometry["ad"]
+            geometry["pd"], geometry["ps"] = geometry["ps"], geometry["pd"]
+        group["fingers"].append(geometry)
+    result = []
+    for item in out:
+        if not isinstance(item, tuple):
+            result.append(item)
+            continue
+        model, length, gate, body, _ = item
+        group = groups[item]
+        total = {k: sum(f[k] for f in group["fingers"]) for k in ("w", "ad", "as", "pd", "ps")}
+        merged += len(group["fingers"]) - 1
+        result.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} "
+                      f"ad={total['ad']:.6g} pd={total['pd']:.6g} as={total['as']:.6g} "
+                      f"ps={total['ps']:.6g} w={total['w']:.6g} l={length:g} "
+                      f"nf={len(group['fingers'])}\n")
+    print(f"core_netlist: {merged} fingers merged into {len(groups)} devices, {dropped} dummies dropped")
+    return result
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: core_netlist.py EXTRACTED SCHEMATIC OUT", file=sys.stderr)
+        return 2
+    extracted, schematic, out = argv
+    try:
+        heads = schematic_heads(schematic)
+        with open(extracted) as f:
+            lines = f.readlines()
+        result = merge_fingers(add_heads(lines, heads, extracted), extracted)
+    except (HeadError, OSError) as e:
+        print(f"core_netlist.py: {e}", file=sys.stderr)
+        return 1
+    with open(out, "w") as f:
+        f.write(f"* generated by scripts/core_netlist.py from {extracted}: heads added, fingers "
+                "merged, dummies dropped\n")
+        f.writelines(result)
+    print(f"core_netlist: wrote {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
