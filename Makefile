@@ -8,7 +8,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 TONE_DIR := build/signoff/dac.sim.tone/spec/tone/tt
 
-.PHONY: all deps logic layout extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings clean
+.PHONY: all deps logic layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings clean
 
 all: logic extract
 
@@ -29,6 +29,8 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 layout:
 	mkdir -p build/layout
 	$(LAYOUT_PYTHON) layout/dac_core.py
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/png.py
 extract: layout
 	$(SIGNOFF) extract layout/extract.toml dac_core
 	$(PYTHON) scripts/core_netlist.py build/extracted/dac_core.spice ip/dac_resnet.sp build/layout/dac_core.spice

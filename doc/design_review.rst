@@ -1,60 +1,175 @@
-Design review: cases that held for the plan
-===========================================
+Design review
+=============
 
-Cases raised by a second reading of the plan and the specification. Each was run on the
-shortest bench that shows it; each held for the plan as written. All three belong to parts not
-built yet, so each stands as a rule in the part's description and a row on ``signoff/pending``.
-The answers to the plan's first review (R1-R14) are in ``doc/review.md``. Figures are
-schematic, from the runs named.
+This table holds every finding of the design reviews: the plan's first review (R1-R14), its
+second review (S1-S3), and the review of the first whole circuit (T1-T5). For each you get the
+case that fails, how serious it is, what was done, and the test or run that shows it handled.
+Severity is *high* where a binding row would fail or a run would be void, *medium* where a budget
+or margin is eaten but no row fails, and *low* where a figure is only reported wrongly or a
+condition is left unstated.
 
-S1. Input hold at da/db
------------------------
+Sign-off figures are from ``signoff run signoff/dac.toml`` and ``signoff run signoff/core.toml``
+on commit 1c5e44a (the drawn core, extracted). Characterisation figures are from the make targets
+named, and the crossings from ``doc/crossings.md``.
 
-*Case.* The logic's input budget said only when da/db must be valid (1.0 ns after clk_div rises
-at its pin), not how long the old word stays. A baseband register on clk_div may change da/db
-about 0.1 ns after that edge, before the logic's own flip-flops are clocked behind their clock
-tree. A plain ``set_input_delay 1.0`` also sets the minimum, so timing analysis would report
-hold slack that is not there, and a bench that moves data at 1.0 ns would not see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 35 30
 
-*Run.* ``signoff sim benches/char.toml logic_tr --corner tt,ff_hot --at tdata=0``: the
-synthesised logic as kit transistors, with da/db changing as clk_div rises at its pin.
-
-*Result.* 0 code errors at tt and ff_hot. That netlist has no clock tree yet, so the case stands
-for the routed logic.
-
-*Rule.* da/db may change from 0 ns after clk_div rises at its pin. The flow's SDC states
-``set_input_delay -max 1.0`` and ``-min 0.0`` on da/db against clk_div, with a propagated clock
-(``rtl/dac_logic.sv`` header; pending row ``flow-input-hold``).
-
-S2. avdd drop between dac_bias and the arrays
----------------------------------------------
-
-*Case.* The reference sources sit in dac_bias and the unit sources in dac_core, sharing vbp.
-Any avdd difference between the two blocks moves every unit's V_SG, and with it full scale; the
-plan bounded only the spread among unit sources. A capacitance-only extraction cannot show it.
-
-*Run.* ``signoff sim benches/char.toml avdd_drop --corner tt``: both arrays' avdd 1 mV below
-dac_bias's.
-
-*Result.* Full scale moves by -0.62 % per mV (the plan's estimate: 0.57 % per mV). Against a
-full-scale budget that already sums to 2.7 %, 0.5 mV alone takes it past the 3 % limit.
-
-*Rule.* The core layout feeds dac_bias from the core's avdd mesh, and its script fails when the
-reference sources' avdd differs from the unit sources' mean by more than 0.4 mV (pending row
-``core-layout-avdd-bias``).
-
-S3. avdd spread in the DNL budget
----------------------------------
-
-*Case.* The plan's 1 mV of avdd spread across unit sources was counted in INL only. At the
-major carries (31 to 32: t1; 47 to 48: t2) a 16-unit cell turns on as the 15 binary units turn
-off, so a drop between them appears whole as DNL, and the plan's 3-sigma DNL sum then reaches
-0.34 LSB against the 0.3 LSB limit.
-
-*Run.* The same bench, with dac_array1 (t1, t2) 1 mV below dac_array2 and dac_bias.
-
-*Result.* DNL at 31 to 32 and 47 to 48 moves by 0.097 LSB per mV.
-
-*Rule.* The DNL budget carries 0.05 LSB for avdd drop and gradient together. The layout script
-prints each cell's mean avdd drop and fails when a major carry (15 to 16, 31 to 32, 47 to 48)
-exceeds its share (pending row ``core-layout-avdd-carries``).
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Shown by
+   * - R1
+     - Switch headroom counted bottom-up: at ss_cold, codes 0 and 63, the common node sits at
+       V_SG,sw of about 1 V and source and cascode fall out of saturation.
+     - high
+     - Top-down stack: the on switch's gate at vgl = vss, pfet_01v8_lvt switches in the cell's
+       avdd well, source L 0.8 um, a short wide cascode, and a cascode bias that sets the
+       sources' V_SD (ip/dac_cell.sp, ip/dac_bias.sp).
+     - ``make margins`` (schematic): least margin 106 mV (source, ss_cold), 114 mV (on switch,
+       ff_hot); crossings: 32 mV at fs 1.71 V 85 C (X cells' on switch, 22 mV over 8 samples).
+   * - R2
+     - A gate crossing at mid-swing turns both switches off and dumps the common node's charge.
+     - high
+     - One-stage drivers skewed towards their nfet, so the gates cross near vss (ip/rt_drv.sp).
+     - ``make lane`` on the extracted core: crossing 0.10 V (tt), 0.09 (ss_cold), 0.15
+       (ff_hot); step bench ``cn_excursion_mv`` 69 / 74 / 78 mV (tt / ss_cold / ff_hot).
+   * - R3
+     - R_x raises the X cells' drains: systematic DNL 512 R_x / R_out,u at the major carries.
+     - medium
+     - Unit R_out of 27.6 Mohm or more; R_x = 10 ohm, so the term is 1.9e-4 LSB.
+     - ``make unit`` and the crossings (least R_out 27.6 Mohm, fs 1.71 V 85 C); dc bench
+       ``dnl_lsb``.
+   * - R4
+     - Reset stopped the clock that had to reset the logic.
+     - high
+     - Asynchronous clear in the logic, released through two flip-flops on clk_div; rst_n
+       synchronised to ck in dac_retime; every lane 0 in reset.
+     - Step bench ``code_errors`` 0 at every corner from the first word after reset;
+       tests/test_logic_rtl.py (Icarus, clock stopped in reset).
+   * - R5
+     - A fixed 6.35 mV LSB collides with the resistor corners (R_m 91-111 ohm).
+     - high
+     - LSB_run from the run's own holds; INL, DNL and full scale from currents.
+     - tests/test_step.py and tests/test_inl.py (a +5 % gain passes, a missing unit fails).
+   * - R6
+     - Two of the planned faults could not be caught (t1/t2 swap; a unit off its centroid).
+     - medium
+     - Faults chosen that the short benches see; the layout fault (one t1 drain strip off xp) is
+       built.
+     - signoff/core.toml ``[[fault]]``: LVS fails on it. The circuit and logic faults are on
+       ``signoff/pending``.
+   * - R7
+     - The settling budget ignored the capacitances the switch sizes bring.
+     - high
+     - lvt switches 3 um a unit, one driver stage, R_x = 10 ohm; C_x 86 fF and C_o 89 fF plus
+       0.5 pF on the extracted core (``make cx``, tt).
+     - Step bench on the extracted core: settle_ps 342.4 (tt), 393.2 (ss_cold), 308.4
+       (ff_hot); 385.7 at the worst crossing (schematic).
+   * - R8
+     - The SFDR budget did not close once every term was summed at one bin.
+     - medium
+     - Allocation summed in amplitude (architecture, section 5); the tone's own error is held
+       by the error spur row (T4).
+     - Tone bench on the extracted core: sfdr_db 46.05 / 46.05 / 46.04, error_spur_dbc -59.1 /
+       -60.5 / -56.6 (tt / ss_cold / ff_hot).
+   * - R9
+     - A model of currents and two poles alone reads about 46 dB while transistors read less.
+     - medium
+     - The model is to carry per-lane delays and per-cell-size glitches.
+     - Not built yet (``model`` on ``signoff/pending``).
+   * - R10
+     - avdd drop across the array is invisible to a capacitance-only extraction.
+     - high
+     - avdd on a met3/met4 mesh; layout/dac_core.py computes every unit's drop from its own
+       stripe widths and lengths and fails past the two rules of S2 and S3.
+     - ``make layout``: worst unit drop 0.164 mV at full scale, cell means 0.116-0.127 mV;
+       tests/test_layout.py.
+   * - R11
+     - About 12 long transients would take CI to an hour.
+     - medium
+     - Short step record, KLU, time-step caps, and the extracted core's fingers merged where LVS
+       merges them (scripts/core_netlist.py): a dc run on the extracted core in 9 s, not 23 s.
+     - README: the bench minutes and the time of the CI run.
+   * - R12
+     - full_scale could not see the reference's mismatch.
+     - high
+     - Reference of 8 unit sources at unit density; 16 samples a corner.
+     - dc bench ``fs_error_pct`` on the extracted core: worst 1.53 % (ss_cold, -40 C).
+   * - R13
+     - ss was never judged hot, where V_dsat is largest.
+     - high
+     - The dc rows run every corner at -40 and 85 C; the crossings add ss 1.71 V 85 C.
+     - dc bench at both temperature ends; crossings table (ss_hot_low).
+   * - R14
+     - DNL statistics taken per carry, while the row judges the worst of 3 carries x 16 samples.
+     - high
+     - sigma_u 1.03-1.09 % (W 16 um, L 0.8 um; A_VT measured 5.7-6.0 mV um).
+     - ``make mismatch``; dc bench ``dnl_lsb`` on the extracted core: worst 0.170 LSB.
+   * - S1
+     - da/db may change 0.1 ns after clk_div rises, before the logic's own clock tree; a plain
+       set_input_delay 1.0 hides the hold.
+     - medium
+     - Rule for the flow's SDC: ``set_input_delay -max 1.0 -min 0.0`` on da/db, propagated clock.
+     - ``logic_tr --at tdata=0``: 0 errors at tt and ff_hot without a clock tree; the flow is on
+       ``signoff/pending`` (``flow-input-hold``).
+   * - S2
+     - avdd difference between dac_bias and the arrays moves full scale by -0.62 % a mV.
+     - high
+     - dac_bias takes avdd from the core's mesh at the bias tap; the layout script fails when
+       the tap's drop differs from the unit sources' mean by more than 0.4 mV.
+     - ``make layout``: 0.118 mV; tests/test_layout.py (both signs fail past the rule).
+   * - S3
+     - avdd spread between the cells that change at a major carry appears whole as DNL
+       (0.097 LSB a mV).
+     - medium
+     - Common-centroid placement under the mesh; the layout script fails when a carry's drop
+       difference exceeds its 0.05 LSB share.
+     - ``make layout``: 0.0002 LSB at 15 to 16, under 0.0001 at 31 to 32 and 47 to 48.
+   * - T1
+     - The dc bench read margins through ``@m`` device names, which the extracted core renumbers:
+       every dc run on it would be void.
+     - high
+     - Margins moved to benches/margins.sp (``make margins``, run with ``--schematic``); the dc
+       deck reads nets and zero-volt sources only; the step deck probes the extracted net names
+       (xa1_xt1_c).
+     - dc and step benches on the extracted core at every corner (the sign-off run above).
+   * - T2
+     - Poly contact heads (152 ohm a licon in Magic's table) are in neither the model nor the
+       extraction: R_m would read about 128 ohm, and the X cells' on switch lost margin at ff,
+       85 C, res high.
+     - high
+     - R_m and R_x bodies shortened so body plus heads is 100 ohm and 10 ohm; the heads go in
+       through r= (ip/dac_resnet.sp), checked against the drawn licon count by
+       layout/dac_core.py; scripts/core_netlist.py writes the same r= into the netlist that
+       signoff simulates. R_x stays 10 ohm from the extracted C_x and C_o (R_x C_x 0.8-1.1 ps).
+     - ``make layout`` (resistor check); tests/test_core_netlist.py; margins bench at ff, 85 C,
+       res and cap high: X cells' on switch 81.6-91.7 mV over 16 samples.
+   * - T3
+     - The NMOS that set vbc was in triode at 11 of 14 corners; vbc hung on a weak, badly
+       matched PMOS diode, and the stack margin fell to 25-32 mV at fs, 85 C.
+     - medium
+     - A replica stack sets vbc: a unit-like source in triode at the units' gate voltage, a
+       3.3 kohm poly resistor and one unit cascode as diode, over a weak-inversion NMOS sink
+       that stays saturated at every corner. The clamp diode stays: without it sf, -40 C still
+       finds a false operating point.
+     - ``make margins`` at tt, ss_cold, ff_hot, sf and fs (doc/crossings.md): the sink 16 mV or
+       more; the fs 85 C margin is the X cells' on switch, which the bias cannot move.
+       ``make startup``: vbp, vbc and full scale within 1 % by 1045 ns (ss_cold) and 1022 ns
+       (ff_hot) after the start of a 1 us avdd ramp.
+   * - T4
+     - The tone's SFDR sits at the quantisation limit (46.06 dB), so it cannot see what the
+       layout costs the circuit's own linearity.
+     - medium
+     - The tone's post also prints ``error_spur_dbc`` (output less the ideal held record, fitted
+       for offset, gain and 8 taps); the project's own row ``error_spur`` holds it at -50 dBc or
+       less at every corner. The model's part is not built yet.
+     - tests/test_error_spur.py; tone bench, schematic against extracted, in the README.
+   * - T5
+     - Input conditions were shown only with ideal bench edges and an ideal reference sink.
+     - low
+     - The datasheet is to state the clock's swing and edge rate and iref's compliance, each
+       with its run.
+     - Not built yet (``datasheet`` on ``signoff/pending``).

@@ -17,80 +17,100 @@ Every block is transistors on the kit's models; nothing is trimmed.
  iref ◄─ 507.9 uA ─ dac_bias ─ vbp, vbc ─► dac_array1: t1, t2 (2 x 16 units) ──► xp, xn ─┐
                                         └► dac_array2: t0 (16), b3..b0 (8,4,2,1) ─► outp, outn
                     dac_resnet: xp ─ R_x 10 ohm ─ outp ─ R_m 100 ohm ─ vss   (and the n side)
-                    dac_core = dac_array1 + dac_array2 + dac_resnet (the part to be drawn)
+                    dac_core = dac_array1 + dac_array2 + dac_resnet: drawn, 102.3 x 87.0 um
 ```
+
+The core is drawn by one klayout.db script (layout/dac_core.py): the 63 unit sources as separate
+devices in a 9 x 7 common-centroid array with a ring of dummies under an avdd mesh, and below it
+the row of cascodes and switch pairs beside the X and output rails, with R_x and R_m in
+res_generic_po. Its picture is doc/layout_dac_core.png. Every row of the whole DAC simulates the
+core's extracted netlist.
 
 ## Results
 
-From the CI run of 2026-12-21 on commit 57a19ff (`bash .ci/run` on a clean clone, pinned to two
-cores with taskset: `signoff run signoff/dac.toml`, verdict SIGNOFF OPEN, every failure on
-`signoff/pending`). Every figure is
-**schematic**: all blocks as transistors on the kit's combined models, with junction areas and
-estimated wire loads; no block is drawn or extracted yet, and there is no model yet. Worst over
-the row's corners (tt; ss_cold: ss, 1.71 V, -40 C; ff_hot: ff, 1.89 V, 85 C) and, where the row has
-them, both temperature ends and 16 fixed-seed mismatch samples.
+From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` on commit 1c5e44a (this
+machine, 7 workers): dac SIGNOFF OPEN, every failure on `signoff/pending`; core SIGNOFF PASS.
+*Extracted* means the drawn core's extracted netlist (Magic, capacitance only, with the poly
+contact heads; scripts/core_netlist.py) with every other block as transistors; *schematic* means
+every block as transistors with no layout. Worst over the row's corners (tt; ss_cold: ss, 1.71 V,
+-40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res and cap low) and, where the row has them,
+both temperature ends and 16 fixed-seed mismatch samples.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
-| function_tt: step pattern, words read wrong | 0 | 0 | tt | schematic |
-| function: the same at every corner | 0 | 0 | tt, ss_cold, ff_hot | schematic |
-| sfdr: 31/128 fs at 1 GS/s (binding on the extracted core) | >= 36 dB | 45.98 dB | tt (ss_cold 46.12, ff_hot 46.05) | schematic |
-| inl (binding on the extracted core) | <= 0.5 LSB | 0.119 LSB | ff_hot, -40 C, sample 1 | schematic |
-| dnl (binding on the extracted core) | <= 0.3 LSB | 0.148 LSB | ff_hot, -40 C, sample 5 | schematic |
-| settling to 0.5 LSB from the retiming edge (binding on the extracted core) | <= 600 ps | 376.4 ps | ss_cold (tt 323.3, ff_hot 282.2) | schematic |
-| full_scale error | <= 3 % | 1.46 % | ff_hot, -40 C, sample 15 | schematic |
-| power at 1 GS/s | <= 30 mW | 11.17 mW | tt | schematic |
-| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 45.99 dB | tt | schematic |
+| function_tt, function: step pattern, words read wrong | 0 | 0 | tt, ss_cold, ff_hot | extracted |
+| sfdr: 31/128 fs at 1 GS/s | >= 36 dB | 46.04 dB | ff_hot (tt 46.05, ss_cold 46.05) | extracted |
+| error_spur (own row): output less the fitted ideal record | <= -50 dBc | -56.6 dBc | ff_hot (tt -59.1, ss_cold -60.5) | extracted |
+| inl | <= 0.5 LSB | 0.129 LSB | ff_hot, -40 C, sample 6 | extracted |
+| dnl | <= 0.3 LSB | 0.170 LSB | ff_hot, -40 C, sample 16 | extracted |
+| core_dnl (signoff/core.toml) | <= 0.3 LSB | 0.170 LSB | tt, -40 C, sample 16 | extracted |
+| settling to 0.5 LSB from the retiming edge | <= 600 ps | 393.2 ps | ss_cold (tt 342.4, ff_hot 308.4) | extracted |
+| full_scale error | <= 3 % | 1.53 % | ss_cold, -40 C, sample 15 | extracted |
+| power at 1 GS/s | <= 30 mW | 11.26 mW | tt | extracted |
+| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.01 dB | tt | extracted |
+| dac_core DRC (Magic full rules, KLayout deck), LVS | 0 errors, match | 0, match | | drawn |
+| dac_core area; wiring capacitance | | 8855 um^2; 1766 fF | | drawn |
 | model_agreement | <= 2 dB | not measured | | no model yet |
 | logic_bench, logic_reset | 0 | not measured | | not built yet |
 | logic_routed, logic_setup, logic_hold | 0, >= 0 ns | not measured | | no flow yet |
 
+The same benches on the schematic (`signoff sim ... --schematic`, same commit) read: SFDR 46.05 /
+45.97 / 46.04 dB, error spur -60.2 / -58.7 / -58.4 dBc, settle_ps 311.1 / 360.5 / 275.4, INL
+0.128 / 0.127 / 0.129 LSB, DNL 0.126 / 0.129 / 0.127 LSB, full scale 1.55 / 1.48 / 1.64 % (tt /
+ss_cold / ff_hot). The drawing adds 16-21 fF to C_x and 20-26 fF to C_o (benches/cx.sp), which
+costs about 31 ps of settling. signoff/core.toml runs its sampled row at the typical corner only;
+the dnl row of signoff/dac.toml holds the same extracted netlist to 0.3 LSB at every corner.
+
 The held quantised record alone reads 46.06 dB (tests/test_sfdr.py), so the tone's SFDR is at
-the quantisation limit; its spectrum at tt is doc/tone_spectrum_tt.png (drawn by
-scripts/spectrum_png.py from that run's tt record; `make tone` draws the same). Run times in that
-CI run (2 cores, two runs at a time), with each bench's `minutes` as signoff/dac.toml now sets
-them from it: tone 3 runs of 108-200 s (7 min), tone_fast 1 of 77 s (3), step 3 of 209-224 s (8),
-dc 96 of 2-3 s (2). Whole CI: 754 s.
+the quantisation limit, and the error spur is the figure that shows the circuit's own
+linearity. The spectrum at tt is doc/tone_spectrum_tt.png (scripts/spectrum_png.py on that run's
+tt record). The corners' crossings are in doc/crossings.md, every review finding with its run in
+doc/design_review.rst.
 
 ## Two commands
 
 On a fresh machine with the tools below, from a clone of this repository:
 
-    make tone     # the main job: 1 GS/s tone at typical on transistors; prints sfdr_db and
-                  # power_mw, writes build/tone_spectrum_tt.png (about 4 minutes)
+    make tone     # the main job: 1 GS/s tone at typical on transistors with the extracted core;
+                  # prints sfdr_db, error_spur_dbc and power_mw, writes build/tone_spectrum_tt.png
+                  # (about 4 minutes)
     make check    # the tests: unit tests, then `signoff run` on every configuration in signoff/
 
-Both install the Python packages the project imports (requirements.txt) and build the logic
-netlist from source first. CI runs `bash .ci/run`, which checks the tools, installs what the
+Both install the Python packages the project imports (requirements.txt), build the logic
+netlist and draw and extract the core (`make extract`) from source first. CI runs `bash .ci/run`, which checks the tools, installs what the
 project uses, builds, runs `make check` and prints `signoff/pending`.
 
 ## Tools
 
 The project needs, where the machine has them: `signoff` (the sign-off command; its last line is
 the verdict, and only `SIGNOFF PASS` is signed off: `SIGNOFF OPEN` means every failure is on
-`signoff/pending`), ngspice, Yosys with read_slang, OpenROAD (write_cdl), Icarus Verilog, Python 3
-with numpy, matplotlib and pytest, and the sky130A kit under `$PDK_ROOT`.
+`signoff/pending`), ngspice, Magic and Netgen (signoff's DRC, LVS and extraction), Yosys with
+read_slang, OpenROAD (write_cdl), Icarus Verilog, Python 3 with numpy, matplotlib, pytest and
+klayout, and the sky130A kit under `$PDK_ROOT`.
 
 ## What is here
 
 | path | what |
 |---|---|
 | `ip/` | the blocks, one subcircuit a file: `dac_bias`, `dac_cell` (one current cell), `dac_array1`, `dac_array2`, `dac_resnet`, `dac_core`, `dac_retime` and its parts `rt_*`, `dac_top` (wiring) |
+| `layout/` | `dac_core.py` (the drawn core, its avdd drop rules and resistor check; `make layout`), `extract.toml` (for `make extract`), `png.py` (`make layout-png`) |
 | `rtl/` | `dac_logic.sv` and its synthesis: `synth.tcl` (Yosys, sky130_fd_sc_hd), `cdl.tcl` (OpenROAD write_cdl), `netlist.py` (the SPICE netlist benches simulate) |
-| `benches/` | ngspice decks: `tone`, `tone_fast`, `step`, `dc` (the sign-off benches), `mismatch`, `unit`, `lane`, `logic_tr` (characterisation, `benches/char.toml`); `*_words.inc/.txt` are generated by `scripts/patterns.py` |
-| `scripts/` | `sfdr.py`, `inl.py`, `step.py` (measurements; `wavefile.py` reads their wrdata files), `patterns.py` (stimuli), `spectrum_png.py` |
-| `signoff/` | `dac.toml` (the configuration), `dac.limits.toml` (copy of the locked limits), `pending` |
-| `tests/` | unit tests of the measurements, the stimuli and the RTL; `cases/` holds their inputs |
-| `doc/` | `failures.md`, `review.md` (R1-R14), `design_review.rst` (S1-S3), plots |
+| `benches/` | ngspice decks: `tone`, `tone_fast`, `step`, `dc` (the sign-off benches), `mismatch`, `unit`, `lane`, `margins`, `startup`, `cx`, `avdd_drop`, `logic_tr` (characterisation, `benches/char.toml`, with the crossing corners); `*_words.inc/.txt` are generated by `scripts/patterns.py` |
+| `scripts/` | `sfdr.py` (SFDR and error spur), `inl.py`, `step.py` (measurements; `wavefile.py` reads their files), `patterns.py` (stimuli), `core_netlist.py` (the extracted core's netlist), `spectrum_png.py` |
+| `signoff/` | `dac.toml` (the whole DAC), `core.toml` (the drawn core, kind analog, with the layout fault), the locked limits' copies, `pending` |
+| `tests/` | unit tests of the measurements, the stimuli, the layout script's checks and the RTL; `cases/` holds their inputs, `faults/` the planted faults |
+| `doc/` | `design_review.rst` (every review finding), `crossings.md`, `failures.md`, plots |
 
-Characterisation runs (results in doc/review.md and the blocks' comments):
-`make mismatch` (A_VT, A_beta of pfet_01v8), `make unit` (a unit cell's R_out and margins at three
-corners), `make lane` (the retime lanes on their real cells: delays, skew, crossing),
+Characterisation runs (results in doc/crossings.md, doc/design_review.rst and the blocks'
+comments): `make mismatch` (A_VT, A_beta of pfet_01v8), `make unit` (a unit cell's R_out),
+`make margins` (every stack's saturation margin, schematic), `make lane` (the retime lanes on
+the extracted core's gate lines: delays, skew, crossing), `make cx` (C_x and C_o), `make startup`
+(bias start-up from an avdd ramp), `make crossings` (all of these at the crossing corners),
 `make logic-tr` (the synthesised logic as transistors; `CORNER=ff_hot` etc.).
 
 ## Status
 
-Built: every block as first-cut transistors at schematic level, the logic that runs them, the
-sign-off benches, the measurement scripts with tests, CI. Not built yet (all on
-`signoff/pending`): the drawn and extracted core, the real-number model, the logic's
-self-checking bench and OpenROAD flow, the planted faults, the datasheet.
+Built: every block as transistors, the drawn and extracted core (DRC and LVS clean), the logic
+that runs the lanes, the sign-off benches, the measurement scripts with tests, the layout fault,
+CI. Not built yet (all on `signoff/pending`): the real-number model, the logic's self-checking
+bench and OpenROAD flow, the circuit and logic faults, the datasheet and the return-to-zero mode.
