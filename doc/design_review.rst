@@ -67,7 +67,7 @@ named, and the crossings from ``doc/crossings.md``.
      - lvt switches 3 um a unit, one driver stage, R_x = 10 ohm; C_x 86 fF and C_o 89 fF plus
        0.5 pF on the extracted core (``make cx``, tt).
      - Step bench on the extracted core: settle_ps 342.4 (tt), 393.2 (ss_cold), 308.4
-       (ff_hot); 385.7 at the worst crossing (schematic).
+       (ff_hot); 414.7 ps at the worst crossing, ss 1.71 V 85 C with res and cap low.
    * - R8
      - The SFDR budget did not close once every term was summed at one bin.
      - medium
