@@ -24,7 +24,7 @@ MODEL = "sky130_fd_pr__res_generic_po"
 KEEP_GATE = "vbp"        # the unit sources: one device a finger
 
 
-class HeadError(Exception):
+class NetlistError(Exception):
     pass
 
 
@@ -40,7 +40,7 @@ def number(text, where):
     """A SPICE number, with its scale suffix (3.9k, 1.2meg, 45f)."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
     if not match:
-        raise HeadError(f"{where}: not a number: {text}")
+        raise NetlistError(f"{where}: not a number: {text}")
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
@@ -54,32 +54,32 @@ def schematic_heads(path):
             p = params(line)
             where = f"{path}:{no}"
             if "r" not in p:
-                raise HeadError(f"{where}: {line.split()[0]} has no r= (its heads)")
+                raise NetlistError(f"{where}: {line.split()[0]} has no r= (its heads)")
             found.append((number(p["w"], where), number(p["l"], where), p["r"], line.split()[0]))
     if not found:
-        raise HeadError(f"{path}: no {MODEL} in the schematic")
+        raise NetlistError(f"{path}: no {MODEL} in the schematic")
     return found
 
 
 def add_heads(lines, heads, where="extracted"):
-    """LINES with r= added to each res_generic_po; HeadError unless every one matches."""
+    """LINES with r= added to each res_generic_po; NetlistError unless every one matches."""
     out, count = [], 0
     for no, line in enumerate(lines, 1):
         if MODEL in line and not line.lstrip().startswith("*"):
             p = params(line)
             if "r" in p:
-                raise HeadError(f"{where}:{no}: already has r=")
+                raise NetlistError(f"{where}:{no}: already has r=")
             w, l = number(p.get("w", "nan"), where), number(p.get("l", "nan"), where)
             match = [h for h in heads if abs(h[0] - w) < 1e-3 and abs(h[1] - l) < 1e-3]
             if not match:
-                raise HeadError(f"{where}:{no}: no schematic resistor with w={w:g} l={l:g}")
+                raise NetlistError(f"{where}:{no}: no schematic resistor with w={w:g} l={l:g}")
             r = match[0][2]
             print(f"core_netlist: {line.split()[0]} w={w:g} l={l:g} r={r} (as {match[0][3]})")
             line = line.rstrip("\n") + f" r={r}\n"
             count += 1
         out.append(line)
     if count != len(heads):
-        raise HeadError(f"{where}: {count} {MODEL} extracted, {len(heads)} in the schematic")
+        raise NetlistError(f"{where}: {count} {MODEL} extracted, {len(heads)} in the schematic")
     return out
 
 
@@ -97,7 +97,7 @@ def merge_fingers(lines, where="extracted"):
         try:
             geometry = {k: number(p[k], f"{where}:{no}") for k in ("w", "l", "ad", "as", "pd", "ps")}
         except KeyError as e:
-            raise HeadError(f"{where}:{no}: {words[0]} has no {e.args[0]}=")
+            raise NetlistError(f"{where}:{no}: {words[0]} has no {e.args[0]}=")
         if drain == gate == source == body:
             dropped += 1
             continue
@@ -141,7 +141,7 @@ def main(argv=None):
         with open(extracted) as f:
             lines = f.readlines()
         result = merge_fingers(add_heads(lines, heads, extracted), extracted)
-    except (HeadError, OSError) as e:
+    except (NetlistError, OSError) as e:
         print(f"core_netlist.py: {e}", file=sys.stderr)
         return 1
     with open(out, "w") as f:

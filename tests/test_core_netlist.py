@@ -109,5 +109,5 @@ def test_scale_suffixes_read():
     assert module.number("1.5meg", "t") == 1.5e6
     assert abs(module.number("45f", "t") - 45e-15) < 1e-27
     assert module.number("2.32", "t") == 2.32
-    with pytest.raises(module.HeadError):
+    with pytest.raises(module.NetlistError):
         module.number("3.9x", "t")
