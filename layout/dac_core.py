@@ -76,7 +76,7 @@ class Drawing:
 
 SD = 0.29          # source/drain strip: licon 0.17 with 0.06 to the gate on each side
 ENDCAP = 0.13      # poly past diffusion
-GATE_BAR = 0.62         # gate bar below or above the fingers: poly with one row of licons
+GATE_BAR = 0.62    # gate bar below or above the fingers: poly with one row of licons
 
 
 def pmos(d, x0, y0, wf, l, nf, lvt=False, gate="bottom", cell=None):
@@ -102,9 +102,9 @@ def pmos(d, x0, y0, wf, l, nf, lvt=False, gate="bottom", cell=None):
     for i in range(nf):
         xg = x0 + SD + i * pitch
         d.box("poly", xg, y0 - ENDCAP, xg + l, y0 + wf + ENDCAP, cell)
+    if lvt:
+        d.box("lvtn", g1 - 0.18, y0 - 0.18, g2 + 0.18, y0 + wf + 0.18, cell)
     if gate is None:
-        if lvt:
-            d.box("lvtn", g1 - 0.18, y0 - 0.18, g2 + 0.18, y0 + wf + 0.18, cell)
         return {"sd": sd, "gate": None, "box": (x0, y0, x_end, y0 + wf)}
     if gate == "bottom":
         by1, by2 = y0 - ENDCAP - GATE_BAR, y0 - ENDCAP
@@ -121,8 +121,6 @@ def pmos(d, x0, y0, wf, l, nf, lvt=False, gate="bottom", cell=None):
     d.box("li", gx1, by1 + 0.08, gx2, by2 - 0.08, cell)
     d.cuts("mcon", gx1 + 0.06, by1 + 0.13, gx2 - 0.06, by2 - 0.13, 0.17, 0.19, cell)
     d.box("met1", gx1, by1 + 0.05, gx2, by2 - 0.05, cell)
-    if lvt:
-        d.box("lvtn", g1 - 0.18, y0 - 0.18, g2 + 0.18, y0 + wf + 0.18, cell)
     return {"sd": sd, "gate": (gx1, by1 + 0.05, gx2, by2 - 0.05), "box": (x0, y0, x_end, y0 + wf)}
 
 
