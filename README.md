@@ -67,6 +67,11 @@ linearity. The spectrum at tt is doc/tone_spectrum_tt.png (scripts/spectrum_png.
 tt record). The corners' crossings are in doc/crossings.md, every review finding with its run in
 doc/design_review.rst.
 
+CI (`bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with taskset, commit
+f7ce20b) read the same figures and took 945 s in all: tests 15 s, signoff/core.toml 3 min (DRC,
+LVS, 32 dc runs of 6-14 s, the layout fault), signoff/dac.toml 12.4 min (96 dc runs of 4-11 s,
+step 74-82 s, tone 98-127 s, tone_fast 79 s each).
+
 ## Two commands
 
 On a fresh machine with the tools below, from a clone of this repository:
