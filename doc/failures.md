@@ -78,6 +78,15 @@ made by the bench named beside it with `signoff sim` at the corner named.
   lanes 0, 4, 5 and 6 resized on the extracted lines, with a larger wp/wn in lanes 5 and 6, whose
   falling crossing at a few mV had slid 9 ps late at ss_cold (2.55 ps at tt, 4.53 ss_cold, 1.08
   ff_hot).
+- **A dc run on the extracted core took 23 s, 10 times the schematic's** (dc bench, tt, one
+  sample; 96 runs a configuration would have taken CI well past its 30 minutes). Cause: Magic
+  gives every finger its own device (454 against 28), and each of the 64 operating points starts
+  from scratch with gmin stepping. A DC sweep of the code, each point starting from the last, ran
+  in 5 s by hand but not under signoff, whose HSPICE-compatible mode (ngbehavior hsa) restarts
+  every sweep point with gmin stepping; a transient with stepped codes left the bias nodes
+  0.03-0.12 LSB from their operating points. Fix: scripts/core_netlist.py merges the fingers of
+  each cascode and switch (LVS merges them too) and drops the shorted dummies, while every unit
+  source keeps a device a finger: 9 s a run, every wiring capacitor kept.
 
 ## Logic
 
