@@ -1,6 +1,4 @@
-# drumroll-dac: build, benches and tests.
-#   make tone    the main job: 1 GS/s tone at typical on transistors, SFDR, power, spectrum PNG
-#   make check   unit tests, then signoff on every configuration in signoff/
+# drumroll-dac: build, benches and tests
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -76,7 +74,7 @@ crossings: logic extract
 
 # --- tests and sign-off ---
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 # every configuration in signoff/ (the locked *.limits.toml are included by them, not run)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -87,7 +85,7 @@ check: test logic extract
 tone: deps logic extract
 	$(SIGNOFF) sim -j 1 signoff/dac.toml tone --corner tt
 	$(PYTHON) scripts/spectrum_png.py $(TONE_DIR)/tone.dat --period 1e-9 --samples 128 --bin 31 \
-	  --out build/tone_spectrum_tt.png --title "tone, tt, schematic: 31/128 fs at 1 GS/s"
+	  --out build/tone_spectrum_tt.png --title "tone, tt, extracted core: 31/128 fs at 1 GS/s"
 	@echo "spectrum: build/tone_spectrum_tt.png"
 
 clean:

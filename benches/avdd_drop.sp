@@ -1,18 +1,11 @@
-avdd_drop: full scale and carry DNL against an avdd step between the bias block and the arrays
-* Shows what a supply drop that the C-only extraction cannot see does to the static figures:
-*   case A  both arrays' avdd 1 mV below dac_bias's avdd (the reference sources see avdd, the
-*           unit sources 1 mV less): full-scale shift, fs_shift_pct_per_mv
-*   case B  dac_array1 (t1, t2) 1 mV below dac_array2 (t0, b3..b0) and dac_bias: the major carries
-*           31->32 (t1 on, 15 binary units off) and 47->48, dnl_shift_lsb_per_mv
-* Currents into the p side are read by zero-volt sources at both p feeds (array1 through R_x,
-* array2 directly); LSB = (I_p(63) - I_p(0))/63 of each case. Gates at the drivers' static levels.
-* Run: signoff sim benches/char.toml avdd_drop --corner tt
+avdd_drop: full scale and carry DNL against an avdd step
 .include ip/dac_cell.sp
 .include ip/dac_array1.sp
 .include ip/dac_array2.sp
 .include ip/dac_resnet.sp
 
 .param dva=0 dv1=0
+* supply, reference and bias block
 vavdd avdd 0 {vdd}
 * the arrays' supplies: offsets from the bias block's avdd, set per case by alter
 va1 avdd a1vdd 0
@@ -20,6 +13,7 @@ va2 avdd a2vdd 0
 iref iref 0 507.9u
 rref iref 0 10meg
 xbias avdd 0 iref vbp vbc 0 dac_bias
+* the arrays and the network, loaded by 100 ohm a side
 xa1 a1vdd vbp vbc g1p g1n g2p g2n xp1 xn dac_array1
 xa2 a2vdd vbp vbc g0p g0n g3p g3n g4p g4n g5p g5n g6p g6n op2 outn dac_array2
 * p-side feeds, read by zero-volt sources
@@ -28,6 +22,7 @@ vo2 op2 outp 0
 xrn xp xn outp outn 0 dac_resnet
 rlp outp 0 100
 rln outn 0 100
+* gates at the drivers' static levels through 50 ohm
 vg0p s0p 0 {vdd}
 rg0p s0p g0p 50
 vg0n s0n 0 0

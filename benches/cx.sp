@@ -1,11 +1,5 @@
-cx: node capacitances of X and of the output in the core, AC at 100 MHz
-* dac_bias biases the core (code 63: every p switch on, every n switch off); each of xp, xn, outp
-* and outn is held at its level (X and out on the p side at 0.22 and 0.2 V, the n side at 0 V) by
-* a source that carries 1 V of AC in turn, so imag(I)/(2 pi f) is the node's capacitance: the
-* cells' drains with their switches on (p) or off (n), and with benches/char.toml the drawn
-* wiring and resistors of the extracted core (--schematic: the devices alone). R_x and R_m carry
-* only a real current here. The bench's 0.5 pF comes on top of C_o.
-* Run: signoff sim benches/char.toml cx --corner tt (make cx runs three corners)
+cx: node capacitances of X and the output
+* supply, reference and bias block
 vavdd avdd 0 {vdd}
 iref iref 0 507.9u
 rref iref 0 10meg
@@ -27,12 +21,13 @@ vg6p g6p 0 0
 vg6n g6n 0 {vdd}
 xcore avdd 0 vbp vbc g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n xp xn outp outn
 + dac_core
-* drains held at their levels (on side 0.2 V, off side 0 V), AC on each in turn
+* hold the drains at their levels, 1 V of AC on each in turn
 vxp xp 0 dc 0.22 ac 1
 vxn xn 0 dc 0.0
 vop outp 0 dc 0.2
 von outn 0 dc 0.0
 .control
+* read imag(I)/(2 pi f) of each node at 100 MHz
 ac lin 1 100meg 100meg
 let cxp = abs(imag(i(vxp)))/(2*pi*1e8)*1e15
 alter @vxp[acmag] = 0
@@ -47,6 +42,7 @@ alter @vop[acmag] = 0
 alter @von[acmag] = 1
 ac lin 1 100meg 100meg
 let con = abs(imag(i(von)))/(2*pi*1e8)*1e15
+* print in fF
 echo "cx_on_ff = $&ac1.cxp"
 echo "cx_off_ff = $&ac2.cxn"
 echo "co_cells_on_ff = $&ac3.cop"

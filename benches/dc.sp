@@ -1,28 +1,10 @@
-* dc: static transfer of the DAC, 64 operating points (codes 0..63)
-*
-* Circuit: dac_bias + dac_core as in dac_top (vgl = vss). The outside world: I_ref = 507.9 uA out
-* of iref (a current source with 10 Mohm beside it); each output side loaded with 100 ohm || 0.5 pF
-* to vss; the 14 switch gates held at the drivers' static levels (lane bit 1: gp = 0 V, gn = vdd;
-* bit 0: the reverse) through 50 ohm. Decode: t0 = d5|d4, t1 = d5, t2 = d5&d4, b3..b0 = d3..d0.
-*
-* Currents, read by zero-volt sources (never from voltages over R_m, which moves +-10% with the
-* corner and mismatches p against n):
-*   t      the core's avdd feed: every cell's current, T(k) = I_p(k) + I_n(k)
-*   ivss   the core's vss pin: the two R_m currents, G_p V_p + G_n V_n
-*   ilp, iln  the bench loads' currents
-* With vp, vn the output voltages, scripts/inl.py (the bench's post) solves G_p, G_n (least
-* squares over the 64 codes), so I_p(k) = G_p V_p(k) + ilp(k) is the current into the p side (R_m
-* and load), checks I_p + I_n against T, and prints inl_lsb, dnl_lsb (worst |INL|, |DNL| of either
-* side, end-point line, LSB_run = (I(63) - I(0))/63 of the run's own currents) and fs_error_pct =
-* |I_p(63) - 4 mA| / 4 mA x 100. The record is written to dc.dat in the run folder.
-* The deck reads nets and zero-volt sources only, never a device (@m...): the extracted core's
-* devices are renumbered, and a missing name would void every run. The stacks' saturation margins
-* are in benches/margins.sp (schematic only).
-* Run: signoff sim signoff/dac.toml dc --corner tt [--samples 16] [--at temp=-40]
+* dc: static transfer, codes 0 to 63
 
-* dac_bias is a listed cell in signoff/dac.toml, which drops this copy; signoff/core.toml uses it
+* bias block: signoff/dac.toml drops this copy, signoff/core.toml uses it
 .include ip/dac_bias.sp
 
+* supply, with the core's avdd and vss currents read by zero-volt sources
+* Read currents only, never a device (@m): the extracted core renumbers its devices.
 vavdd avdd 0 {vdd}
 vtc avdd avdd_c 0
 vvss vss_c 0 0
@@ -30,9 +12,10 @@ vvss vss_c 0 0
 iref iref 0 507.9u
 rref iref 0 10meg
 xbias avdd 0 iref vbp vbc 0 dac_bias
+* the core
 xcore avdd_c vss_c vbp vbc g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n
 + xp xn outp outn dac_core
-* bench loads, 100 ohm || 0.5 pF a side
+* bench loads, 100 ohm || 0.5 pF a side, currents read
 vlp outp lp 0
 rlp lp 0 100
 clp outp 0 0.5p
@@ -97,6 +80,7 @@ let gn = 0
 * the supply, for the gates' high level: one operating point at code 0 (the netlist's levels)
 op
 let vhi[0] = v(avdd)
+* set the gates for code k, then solve
 while k < 64
   let d5 = floor(k/32)
   let d4 = floor(k/16) - 2*floor(k/32)
@@ -129,6 +113,7 @@ while k < 64
   let vn[k] = v(outn)
   let k = k + 1
 end
+* write the record
 print kk t ivss ilp iln vp vn > dc.dat
 .endc
 .end

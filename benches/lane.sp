@@ -1,33 +1,6 @@
-* lane: dac_retime alone, every lane driving its real cell (dac_core, biased by dac_bias)
-*
-* The outside world: clkp/clkn 1 GHz, 0 to vdd, 50 ps edges, each through 50 ohm; rst_n through
-* 1 kohm with 100 ps edges, low until 5.3 ns; the lane words from 14 sky130_fd_sc_hd__dfrtp_1
-* flip-flops clocked by clk_div and cleared by rst_n, as the logic launches them (their D inputs
-* from PWL sources with 50 ps edges through 1 kohm, on their own supply so that dvdd is dac_retime's
-* alone). clk_div carries those 14 clock pins and 75 fF of pin and route (100 fF in all).
-* Each lane drives its real cell: dac_core (with benches/char.toml, the drawn core's extracted
-* netlist: the cells t0..b0 with their gate lines, and the resistor network) biased by dac_bias
-* from 507.9 uA drawn out of iref, each output loaded by the bench's 100 ohm || 0.5 pF, on its own
-* avdd; dac_retime adds 10 fF of route to each gate line. A 16-unit line is ~13 fF with its
-* switches on and ~86 fF with them off (the cell's own figures) plus 11-18 fF of drawn wiring.
-*
-* Timeline (pin edges E at whole ns): reset until 5.3 ns, synchroniser edges at 6 and 7 ns, first
-* clk_div rise after 8 ns (E0 of word 0). Word k is launched at 8 + 2k ns + d; A_k plays at
-* 10 + 2k ns, B_k at 11 + 2k ns. Words 0-4: A = all 0, B = all 1 (every lane toggles on every
-* edge: delays, skew, crossings, power); words 5-9: mixed lane words (B changes every word, so the
-* B latch's race is exercised), checked sample by sample.
-*
-* Prints: laneK_delay_ps (pin edge to the gate crossing, mean of a 0->1 at 15 ns and a 1->0 at
-* 16 ns), skew_ps (worst lane minus best, worst of the two transitions), laneK_cross_v (gate
-* crossing above vss, worst of the two), cross_v_worst, rx_delay_ps, tgff_cq_ps, drv_delay_ps
-* (lane 0, worst of the two), clk_div_d_ps, mux_hold_ps (select move after the retiming edge at
-* the pins, worst of sel and selb after an even and an odd edge), mux_hold_ck_ps (the same after
-* the flip-flops' own ck), dvdd_power_mw (words 2-4, every lane toggling), cnode_mv (largest
-* excursion of the switch pair's common node c of t0 and t1 over the two transitions, from its
-* level just before), reset_lanes_zero, lane_errors (samples 0-19 read at E + 0.6 ns).
+* lane: retiming lanes on their real cells
 
-* dac_retime, dac_bias and dac_core are the configuration's cells (benches/char.toml), given by name
-
+* supplies and reference: dvdd for dac_retime alone, dvl for the launching flip-flops
 Vdd dvdd 0 {vdd}
 Vdl dvl 0 {vdd}
 Vav avdd 0 {vdd}
@@ -42,10 +15,11 @@ Rcn cns clkn 50
 Vrs rss 0 PWL(0 0 5.3n 0 5.4n {vdd})
 Rrs rss rst_n 1k
 
+* the lanes
 xdut dvdd 0 clkp clkn rst_n clk_div a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6
 + g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n dac_retime
 
-* clk_div: pin and route (the 14 flip-flops below add their clock pins)
+* clk_div pin and route
 Ccd clk_div 0 75f
 
 * the logic's launching flip-flops, clocked by clk_div
@@ -79,7 +53,7 @@ Cwb4 b4 0 10f
 Cwb5 b5 0 10f
 Cwb6 b6 0 10f
 
-* lane words (lane bits), changed at 7 + 2k ns, between clk_div rises
+* lane words, changed at 7 + 2k ns between clk_div rises
 Vda0 da0 0 PWL(0 0 17n 0 17.05n {vdd} 23n {vdd} 23.05n 0)
 Vda1 da1 0 PWL(0 0 19n 0 19.05n {vdd} 25n {vdd} 25.05n 0)
 Vda2 da2 0 PWL(0 0 17n 0 17.05n {vdd} 19n {vdd} 19.05n 0 21n 0 21.05n {vdd} 25n {vdd} 25.05n 0)
@@ -109,7 +83,7 @@ Rib4 db4 ib4 1k
 Rib5 db5 ib5 1k
 Rib6 db6 ib6 1k
 
-* the cells: t0 t1 t2 16 u, b3 8 u, b2 4 u, b1 2 u, b0 1 u
+* the cells they drive, biased, with the bench load
 xbias avdd 0 iref vbp vbc 0 dac_bias
 xcore avdd 0 vbp vbc g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n xp xn outp outn
 + dac_core
@@ -347,8 +321,7 @@ while i lt 3
 end
 let reset_lanes_zero = bad eq 0
 
-* --- lane data, samples 0-19 (pin edges 10..29 ns), read at E + 0.6 ns: a lane reads 1 when
-* gn above vdd/2 and gp below, 0 when the reverse; anything else is an error
+* --- lane data, samples 0-19, read at E + 0.6 ns against the expected bits
 compose e0 values 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 0 1 0 0
 compose e1 values 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0 1 0 0 0
 compose e2 values 0 1 0 1 0 1 0 1 0 1 1 0 0 1 1 0 1 0 0 0

@@ -1,31 +1,12 @@
-drumroll-dac logic_tr: the synthesised dac_logic as the kit's transistors at 500 MHz
-* Run: signoff sim benches/char.toml logic_tr --corner tt   (make logic-tr; also ss_cold, ff_hot)
-* dac_logic comes from build/logic/dac_logic.sp (make logic); its sky130_fd_sc_hd cells from the kit.
-*
-* Clock: 500 MHz, 0 to dvdd, 50 ps edges through 50 ohm; rising 50% points at
-*   t_e(n) = 1 ns + n * 2 ns.
-* Reset: rst_n low from t = 0 (clears every flip-flop, no edge needed), released at 6 ns, between
-*   edges 2 and 3. The lanes leave reset at edge 4 and load the first word at edge 5.
-* Data: word n is set tdata = 0.3 ns after edge n (100 ps edges through 200 ohm, a logic driver's
-*   impedance): da = n mod 64 counts up, db = 63 - (n mod 64) counts down, so each bit is a square
-*   wave of 2^(i+1) words. Edges 5..68 register words 4..67: all 64 codes on both words.
-* Load: 5 fF on each lane output (the retime block's input, estimate).
-*
-* Figures:
-*   code_errors   wrong lane bits over edges 5..68 (14 bits x 64 words), sampled 0.1 ns before the
-*                 next edge against the decode of the word on the pins (t0 = k>=16, t1 = k>=32,
-*                 t2 = k>=48, b3..b0 = bits 3..0 of k)
-*   reset_errors  lane bits not 0 at the samples of edges 0..4 and at 0.5 ns (in reset or just out)
-*   tcq_max_ps    worst clock-to-output delay over every lane transition, clk pin 50% to lane 50%
-*   tcq_min_ps    least of the same (for the retime block's hold budget)
-*   dvdd_mw       average dvdd power over edges 5..69 (logic and its 5 fF loads)
+logic_tr: the synthesised logic as transistors at 500 MHz
 
+* timing: clock period, data delay after each edge, first edge
+* Run --at tdata=0 for the earliest data change that the input timing allows (hold).
 .param per = 2n
-* when the data's 50% edge follows the clock's: 0.3 ns in the budget; --at tdata=0 runs the
-* earliest change the input timing allows (the word moves as the clock rises at the pin)
 .param tdata = 0.3n
 .param t0 = 1n
 
+* supplies
 vdvdd dvdd 0 {vdd}
 vvss vss 0 0
 
@@ -64,6 +45,7 @@ rdb3 db3_s db3 200
 rdb4 db4_s db4 200
 rdb5 db5_s db5 200
 
+* the logic
 xdut dvdd vss clk rst_n da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
 + a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 dac_logic
 

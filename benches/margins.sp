@@ -1,13 +1,14 @@
-* margins: saturation margins of the cell stacks and the bias block at codes 0 and 63
+* margins: saturation margins of the stacks at codes 0 and 63
 
-* Device names (@m...) exist only in the schematic, so this bench runs with --schematic and stays
-* out of signoff/dac.toml.
+* Run with --schematic: the device names (@m) exist only in the schematic.
 
+* supply, reference and bias block
 vavdd avdd 0 {vdd}
 vtb avdd avdd_b 0
 iref iref 0 507.9u
 rref iref 0 10meg
 xbias avdd_b 0 iref vbp vbc 0 dac_bias
+* the core
 xcore avdd 0 vbp vbc g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n
 + xp xn outp outn dac_core
 

@@ -1,21 +1,8 @@
-* mismatch: single-device mismatch of sky130_fd_pr__pfet_01v8 at the unit source's length
-*
-* What it measures: A_VT (mV.um) and A_beta (%.um) of the kit's pfet_01v8 at L = 0.8 um, the
-* unit current source's length (ip/dac_cell.sp), and the sigma of one 16-unit source drawn as ONE
-* device of 16x the unit's width, to show that it is the unit's sigma / 4 (sqrt(16)).
-* How: three groups of 200 separate instances (each instance draws its own mismatch; copies made
-* with m= would share one draw, so none is used):
-*   small  W = 4 um,   L = 0.8, nf = 1    (WL = 3.2 um^2)
-*   unit   W = 16 um,  L = 0.8, nf = 1    (WL = 12.8 um^2, the unit source)
-*   cell16 W = 256 um, L = 0.8, nf = 16   (WL = 204.8 um^2, the 16-unit source of t0, t1, t2)
-* Each device sits at V_SD = 0.9 V (saturated), gates at V_SG = 1.2 V and 1.45 V (strong inversion,
-* |V_T| ~ 1.02 V at tt for this L). Square law between the two points:
-*   sqrt(I) = sqrt(beta/2) (V_SG - V_T):  k = (sqrt(I2) - sqrt(I1))/(V2 - V1), beta = 2 k^2,
-*   V_T = V1 - sqrt(I1)/k.
-* sigma over the 200 devices of a group, then A_VT = sigma_VT sqrt(WL), A_beta = sigma_beta/beta sqrt(WL).
-* Run with mismatch on (MC_MM_SWITCH = 1): signoff sim benches/char.toml mismatch --corner tt --samples 1
-* (make mismatch). With mismatch off every sigma prints 0, and mm_on = 0 says so.
+* mismatch: pfet_01v8 mismatch at the unit source's length
 
+* Run with mismatch on (--samples 1). Every device is its own instance: m= would share one draw.
+
+* supply, gate and drain levels
 vdd avdd 0 {vdd}
 vg avdd g 1.2
 vd avdd d 0.9
@@ -59,6 +46,7 @@ x8 d g s s sky130_fd_pr__pfet_01v8 w=256 l=0.8 nf=16 ad=37.12 as=41.76 pd=260.64
 x9 d g s s sky130_fd_pr__pfet_01v8 w=256 l=0.8 nf=16 ad=37.12 as=41.76 pd=260.64 ps=293.22
 .ends
 
+* 200 devices of each size
 xs0 d g avdd p10s
 xs1 d g avdd p10s
 xs2 d g avdd p10s

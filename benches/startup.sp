@@ -1,4 +1,4 @@
-* startup: bias and core from an avdd ramp, reference drawn by an NMOS mirror
+* startup: bias and core from an avdd ramp
 
 * ramp avdd from 0 to its corner value in 1 us
 vavdd avdd 0 PWL(0 0 1u {vdd})

@@ -1,26 +1,10 @@
-* unit: one unit current cell (dac_cell, n = 1) on the real bias block
-*
-* The bias block (dac_bias) takes the reference I_ref = 507.9 uA out of iref (the outside world:
-* a current source with 10 Mohm beside it); vgl = vss as in dac_top. The unit's on switch (gp) is
-* driven to 0 V and the off one (gn) to vdd through 50 ohm, as the drivers hold them. Its drains go
-* to the output levels: dp at 0.2 V (code 63, p side, worst case) and dn at 0.1 V.
-* Figures:
-*   i_u_ua        the unit's current at dp (nominal 63.49 uA)
-*   r_out_mohm    DC output resistance at dp, from two operating points dp = 0.15 V and 0.25 V
-*   v_c_v         the common node c; v_sg_sw_v = V_SG of the on switch (gate at 0 V: = v_c_v)
-*   vsd_src_v     the source's V_SD (avdd - s)
-*   sat_src_mv, sat_cas_mv, sat_sw_mv    V_SD - V_dsat of source, cascode, on switch (dp = 0.25 V)
-*   sat_ref_mv    least V_SD - V_dsat of the bias block's reference source and cascode
-*   sat_rsw_mv, v_c_ref_v   the replica switch's margin and the reference's common node
-*   vbp_v, vbc_v  bias levels; i_bias_ua  the cascode-bias branch current from avdd
-*   c_gate16_on_ff, c_gate16_off_ff   gate capacitance of a 16-unit cell's on and off switch
-*                 lines at 100 MHz (devices only; the arrays add their wire load estimates)
-* Run: signoff sim benches/char.toml unit --corner tt (ss_cold, ff_hot; make unit runs all three).
+* unit: one unit cell on the real bias block
+
 .include ip/dac_cell.sp
 
+* supply, reference and bias block
 vavdd avdd 0 {vdd}
 vss vss 0 0
-* reference current out of iref, with a real source impedance
 iref iref 0 507.9u
 rref iref 0 10meg
 xbias avdd vss iref vbp vbc vss dac_bias
@@ -33,8 +17,7 @@ rgn gnd_ gn 50
 xu avdd vbp vbc gp gn dp dn dac_cell n=1
 vdp dp 0 0.25
 vdn dn 0 0.1
-* a 16-unit cell for the drivers' load: its gate lines' capacitance by a 100 MHz AC probe
-* (gp16 on at 0 V, gn16 off at vdd; the AC source in series with each gate's DC level)
+* a 16-unit cell, its gate lines probed by AC at 100 MHz
 vg16p g16pd 0 0 ac 1
 vg16n g16nd 0 {vdd} ac 0
 xu16 avdd vbp vbc g16pd g16nd d16p d16n dac_cell n=16
@@ -57,8 +40,7 @@ let mm = vector(2)
 let mm[0] = m1
 let mm[1] = m2
 let sat_ref_mv = vecmin(mm)*1e3
-* the replica switch's drain is vbp, not the output: it is in triode where |V_T,sw| < vbp
-* (ff, 85 C), which moves only its own V_SD; printed, not part of sat_ref_mv
+* The replica switch may sit in triode (ff, 85 C), which moves only its own V_SD: print it apart.
 let sat_rsw_mv = (v(xbias.rc) - v(iref) - @m.xbias.xmrw.msky130_fd_pr__pfet_01v8_lvt[vdsat])*1e3
 let v_c_ref_v = v(xbias.rc)
 let vbp_v = v(vbp)

@@ -1,15 +1,10 @@
-* dac_bias: cascoded PMOS bias mirror for the current cells
+* dac_bias: cascoded PMOS bias mirror
 
 .subckt dac_bias avdd vss iref vbp vbc vgl
 
 * reference stack: 8 unit sources, 8 unit cascodes, replica on-switch
-* The sources' gates are the bottom of the stack (iref), a low-voltage cascode diode: tied to the
-* cascode's drain instead, the gates would sit near vbp while the replica switch below needs about
-* 1 V at its source, and the stack could not conduct.
-* The replica switch is 8.75 units wide, not 8: its drain sits at vbp, 0.3-0.5 V above a unit
-* switch's, so it needs a larger V_SG for the same current, which took 23 mV of the reference
-* cascode's margin at ss, 85 C. Its size sets only that cascode's drain, since the sources' V_SD
-* follows vbc.
+* The sources' gates take iref, below the replica switch, because tied to the cascode's drain the
+* stack cannot conduct. The replica switch is 8.75 units wide to keep the reference cascode's margin.
 XMRS rs iref avdd avdd sky130_fd_pr__pfet_01v8 w=128 l=0.8 nf=16
 + ad=18.56 as=20.88 pd=132.64 ps=149.22
 XMRC rc vbc rs avdd sky130_fd_pr__pfet_01v8 w=160 l=0.25 nf=16
@@ -18,9 +13,8 @@ XMRW iref vgl rc avdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 nf=8
 + ad=4.06 as=5.075 pd=30.32 ps=37.9
 
 * clamp iref above about -0.7 V
-* Keep it: until the reference stack conducts nothing else bounds iref, and an ideal bench source
-* then finds a false operating point far below vss (sf, -40 C, margins bench without the clamp).
-* Reverse biased in operation.
+* Keep the clamp. Without it an ideal reference source finds a false operating point far below
+* vss before the stack conducts (sf, -40 C).
 XDCL vss iref sky130_fd_pr__diode_pw2nd_05v5 area=4 perim=8
 
 * filter vbp to the arrays: 1.0 kohm, about 2 pF to avdd
@@ -33,20 +27,13 @@ XMB1 nb iref avdd avdd sky130_fd_pr__pfet_01v8 w=16 l=0.8 nf=2
 + ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * sink the unit current out of vbc
-* The sink's drain is vbc itself, 0.10 V at ss and sf, -40 C, so both devices run in weak
-* inversion (W/L 50), where they saturate above about 4 kT/q. Its current still runs 4-12 % below
-* the diode's, most where vbc is lowest, and the resistor below was sized with that in place.
+* Both NMOS run in weak inversion (W/L 50) because vbc falls to 0.10 V at ss and sf, -40 C.
 XMN1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10
 + ad=14.5 as=17.4 pd=102.9 ps=123.48
 XMN2 vbc nb vss vss sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10
 + ad=14.5 as=17.4 pd=102.9 ps=123.48
 
-* set the sources' V_SD: replica source, then a poly resistor, then the replica cascode diode
-* XMSR is a unit source 1.125 times as wide at the units' gate voltage, so it carries I_u in
-* triode at about 0.67 V_ov: its share follows the sources' V_dsat over process and temperature,
-* and the resistor's 0.21 V adds the margin. XMW is one unit cascode (sigma_VT 2.6 mV) at about
-* the units' current, with its source at the units' source level, so vbc = that level - V_SG,cas
-* and each unit source sees the replica's V_SD (sigma 4-7 mV over mismatch samples).
+* set the sources' V_SD: replica source, poly resistor, replica cascode diode
 XMSR sr iref avdd avdd sky130_fd_pr__pfet_01v8 w=18 l=0.8 nf=2
 + ad=2.61 as=5.22 pd=18.58 ps=37.16
 XRSD sr cs sky130_fd_pr__res_generic_po w=0.5 l=30

@@ -1,5 +1,5 @@
-* dac_core: the drawn core: first-stage array (t1, t2 on X), second-stage array (t0, b3..b0 on the
-* output) and the resistor network. Wiring only.
+* dac_core: both arrays and the resistor network
+* Include dac_cell here once for both arrays. A second copy is a fatal ngspice error.
 .include dac_cell.sp
 .include dac_array1.sp
 .include dac_array2.sp

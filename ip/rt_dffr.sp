@@ -1,7 +1,5 @@
-* rt_dffr: transmission-gate master-slave flip-flop with asynchronous clear, for the reset
-* synchroniser. Rising edge of ck; rst high (rstn low) forces q = 0 at once:
-* the master's NAND drives m2 high, the slave's NOR drives q low, and each feedback inverter then
-* holds the node before it, so no node is left floating in reset.
+* rt_dffr: flip-flop with asynchronous clear
+
 .subckt rt_dffr dvdd vss ck ckb d rst rstn q qb
 * master input gate, on while ck is low
 XMmin d ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
@@ -24,7 +22,7 @@ XMr1n q s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMr2n q rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMr1p q s1 rp dvdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
 XMr2p rp rst dvdd dvdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 nf=1
-* slave feedback: qb = not q, back onto s1 while ck is low; qb is also the complementary output
+* slave feedback: qb = not q back onto s1 while ck is low
 XMqbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 XMqbp qb q dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMsfn qb ckb s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1

@@ -1,14 +1,7 @@
-* rt_div2: divide-by-2 of ck with its output stages. An rt_tgff (the lanes' flip-flop) whose d is
-* nor(q, runb): it toggles on every ck rise once the synchroniser has set run, and loads 0 on every
-* edge while runb is high; rst also clears it at once (rst_n low), so clk_div is low, the mux on A
-* and the B latch open all through reset, and clk_div rises d after every even pin edge.
-* Every output is one inverter from the flip-flop's complementary outputs, which switch together:
-*  clk_div  = not qn: the output to the pin and to the logic's 16 flip-flops; designed for 100 fF
-*           (30 fF of logic clock pins and buffers, 70 fF of pin and route), ~35 ps at tt
-*  sel      = not qn: the mux select and B-latch enable of the 7 lanes (~45 fF with wiring), kept
-*           apart from clk_div so that the pin's load does not move the select
-*  selb     = not qp: its complement, switching at the same time
+* rt_div2: divide-by-2 of ck
+
 .subckt rt_div2 dvdd vss ck ckb rst run runb clk_div sel selb
+* toggle flip-flop, cleared by rst
 xf dvdd vss ck ckb d rst qp qn rt_tgff wm=3.5 wt=3.5
 * d = nor(qp, runb)
 XMd1n d qp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
@@ -19,6 +12,7 @@ XMd2p dn runb dvdd dvdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 XMcn clk_div qn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 nf=1
 XMcp clk_div qn dvdd dvdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58 nf=1
 * sel, selb: 3/7.5 um each, ~45 fF in ~30 ps
+* The mux select has its own inverters so that the pin's load does not move it.
 XMsn sel qn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 XMsp sel qn dvdd dvdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58 nf=1
 XMbn selb qp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1

@@ -1,17 +1,5 @@
-// dac_logic: drumroll-dac input logic, clocked by clk_div (500 MHz).
-//
-// Each clk rise registers two decoded words: da (played first) into lane set a, db into b.
-// Lanes per word d[5:0] (offset binary): 0 = t0 = d5|d4, 1 = t1 = d5, 2 = t2 = d5&d4 (the three
-// 16-unit thermometer cells), 3..6 = b3..b0 = d3..d0 (binary cells of 8, 4, 2, 1 units).
-// A lane bit of 1 steers that cell's current to the p side.
-//
-// Reset: rst_n low clears every flip-flop at once, with no clock (the divider that makes clk is
-// held in reset too). Its release passes a two-flop synchroniser on clk, so the lane registers
-// leave reset on the second clk rise after rst_n rises and load the first word on the third.
-// In reset every lane is 0 (code 0: all current to n).
-//
-// Timing: da/db are valid 1.0 ns after clk rises at the pins and may change from 0 ns after it;
-// one decode gate level (at most) stands between the pins and the flip-flops.
+// dac_logic: input decode and lane registers
+
 module dac_logic (
     input  logic       clk,
     input  logic       rst_n,

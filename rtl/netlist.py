@@ -1,24 +1,13 @@
 #!/usr/bin/env python3
-"""dac_logic CDL from OpenROAD's write_cdl -> the SPICE netlist that dac_top instantiates.
-
-    python3 rtl/netlist.py build/logic/dac_logic.cdl KIT.spice build/logic/dac_logic.sp
-
-Bus bits become scalar names (da[3] -> da3), the supply nets dvdd and vss (already joined to every
-cell's VPWR/VPB and VGND/VNB by global_connect) become ports, and the header takes the fixed port
-order. The kit cells that the netlist uses follow it, copied from the kit's SPICE (KIT.spice,
-sky130_fd_sc_hd.spice), with one change: the kit's cell SPICE gives its MOSFETs no junction
-areas, so each gets ad = as = w * 0.28 um and pd = ps = 2 (w + 0.28 um) -- a junction estimate
-with every diffusion counted as contacted and unshared (0.28 um: licon 0.17 um plus its poly and
-diffusion spacing), an upper bound on the cells' drain capacitance.
-Anything unexpected (a missing port, a name clash, a cell that is not the kit's, a supply pin
-left on its own net, a cell missing from the kit's SPICE) stops the build with one line on stderr.
-"""
+"""SPICE netlist of dac_logic from OpenROAD's CDL."""
 import re
 import sys
 
 PORTS = ("dvdd vss clk rst_n da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5 "
          "a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6").split()
-DIFF_UM = 0.28   # junction estimate: contacted, unshared diffusion length beside each gate
+# The kit's cell SPICE has no junction areas: estimate them from a contacted, unshared diffusion
+# beside each gate (an upper bound on the drain capacitance).
+DIFF_UM = 0.28
 FET = re.compile(r"^(X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__\S*fet\S*)\s+w=(\S+)\s+l=(\S+)\s*$")
 BUS = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\[(\d+)\]$")
 
@@ -153,6 +142,7 @@ def main(argv):
     result = convert(*texts)
     with open(argv[3], "w") as fh:
         fh.write(result)
+    sys.stderr.write(f"netlist.py: wrote {argv[3]}\n")
 
 
 if __name__ == "__main__":

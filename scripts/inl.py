@@ -1,31 +1,5 @@
 #!/usr/bin/env python3
-"""Static linearity of the DAC from the dc bench's record (benches/dc.sp writes dc.dat).
-
-The record holds, for each code k = 0..63, the currents read by zero-volt sources and the two
-output voltages:
-    kk    the code
-    t     the core's avdd current, T(k) = I_p(k) + I_n(k)
-    ivss  the core's vss pin current: both matching resistors, G_p V_p + G_n V_n
-    ilp   the p side's bench load current;  iln  the n side's
-    vp    v(outp);  vn  v(outn)
-The conductances G_p, G_n of the two matching resistors are solved by least squares over the
-64 codes (they mismatch and move with the corner; the currents do not depend on knowing them),
-so the current into each side (R_m and load) is
-    I_p(k) = G_p V_p(k) + ilp(k),    I_n(k) = G_n V_n(k) + iln(k),
-and I_p + I_n must equal T within TOL_SUM.
-
-Linearity of a side, end-point line, in LSB of the run itself:
-    LSB = (I(63) - I(0)) / 63
-    INL(k) = (I(k) - I(0)) / LSB - k,    DNL(k) = (I(k) - I(k-1)) / LSB - 1
-The n side is taken as -I_n, which rises with the code. Printed figures (name = number):
-    inl_lsb, dnl_lsb   worst |INL|, |DNL| of either side
-    fs_error_pct       |I_p(63) - I_FS| / I_FS x 100, I_FS = 4 mA nominal
-and, for reading: inl_p_lsb, inl_n_lsb, dnl_p_lsb, dnl_n_lsb, lsb_ua, i_fs_ma, r_mp_ohm, r_mn_ohm.
-
-Anything that keeps the figures from being measured (a missing or unreadable file, a missing
-column, a short, ragged or repeated record, a NaN, currents of the wrong sign, sides that fall
-with the code) ends the script with a non-zero exit and one line on stderr.
-"""
+"""Static linearity of the DAC from the dc bench's record."""
 import argparse
 import math
 import sys
@@ -40,6 +14,10 @@ TOL_FIT = 1e-4   # |G_p V_p + G_n V_n - ivss| / max(ivss)
 
 class RecordError(Exception):
     pass
+
+
+def progress(message):
+    print(f"inl.py: {message}", file=sys.stderr)
 
 
 def read_record(path):
@@ -148,7 +126,11 @@ def main(argv=None):
     p.add_argument("--ifs", type=float, default=4e-3, help="nominal full-scale current, A")
     args = p.parse_args(argv)
     try:
-        figures = measure(read_record(args.record), args.ifs)
+        record = read_record(args.record)
+        progress(f"read {CODES} codes from {args.record}")
+
+        figures = measure(record, args.ifs)
+        progress("solved both matching resistors and both sides' currents")
     except RecordError as e:
         print(f"inl.py: error: {e}", file=sys.stderr)
         return 1

@@ -1,20 +1,5 @@
 #!/usr/bin/env python3
-"""Word patterns of the whole-circuit benches, and the PWL sources that play them.
-
-dac_top takes two 6-bit offset-binary words per clk_div cycle: da plays first, db second. A word
-pair is captured by the logic on a clk_div rise, which follows an even pin clock edge E_m; word A
-is retimed at E_(m+2) and word B at E_(m+3) (architecture section 3). The bench changes its data
-half a word period after the pin edge before that capture edge, so the words are valid from about
-0.3 ns after clk_div rises and hold until the next rise: inside the logic's input budget (valid
-1.0 ns after the clk_div rise, may change from 0 ns after it).
-
-For each bench this writes two files, both generated (edit this script, not them):
-  benches/<bench>_words.inc  the bench's clock, reset and data sources, and its .tran line
-  benches/<bench>_words.txt  the timing and the output codes expected from the first counted word
-
-    python3 scripts/patterns.py            rewrite every bench's files
-    python3 scripts/patterns.py --check    exit 1 if a committed file differs from what it writes
-"""
+"""Word patterns and stimuli of the whole-circuit benches."""
 import argparse
 import math
 import os
@@ -22,26 +7,19 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# Bench timing, in seconds. period: one output word. The pin clock's rising crossing (clkp - clkn)
-# is E_n = (n + 0.5) period. clk_div rises after the even-numbered edges of this list (the reset
-# synchroniser and the divider start it so when rst_n rises at RST_RISE_T); the logic leaves
-# reset two clk_div rises later. The first counted pair is captured after edge 8 and its word A
-# is retimed at edge 10 (step bench, tt: the ramp's code k reads at edge 10 + k).
+# bench timing, in seconds
+# The first counted pair is captured after pin edge 8 and its word A is retimed at edge 10.
 EDGE_RISE = 50e-12        # clock and data edges, 0-100 %
 DATA_EDGE = 100e-12       # data edges of the baseband register driving da/db
 RST_RISE_T = 2.2          # rst_n rises at this many periods
 FIRST_CAPTURE_EDGE = 8    # the pin edge whose clk_div rise captures the first counted pair
 LEAD_IN = 16              # tone: words played before the 128-word record
-# Largest time step of each bench's .tran. The edges set the step wherever anything moves
-# (ngspice's truncation-error control); the cap only fills the flat stretches. Single runs at tt,
-# KLU and these caps against the earlier 5 ps caps: the tone reads sfdr_db 45.977 in 201 s (46.03
-# in 582 s, without KLU), the 1.25 GS/s tone 45.992 (46.02); the step reads settle_ps 323.3 in
-# 137 s (323.5 in 314 s, with KLU).
+# largest time step of each bench's .tran: the edges set the step wherever anything moves
 TMAX = {"tone": 20e-12, "tone_fast": 20e-12, "step": 10e-12}
 
 
 def tone_record(n=128, cycles=31):
-    """code[n] = floor(31.5 + 31.5 sin(2 pi 31 n / 128) + 0.5), n = 0..127 (section 5)."""
+    """code[n] = floor(31.5 + 31.5 sin(2 pi 31 n / 128) + 0.5), n = 0..127."""
     return [int(math.floor(31.5 + 31.5 * math.sin(2 * math.pi * cycles * i / n) + 0.5))
             for i in range(n)]
 
@@ -142,6 +120,10 @@ def render(name):
     return inc, txt
 
 
+def progress(message):
+    print(f"patterns.py: {message}", file=sys.stderr)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--check", action="store_true", help="compare with the committed files")
@@ -152,6 +134,7 @@ def main(argv=None):
         for ext, text in (("inc", inc), ("txt", txt)):
             path = os.path.join(ROOT, "benches", f"{name}_words.{ext}")
             if args.check:
+                progress(f"checking {os.path.relpath(path, ROOT)}")
                 try:
                     with open(path) as f:
                         if f.read() != text:
@@ -161,8 +144,9 @@ def main(argv=None):
             else:
                 with open(path, "w") as f:
                     f.write(text)
+                progress(f"wrote {os.path.relpath(path, ROOT)}")
     if stale:
-        print("patterns: stale or missing: " + ", ".join(stale), file=sys.stderr)
+        print("patterns.py: error: stale or missing: " + ", ".join(stale), file=sys.stderr)
         return 1
     return 0
 

@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""SFDR of a coherent DAC tone record from an ngspice wrdata file.
-
-    python3 scripts/sfdr.py WAVE --period SECONDS --samples 128 --bin 31
-
-WAVE holds two columns, time and v(outp)-v(outn) (ngspice `wrdata FILE v(outp)-v(outn)`).
-The record is the last SAMPLES periods, [t_end - SAMPLES*PERIOD, t_end]. It is resampled to 32
-points a period by linear interpolation (at the middle of each 1/32 of a period, so a held step
-between periods is never sampled on its edge), and transformed with no window. The tone is bin
-BIN of the record; the spurs are bins 1..SAMPLES/2 except BIN (DC and everything above fs/2,
-where the held waveform's images lie, are left out).
-
-    sfdr_db  = 20 log10(|X[BIN]| / max |X[spur]|)
-    spur_bin = the bin of that largest spur
-
-With --codes WORDS (a words file of scripts/patterns.py, the played codes, cyclic with the record's
-length), the circuit's own error is measured too: the ideal held record of the last SAMPLES codes,
-2 code - 63 at the same 32 points a period, is aligned to the output by circular
-cross-correlation, then fitted to it by least squares for offset, gain and a short linear response
-(taps of the aligned record shifted by -2..+5 points, 1/32 of a period apart). The residual is the
-error; its largest bin in 1..SAMPLES/2 other than BIN, against the output's tone:
-
-    error_spur_dbc = 20 log10(max |E[spur]| / |X[BIN]|)
-    error_spur_bin = the bin of that largest error spur
-
-A missing, short, non-monotonic, garbled or non-finite file exits non-zero with one line on stderr.
-"""
+"""SFDR and error spur of a coherent DAC tone record."""
 import argparse
 import math
 import os
@@ -41,6 +16,10 @@ TAPS = range(-2, 6)      # the error fit's linear response, in points around the
 
 class RecordError(Exception):
     """The input cannot give an SFDR."""
+
+
+def progress(message):
+    sys.stderr.write(f"sfdr.py: {message}\n")
 
 
 def read_wave(path):
@@ -153,12 +132,17 @@ def main(argv=None):
     a = arguments(argv)
     try:
         t, v = read_wave(a.wave)
+        progress(f"read {len(t)} points to {t[-1] * 1e9:.1f} ns from {a.wave}")
+
         y = resample(t, v, a.period, a.samples)
         db, worst = sfdr(spectrum(y, a.samples), a.bin)
+        progress(f"spectrum of the last {a.samples} periods, tone in bin {a.bin}")
+
         if a.codes:
             err_db, err_bin = error_spur(y, record_codes(a.codes, a.samples), a.samples, a.bin)
+            progress(f"error fitted against the held codes of {a.codes}")
     except RecordError as e:
-        sys.stderr.write(f"sfdr.py: {e}\n")
+        sys.stderr.write(f"sfdr.py: error: {e}\n")
         return 1
     print(f"sfdr_db = {db:.3f}")
     print(f"spur_bin = {worst}")

@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Spectrum PNG of a coherent DAC tone record, measured as scripts/sfdr.py measures it.
-
-    python3 scripts/spectrum_png.py WAVE --period SECONDS --samples 128 --bin 31 --out FILE.png
-        [--title TEXT]
-
-Plots bins 1..SAMPLES/2 in dBc (relative to the tone), marks the tone and the largest spur,
-and prints the same sfdr_db and spur_bin lines as sfdr.py. Fails as sfdr.py does.
-"""
+"""Spectrum PNG of a coherent DAC tone record."""
 import argparse
 import os
 import sys
@@ -31,8 +24,9 @@ def main(argv=None):
     try:
         db, worst, mag = sfdr.measure(a.wave, a.period, a.samples, a.bin)
     except sfdr.RecordError as e:
-        sys.stderr.write(f"spectrum_png.py: {e}\n")
+        sys.stderr.write(f"spectrum_png.py: error: {e}\n")
         return 1
+    sys.stderr.write(f"spectrum_png.py: measured {a.wave}\n")
 
     import matplotlib
     matplotlib.use("Agg")
@@ -57,6 +51,7 @@ def main(argv=None):
     ax.legend(loc="upper right", fontsize=8)
     fig.tight_layout()
     fig.savefig(a.out)
+    sys.stderr.write(f"spectrum_png.py: wrote {a.out}\n")
     print(f"sfdr_db = {db:.3f}")
     print(f"spur_bin = {worst}")
     return 0

@@ -1,6 +1,4 @@
-"""Reader of the transient benches' ngspice `wrdata` files (written with `set wr_singlescale`):
-a time column, then one column for each vector, whitespace-separated. Also the words files
-of scripts/patterns.py. Used by scripts/sfdr.py and scripts/step.py."""
+"""Readers of wrdata and words files."""
 import math
 
 import numpy as np

@@ -1,4 +1,4 @@
-"""Tests of scripts/core_netlist.py: heads added by w and l, fingers merged, bad input fails."""
+"""Tests of scripts/core_netlist.py"""
 import pathlib
 import subprocess
 import sys

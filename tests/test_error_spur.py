@@ -1,4 +1,4 @@
-"""Tests of the error spur in scripts/sfdr.py (--codes): planted spurs, a linear filter, bad input."""
+"""Tests of the error spur in scripts/sfdr.py"""
 import math
 import pathlib
 import subprocess
@@ -155,4 +155,4 @@ def test_bad_codes_fail(tmp_path, case):
         words_file(path, bad)
     r = run(wave, path)
     assert r.returncode != 0 and r.stdout == ""
-    assert len(r.stderr.strip().splitlines()) == 1
+    assert len([line for line in r.stderr.splitlines() if ": error: " in line]) == 1

@@ -1,5 +1,4 @@
-"""Tests of scripts/inl.py on records with known answers (tests/cases/inl_*.dat, written by
-tests/cases/inl_make.py)."""
+"""Tests of scripts/inl.py"""
 import math
 import os
 import subprocess
@@ -20,6 +19,10 @@ def case(name):
 
 def figures(name):
     return inl.measure(inl.read_record(case(name)))
+
+
+def errors(stderr):
+    return [line for line in stderr.splitlines() if ": error: " in line]
 
 
 def run(path):
@@ -91,7 +94,7 @@ def test_bad_record_exits_nonzero(name, says):
     r = run(case(name))
     assert r.returncode != 0
     assert says in r.stderr
-    assert len(r.stderr.strip().splitlines()) == 1
+    assert len(errors(r.stderr)) == 1
     assert "inl_lsb" not in r.stdout
 
 

@@ -1,4 +1,4 @@
-"""Tests of layout/dac_core.py's own checks: the avdd drop network, its rules, the resistor heads."""
+"""Tests of the layout script's own checks"""
 import importlib.util
 import pathlib
 

@@ -1,4 +1,4 @@
-"""RTL smoke test of rtl/dac_logic.sv in Icarus: decode of all 64 codes on both words, reset."""
+"""RTL test of dac_logic in Icarus"""
 import pathlib
 import re
 import shutil

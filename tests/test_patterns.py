@@ -1,4 +1,4 @@
-"""Tests of scripts/patterns.py: the committed bench stimuli are current, and the words are right."""
+"""Tests of scripts/patterns.py"""
 import math
 import os
 import re

@@ -1,4 +1,4 @@
-"""Tests of scripts/sfdr.py: known answers, worst-of in both orders, images, bad inputs."""
+"""Tests of scripts/sfdr.py"""
 import math
 import pathlib
 import subprocess
@@ -112,7 +112,7 @@ def test_bad_input_fails(name):
     r = run(CASES / name)
     assert r.returncode != 0
     assert r.stdout == ""
-    assert len(r.stderr.strip().splitlines()) == 1
+    assert len([line for line in r.stderr.splitlines() if ": error: " in line]) == 1
 
 
 def test_empty_file_fails(tmp_path):

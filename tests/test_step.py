@@ -1,8 +1,4 @@
-"""Tests of scripts/step.py: code errors and settling from a synthetic step record.
-
-The synthetic DAC: word j's output starts moving at E_j + DELAY and settles with one pole of time
-constant tau, so a full-scale (63 LSB) step enters +-0.5 LSB at DELAY + tau ln(126).
-"""
+"""Tests of scripts/step.py"""
 import math
 import os
 import subprocess
@@ -15,6 +11,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import step  # noqa: E402
 
+# synthetic DAC: word j moves at E_j + DELAY and settles with one pole of time constant tau,
+# so a full-scale step enters +-0.5 LSB at DELAY + tau ln(126)
 PERIOD = 1e-9
 FIRST = 3.5e-9
 DELAY = 200e-12

@@ -1,4 +1,4 @@
-"""scripts/wavefile.py: the wrdata reader under the SFDR and step measurements."""
+"""Tests of scripts/wavefile.py"""
 import sys
 from pathlib import Path
 

@@ -1,18 +1,12 @@
 #!/usr/bin/env python3
-"""Writes the dc-bench records that tests/test_inl.py reads (tests/cases/inl_*.dat), in the
-layout of ngspice's `print kk t ivss ilp iln vp vn > dc.dat` (benches/dc.sp).
-
-Each record is built from chosen side currents I_p(k), I_n(k) on a network like the bench's:
-matching resistors R_mp = 101 ohm, R_mn = 99 ohm (mismatched on purpose) in parallel with the
-bench's 100 ohm loads, so
-    V = I / (1/R_m + 1/100),  ilp = V / 100,  ivss = V_p/R_mp + V_n/R_mn,  t = I_p + I_n.
-Run from the project root: python3 tests/cases/inl_make.py
-"""
+"""Synthetic dc-bench records for tests/test_inl.py."""
 import math
 import os
+import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 IU = 4e-3 / 63          # nominal unit current
+# matching resistors mismatched on purpose, beside the bench's 100 ohm loads
 R_MP, R_MN, R_LOAD = 101.0, 99.0, 100.0
 K = range(64)
 
@@ -38,6 +32,7 @@ def write(name, table, names=("kk", "t", "ivss", "ilp", "iln", "vp", "vn"), edit
         lines = edit(lines)
     with open(os.path.join(HERE, name), "w") as f:
         f.write("\n".join(lines) + "\n")
+    print(f"inl_make.py: wrote {name}", file=sys.stderr)
 
 
 def sides(dp=lambda k: 0.0, dn=lambda k: 0.0, iu=IU, units=lambda k: k):

@@ -1,17 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the committed SFDR test inputs tests/cases/sfdr_*.dat (run from anywhere).
-
-Each file is ngspice wrdata form: time, v(outp)-v(outn), one pair a line.
-  sfdr_quantised.dat  the plan's record code[n] = floor(31.5 + 31.5 sin(2 pi 31 n/128) + 0.5),
-                      n = 0..127, held one period each (1 ns) as (2k - 63) x 3.175 mV, played
-                      cyclically: 16 words of lead-in, then the 128-word record (144 ns in all)
-  sfdr_truncated.dat  the same cut to its first 100 periods (shorter than the record)
-  sfdr_garbled.dat    the same with one value mangled into text
-  sfdr_nan.dat        the same with one value nan
-  sfdr_backwards.dat  the same with two time stamps swapped
-"""
+"""Held tone records for tests/test_sfdr.py."""
 import math
 import os
+import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 T = 1e-9
@@ -37,6 +28,7 @@ def held_lines(words, period=T, edge=1e-3):
 def write(name, lines):
     with open(os.path.join(HERE, name), "w") as fh:
         fh.write("\n".join(lines) + "\n")
+    print(f"sfdr_make_cases.py: wrote {name}", file=sys.stderr)
 
 
 def main():
