@@ -1,4 +1,4 @@
-# drumroll-dac: build, benches and tests
+# drumroll-dac: build, benches, plots and tests
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 TONE_DIR := build/signoff/dac.sim.tone/spec/tone/tt
 
-.PHONY: all deps logic layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings clean
+.PHONY: all deps logic layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings plots step-png network-png clean
 
 all: logic extract
 
@@ -87,6 +87,20 @@ tone: deps logic extract
 	$(PYTHON) scripts/spectrum_png.py $(TONE_DIR)/tone.dat --period 1e-9 --samples 128 --bin 31 \
 	  --out build/tone_spectrum_tt.png --title "tone, tt, extracted core: 31/128 fs at 1 GS/s"
 	@echo "spectrum: build/tone_spectrum_tt.png"
+
+# --- datasheet plots in doc/, each from its own run at tt on the extracted core ---
+STEP_RUN := build/sim-doc-step
+CX_RUN := build/sim-doc-cx
+plots: step-png network-png
+step-png: deps logic extract
+	$(SIGNOFF) sim -j 1 signoff/dac.toml step --corner tt --out $(STEP_RUN)
+	$(PYTHON) scripts/step_png.py $(STEP_RUN)/spec/step/tt/step.dat benches/step_words.txt \
+	  --out doc/step_tt.png \
+	  --title "Full-scale steps, extracted core, tt (signoff sim signoff/dac.toml step --corner tt)"
+network-png: deps logic extract
+	$(SIGNOFF) sim -j 1 benches/char.toml cx --corner tt --out $(CX_RUN)
+	$(PYTHON) scripts/network_png.py $(CX_RUN)/spec/cx/tt/run.log --out doc/network_tt.png \
+	  --title "Output network from its transfer functions (numpy), C_x and C_o of the extracted core at tt (cx bench) with the bench's 0.5 pF"
 
 clean:
 	rm -rf build

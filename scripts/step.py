@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Code errors and full-scale settling of the step bench.
-
-    python3 scripts/step.py WAVE WORDS
-
-WAVE is an ngspice wrdata file written with wr_singlescale: columns time, v(outp)-v(outn) and
-v(clkp)-v(clkn) (the clock at the DAC's pins). WORDS is benches/step_words.txt: its header gives
-the word period and the time of the pin clock edge that retimes the first counted word; then one
-expected code per word period.
-
-Word j is retimed by the pin clock's rising crossing nearest first_edge + j*period (E_j).
-LSB_run = (V63 - V0)/63, where V63 and V0 are the held values at the end of the first hold of 63
-and of the first hold of 0 (a hold is four or more equal words): never a nominal LSB, because the
-matching resistors move with the corner while the currents do not. A held value is the mean over
-the last quarter period before the next retiming edge.
-
-code_errors: word j reads round((v(E_j + 0.9 period) - V0)/LSB_run); each word that reads other
-than its expected code is an error. settle_ps: for the first word of the hold of 0 (63 -> 0) and
-the first word of the last hold of 63 (0 -> 63), the time from its retiming edge to the last
-moment v is outside +-0.5 LSB_run of the hold's final value; the worst of the two is printed, and
-each one too. Exits non-zero with one line on stderr when the input can't be measured.
-"""
+"""Code errors and full-scale settling of the step bench."""
 import argparse
 import math
 import os
@@ -36,6 +16,10 @@ HOLD_MIN = 4         # equal words that make a hold
 
 class MeasureError(Exception):
     pass
+
+
+def progress(message):
+    print(f"step.py: {message}", file=sys.stderr)
 
 
 def read_wave(path):
@@ -134,6 +118,12 @@ def measure(t, vout, vclk, period, first_edge, codes):
         "settle_fall_ps": s_fall * 1e12,
         "settle_rise_ps": s_rise * 1e12,
         "settle_ps": max(s_fall, s_rise) * 1e12,
+        # for plots: retiming edges, the two steps' (first, end) words and their final values
+        "edges": edges,
+        "fall": falls[0],
+        "rise": rises[-1],
+        "final_fall": held(falls[0][1]),
+        "final_rise": held(rises[-1][1]),
     }
 
 
@@ -144,10 +134,15 @@ def main(argv=None):
     args = ap.parse_args(argv)
     try:
         meta, codes = wavefile.read_words(args.words)
+        progress(f"read {len(codes)} expected codes from {args.words}")
+
         t, vout, vclk = read_wave(args.wave)
+        progress(f"read {len(t)} points to {t[-1] * 1e9:.1f} ns from {args.wave}")
+
         r = measure(t, vout, vclk, meta["period"], meta["first_edge"], codes)
+        progress("read every word and timed both full-scale steps")
     except (MeasureError, wavefile.WaveError) as e:
-        print(f"step.py: {e}", file=sys.stderr)
+        print(f"step.py: error: {e}", file=sys.stderr)
         return 1
     print(f"code_errors = {r['code_errors']}")
     print(f"lsb_run_mv = {r['lsb_run_mv']:.4f}")
