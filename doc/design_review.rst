@@ -168,8 +168,11 @@ named, and the crossings from ``doc/crossings.md``.
        less at every corner. The model's part is not built yet.
      - tests/test_error_spur.py; tone bench, schematic against extracted, in the README.
    * - T5
-     - Input conditions were shown only with ideal bench edges and an ideal reference sink.
+     - Input conditions were shown only with ideal bench edges and an ideal reference sink:
+       300 ps clock edges at ss_cold moved settle_ps from 376 to 453 ps (one run, schematic),
+       and iref sits at 0.31 V at ss_cold.
      - low
-     - The datasheet is to state the clock's swing and edge rate and iref's compliance, each
-       with its run.
-     - Not built yet (``datasheet`` on ``signoff/pending``).
+     - The datasheet states the clock's swing and edge rate and iref's compliance, each with
+       its run.
+     - doc/datasheet.md, pin table: unit bench ``vref_v`` 0.313 / 0.494 / 0.668 V (ss_cold /
+       tt / ff_hot); the start-up bench's NMOS mirror reads 3.82 mA full scale at ss_cold.

@@ -153,6 +153,13 @@ made by the bench named beside it with `signoff sim` at the corner named.
   tones queued behind it, one run took over 9. Cause: a 5 ps cap on the time step in every
   transient bench (the edges already set the step where anything moves), and ngspice's default
   dense solver. Fix: KLU for every sign-off run (`[spice] options`), caps of 20 ps for the tones
-  and 10 ps for the step (scripts/patterns.py gives the figures each change moved: sfdr_db 46.03
+  and 10 ps for the step (doc/design.md gives the figures each change moved: sfdr_db 46.03
   to 45.98 at tt, settle_ps 323.5 to 323.3), and `minutes` from a run of `.ci/run` pinned to two
   cores.
+- **`make tone` titled its spectrum "schematic" while the run simulates the extracted core.** Cause:
+  the title was written before the core was drawn, and dac.toml has named the extracted netlist
+  since. Fix: the title says extracted core (Makefile). doc/tone_spectrum_tt.png, drawn from the
+  sign-off run, was already labelled right.
+- **README gave the drawn core as 102.3 x 87.0 um.** The GDS that `make extract` draws measures
+  101.75 x 87.03 um (8855 um^2, the area row's figure). Fix: README and the datasheet use the
+  GDS's bounding box.

@@ -1,0 +1,216 @@
+# drumroll-dac datasheet (first cut)
+
+drumroll-dac is a 6-bit, 1 GS/s current-steering transmit DAC on SKY130 (sky130A, 1.8 V devices),
+delivered as hard IP for the baseband of an ultra-wideband radio. It uses the two-stage topology of
+*Design of a 6-bit 5.4-Gsamples/s CMOS D/A Converter for DS-CDMA UWB transceivers* (Wang, Ha, Choi,
+section II). The two 16-unit thermometer MSB cells drain onto an internal node X on each side, and
+an interstage resistor R_x of 10 ohm carries their current to the output, where the third
+thermometer cell and the binary cells of 8, 4, 2 and 1 units drain directly. Each output has an
+on-chip 100 ohm matching resistor to vss. A full-scale current of 4 mA into that resistor and your
+100 ohm in parallel with 0.5 pF gives 0.4 V peak-to-peak differential.
+
+You supply a 1 GHz differential clock, a reference current and two 6-bit words per 500 MHz cycle,
+and the IP returns a 500 MHz clock (clk_div) on which you launch the words. A full-rate retiming
+stage sets every cell's switches from the pin clock, so the output changes once a clock period.
+Nothing is trimmed. The design guide (doc/design.md) explains the circuit and its benches.
+
+Every figure below is labelled by what was simulated.
+
+| label | what was simulated |
+|---|---|
+| extracted | the drawn core's extracted netlist (Magic, capacitance only, with the resistors' contact heads), with every other block as transistors |
+| schematic | every block as transistors with no layout |
+| drawn | the layout itself (DRC, LVS, area) |
+| model | the real-number model, which is not built yet |
+
+## Pins
+
+| pin | direction | domain | level and conditions |
+|---|---|---|---|
+| avdd | supply | analog | 1.71 to 1.89 V, feeds the bias block and both arrays |
+| dvdd | supply | digital | 1.71 to 1.89 V, feeds the retiming block and the logic |
+| vss | ground | both | 0 V, the return of the matching resistors and of both supplies |
+| clkp, clkn | input | dvdd | 1 GHz differential clock, rail to rail (0 to dvdd). A clock edge E is clkp rising through clkn. See the clock input below. |
+| rst_n | input | dvdd | asynchronous reset, active low, rail to rail |
+| da[5:0] | input | dvdd | first word of each pair, offset binary (code 0 to 63), rail to rail |
+| db[5:0] | input | dvdd | second word of each pair, offset binary, rail to rail |
+| clk_div | output | dvdd | 500 MHz clock for your word register, rail to rail, low in reset. The benches load it with 20 fF. |
+| iref | input, current | avdd | reference current of 507.9 uA (8 unit currents) to be drawn out of the pin. See the reference input below. |
+| outp, outn | output, current | avdd | steered current, 0 to 4 mA a side, into the on-chip 100 ohm and your load |
+
+Code k steers k units (63.49 uA each) to outp and 63 - k units to outn, so
+v(outp) - v(outn) = (2k - 63) I_u R_L with R_L = 50 ohm a side, from -0.2 V at code 0 to +0.2 V at
+code 63.
+
+**Clock input.** Drive clkp and clkn rail to rail with edges of 50 ps (0 to 100 %) through 50 ohm a
+side or less, as every bench does. The receiver is one inverter a side with an input of about
+20 fF. Slower edges cost settling. In the review of the first circuit (design review T5, schematic,
+one run at ss_cold), 300 ps clock edges moved settle_ps from 376 ps to 453 ps.
+
+**Reference input.** Draw 507.9 uA out of iref with a sink that holds its current with the pin as
+low as 0.31 V. The unit bench reads the pin at 0.313 V at ss_cold, 0.494 V at tt and 0.668 V at
+ff_hot (a datasheet run of `signoff sim benches/char.toml unit --corner tt,ss_cold,ff_hot`,
+vref_v, with the bias block as its schematic). A cascoded NMOS sink needs more headroom than
+0.31 V for 508 uA, and even the start-up bench's single NMOS mirror (200/1 um) loses current
+there, so that its full-scale current reads 3.82 mA at ss_cold (doc/crossings.md). Every sign-off
+bench draws the reference with a current source and 10 Mohm beside it.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| avdd, dvdd | 1.71 to 1.89 V (1.8 V typical) |
+| temperature | -40 to 85 C |
+| clock | 1 GHz (1.25 GHz measured at tt only, as a stretch row) |
+| reference | 507.9 uA drawn out of iref |
+| load per side | 100 ohm in parallel with 0.5 pF to vss, beside the on-chip 100 ohm |
+| signed-off corners | tt (tt, 1.8 V, 27 C), ss_cold (ss, 1.71 V, -40 C, res and cap high), ff_hot (ff, 1.89 V, 85 C, res and cap low) |
+
+The static rows (INL, DNL, full scale) also run each corner at both temperature ends with 16
+fixed-seed mismatch samples. The crossings (slow transistors hot, fast transistors at the low
+supply, the passives opposite the transistors, sf and fs) are in doc/crossings.md.
+
+## Timing
+
+| event | timing |
+|---|---|
+| clk_div rise | a delay d after every even clock edge E0, E2, ... (lane bench, clk_div_d_ps, table below) |
+| word capture | the logic registers da and db on the clk_div rise |
+| input window | da and db must be valid 1.0 ns after clk_div rises at the pin, and may change from 0 ns after it |
+| latency | a pair captured after E0 plays da at E2 and db at E3 (da plays first) |
+| output | each word is retimed on its clock edge and settles within the settling figure below |
+| reset | rst_n low clears the logic and the lanes at once (code 0, all current on outn) and holds clk_div low |
+| release | the retiming block frees the divider after two clock edges, and the logic releases its own registers after two clk_div rises, so the third clk_div rise after rst_n rises captures the first pair |
+
+The benches raise rst_n at 2.2 ns, change the first counted pair at 7 ns and capture it on the
+clk_div rise after edge 8 (8.5 ns), so its da plays at edge 10 (10.5 ns).
+
+| corner | clk_div delay d | clock edge to gate crossing, worst lane | lane skew | gate crossing above vss | select move after the edge |
+|---|---|---|---|---|---|
+| tt | 155.4 ps | 144.2 ps | 2.54 ps | 0.104 V | 122.4 ps |
+| ss_cold | 195.3 ps | 180.1 ps | 4.50 ps | 0.091 V | 148.0 ps |
+| ff_hot | 130.0 ps | 122.7 ps | 1.09 ps | 0.151 V | 101.6 ps |
+
+These are datasheet runs of the lane bench on the extracted core
+(`signoff sim benches/char.toml lane --corner tt,ss_cold,ff_hot`: clk_div_d_ps,
+lane_delay_worst_ps, skew_ps, cross_v_worst, mux_hold_ps). They repeat the figures of
+doc/crossings.md, and lane_errors was 0 and reset_lanes_zero 1 at every corner.
+
+## Results
+
+From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` on commit 1c5e44a, except
+where a row names another run. The limits are the specification's, except the error spur's,
+which is the project's own row. The *datasheet runs* named in this document were made for it with
+`signoff sim` on the circuit of commit f2b36fd, which has not changed since 1c5e44a. At tt they
+repeat the sign-off run's tone, step and dc figures exactly.
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| words read wrong, step pattern | 0 | 0 | 0 | 0 | extracted |
+| SFDR, 31/128 fs at 1 GS/s | >= 36 dB | 46.05 dB | 46.05 dB | 46.04 dB | extracted |
+| error spur, output less the fitted ideal record | <= -50 dBc | -59.1 dBc | -60.5 dBc | -56.6 dBc | extracted |
+| INL, worst of 16 samples at -40 and 85 C | <= 0.5 LSB | 0.128 LSB | 0.127 LSB | 0.129 LSB | extracted |
+| DNL, worst of 16 samples at -40 and 85 C | <= 0.3 LSB | 0.170 LSB | 0.168 LSB | 0.170 LSB | extracted |
+| full-scale error, worst of 16 samples at -40 and 85 C | <= 3 % | 1.31 % | 1.53 % | 1.29 % | extracted |
+| settling to 0.5 LSB from the retiming edge | <= 600 ps | 342.4 ps | 393.2 ps | 308.4 ps | extracted |
+| power at 1 GS/s | <= 30 mW | 11.26 mW | | | extracted |
+| SFDR at 1.25 GS/s (stretch) | >= 40 dB | 46.01 dB | | | extracted |
+| model agreement, SFDR of model and transistors | <= 2 dB | not measured yet | | | model |
+| logic bench failures, reset unknowns | 0 | not measured yet | | | logic bench |
+| logic routed, setup and hold slack | 0, >= 0 ns | not measured yet | | | OpenROAD flow |
+
+The same benches on the schematic (`signoff sim ... --schematic`, same commit) read:
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| SFDR | 46.05 dB | 45.97 dB | 46.04 dB | schematic |
+| error spur | -60.2 dBc | -58.7 dBc | -58.4 dBc | schematic |
+| settling | 311.1 ps | 360.5 ps | 275.4 ps | schematic |
+| INL | 0.128 LSB | 0.127 LSB | 0.129 LSB | schematic |
+| DNL | 0.126 LSB | 0.129 LSB | 0.127 LSB | schematic |
+| full-scale error | 1.55 % | 1.48 % | 1.64 % | schematic |
+
+The drawing adds 16-21 fF to C_x and 20-26 fF to C_o, which costs about 31 ps of settling. The held
+quantised record alone reads 46.06 dB, so the tone's SFDR sits at the quantisation limit, and the
+error spur is the figure that shows the circuit's own linearity.
+
+### Power by supply
+
+| supply | tt, 1 GS/s tone | source |
+|---|---|---|
+| avdd | 8.35 mW | extracted |
+| dvdd | 2.91 mW | extracted |
+| total | 11.26 mW | extracted |
+
+From the datasheet run `signoff sim signoff/dac.toml tone --corner tt` (power_avdd_mw 8.3482,
+power_dvdd_mw 2.9093, power_mw 11.258), averaged over the record's 128 words. The same run read
+sfdr_db 46.051 and error_spur_dbc -59.104, as the sign-off run did.
+
+With every lane toggling on every clock edge, the retiming block alone draws more from dvdd than
+the tone's whole dvdd: 3.99 mW at tt, 3.52 mW at ss_cold and 4.60 mW at ff_hot (lane bench,
+dvdd_power_mw, datasheet runs, without the logic).
+
+### Core
+
+| figure | value | source |
+|---|---|---|
+| dac_core size | 101.75 x 87.03 um | drawn |
+| dac_core area | 8855 um^2 | drawn |
+| wiring capacitance | 1766 fF | drawn |
+| DRC (Magic full rules, KLayout deck) | 0 errors | drawn |
+| LVS | match | drawn |
+| C_x, C_o of the core at tt | 85.9 fF, 89.3 fF | extracted |
+
+The size is the bounding box of build/layout/dac_core.gds as `make extract` draws it. The
+capacitances are from the datasheet run `signoff sim benches/char.toml cx --corner tt`. The retiming
+block, the bias block and the logic are not drawn yet and have no area.
+
+## Curves
+
+### Full-scale step
+
+![Full-scale steps at tt, extracted core](step_tt.png)
+
+v(outp) - v(outn) around the 63 to 0 and the 0 to 63 step of the step bench, from the retiming
+edge (red), with the 0.5 LSB band below (extracted core, tt, `signoff sim signoff/dac.toml step
+--corner tt`, a datasheet run: settle_fall_ps 315.2, settle_rise_ps 342.4, LSB_run 6.349 mV).
+Just before the output moves, as the switch gates move, it kicks about 4.5 LSB the wrong way on
+the fall (3.9 LSB on the rise), 130 ps after the retiming edge. The settling figure includes that
+kick. `make step-png` redraws the plot.
+
+### Two-stage network against the single stage
+
+![Output network, two-stage against single-stage](network_tt.png)
+
+The output's response to a current step, for the X cells and the output-node cells with
+R_x = 10 ohm and for the single stage R_x = 0. The curves are computed with numpy from the
+network's transfer functions, not simulated. C_x = 85.86 fF and the core's C_o = 89.28 fF come from
+the cx bench on the extracted core at tt (a datasheet run), the bench's 0.5 pF is added to C_o, and
+R_L = 50 ohm (R_m = 100 ohm in parallel with the 100 ohm load). Note that the bench's 0.5 pF keeps
+the dominant pole at R_L (C_x + C_o), so the split buys isolation of the MSB switching nodes rather
+than a shorter pole sum. `make network-png` redraws the plot.
+
+| case | b1 | b2 | tau1 | tau2 | to 50 % | into 0.5 LSB of full scale |
+|---|---|---|---|---|---|---|
+| X cells, R_x = 10 ohm | 34.62 ps | 25.30 ps^2 | 33.87 ps | 0.747 ps | 24.23 ps | 164.6 ps |
+| output-node cells, R_x = 10 ohm | 34.62 ps | 25.30 ps^2 | 33.87 ps | 0.747 ps | 23.36 ps | 163.7 ps |
+| single stage, R_x = 0 | 33.76 ps | 0 | 33.76 ps | none | 23.40 ps | 163.3 ps |
+
+The poles' frequencies are 1/(2 pi tau): 4.70 GHz and 213 GHz with R_x = 10 ohm, 4.71 GHz for the
+single stage. The X cells trail the output-node cells by 0.87 ps at the 50 % point, which is
+about R_x C_x (0.86 ps).
+
+### Spectrum
+
+![Spectrum of the 1 GS/s tone at tt, extracted core](tone_spectrum_tt.png)
+
+The 31/128 fs tone at 1 GS/s at tt on the extracted core (the tt record of
+`signoff run signoff/dac.toml`, commit 1c5e44a). `make tone` redraws it from a fresh run.
+
+### Not measured yet
+
+| curve | source | status |
+|---|---|---|
+| 1024-sample spectra at every corner | model | not measured yet |
+| INL and DNL histograms over mismatch | model | not measured yet |
+| model against transistors on the same record | model | not measured yet |
