@@ -1,0 +1,229 @@
+// drumroll-dac real-number model
+`timescale 1ps/1fs
+
+module dac_model (
+  input  logic       clk,      // pin clock, 1 GHz; a rising edge is a pin edge E
+  input  logic       rst_n,
+  input  logic [6:0] a,        // lane word played first (from rtl/dac_logic.sv)
+  input  logic [6:0] b,        // lane word played second
+  output logic       clk_div,  // 500 MHz, clocks rtl/dac_logic.sv
+  output real        vout      // v(outp) - v(outn), volts
+);
+
+  localparam int  LANES = 7;
+  localparam real I_U = 4.0e-3 / 63.0;
+  localparam real R_BENCH = 100.0;      // bench load a side, 100 ohm || 0.5 pF
+  localparam real C_BENCH = 0.5e-12;
+  localparam real STEP = 0.5;           // network time step, ps
+
+  // Parameter names and nominal design values (SI units)
+  localparam int COUNT = 2 + 7 * LANES + 4;
+  string name [COUNT];
+  real   value[COUNT];
+  bit    given[COUNT];
+  int    entries = 0;
+
+  function automatic void entry(input string n, input real v);
+    name[entries] = n;
+    value[entries] = v;
+    entries++;
+  endfunction
+
+  task automatic nominal();
+    int units[LANES] = '{16, 16, 16, 8, 4, 2, 1};
+    entries = 0;
+    entry("clk_div_delay", 150e-12);
+    entry("r_x", 10.0);
+    for (int k = 0; k < LANES; k++) entry($sformatf("i_p%0d", k), units[k] * I_U);
+    for (int k = 0; k < LANES; k++) entry($sformatf("i_n%0d", k), units[k] * I_U);
+    for (int k = 0; k < LANES; k++) entry($sformatf("t_rise%0d", k), 190e-12);
+    for (int k = 0; k < LANES; k++) entry($sformatf("t_fall%0d", k), 190e-12);
+    for (int k = 0; k < LANES; k++) entry($sformatf("q_rise%0d", k), 0.0);
+    for (int k = 0; k < LANES; k++) entry($sformatf("q_fall%0d", k), 0.0);
+    for (int k = 0; k < LANES; k++) entry($sformatf("t_glitch%0d", k), 50e-12);
+    entry("r_mp", 100.0);
+    entry("r_mn", 100.0);
+    entry("c_x", 86e-15);
+    entry("c_o", 89e-15);
+  endtask
+
+  function automatic int find(input string n);
+    for (int i = 0; i < entries; i++) if (name[i] == n) return i;
+    return -1;
+  endfunction
+
+  function automatic real param(input string n);
+    int i = find(n);
+    if (i < 0) $fatal(1, "dac_model: no parameter %s", n);
+    return value[i];
+  endfunction
+
+  // Read the parameter file: every name exactly once, one number each
+  task automatic read_params(input string file);
+    int fd, line_no, fields, i;
+    string line, key, rest;
+    real v;
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "dac_model: cannot open parameter file %s", file);
+    line_no = 0;
+    while ($fgets(line, fd)) begin
+      line_no++;
+      key = "";
+      rest = "";
+      fields = $sscanf(line, "%s %f %s", key, v, rest);
+      if (fields <= 0 || key == "" || key.substr(0, 0) == "#") continue;
+      if (fields != 2 || v != v || v > 1e300 || v < -1e300)
+        $fatal(1, "dac_model: %s:%0d: garbled line: %s", file, line_no, line);
+      i = find(key);
+      if (i < 0) $fatal(1, "dac_model: %s:%0d: unknown parameter %s", file, line_no, key);
+      if (given[i]) $fatal(1, "dac_model: %s:%0d: %s given twice", file, line_no, key);
+      value[i] = v;
+      given[i] = 1;
+    end
+    $fclose(fd);
+    for (i = 0; i < entries; i++)
+      if (!given[i]) $fatal(1, "dac_model: %s: missing parameter %s", file, name[i]);
+  endtask
+
+  // Working values
+  real clk_div_delay, r_x, r_mp, r_mn, c_x, c_o;
+  real i_p[LANES], i_n[LANES], t_rise[LANES], t_fall[LANES];
+  real q_rise[LANES], q_fall[LANES], t_glitch[LANES];
+
+  task automatic load();
+    string file;
+    nominal();
+    if ($value$plusargs("model_params=%s", file)) read_params(file);
+    clk_div_delay = param("clk_div_delay");
+    r_x = param("r_x");
+    r_mp = param("r_mp");
+    r_mn = param("r_mn");
+    c_x = param("c_x");
+    c_o = param("c_o");
+    for (int k = 0; k < LANES; k++) begin
+      i_p[k] = param($sformatf("i_p%0d", k));
+      i_n[k] = param($sformatf("i_n%0d", k));
+      t_rise[k] = param($sformatf("t_rise%0d", k));
+      t_fall[k] = param($sformatf("t_fall%0d", k));
+      q_rise[k] = param($sformatf("q_rise%0d", k));
+      q_fall[k] = param($sformatf("q_fall%0d", k));
+      t_glitch[k] = param($sformatf("t_glitch%0d", k));
+      if (!(t_glitch[k] > 0)) $fatal(1, "dac_model: t_glitch%0d must be positive", k);
+    end
+  endtask
+
+  // Reset synchroniser and divider on the pin clock
+  logic [1:0] sync;
+  logic       div;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) sync <= 2'b00;
+    else        sync <= {sync[0], 1'b1};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) div <= 1'b0;
+    else        div <= sync[1] & ~div;
+
+  initial clk_div = 1'b0;
+  always @(div) clk_div <= #(clk_div_delay * 1e12) div;
+
+  // Lane B latch, open while clk_div is low
+  logic [6:0] b_held;
+  always @(clk_div, b, rst_n)
+    if (!rst_n)        b_held = '0;
+    else if (!clk_div) b_held = b;
+
+  // Retiming: A at E2 (clk_div low), latched B at E3 (clk_div high)
+  logic [6:0] lane;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) lane <= '0;
+    else        lane <= clk_div ? b_held : a;
+
+  // Switching instants: each lane's gate crossing, a delay after its retiming edge
+  real t_switch[LANES];  // s
+  bit  bit_old[LANES], bit_new[LANES];
+
+  genvar k;
+  generate
+    for (k = 0; k < LANES; k = k + 1) begin : crossing
+      always @(lane[k]) begin
+        bit_old[k] = bit_new[k];
+        bit_new[k] = lane[k];
+        t_switch[k] = $realtime * 1e-12 + (lane[k] ? t_rise[k] : t_fall[k]);
+      end
+    end
+  endgenerate
+
+  // Overlap of the intervals [t0, t1] and [a0, a1]
+  function automatic real overlap(input real t0, t1, a0, a1);
+    real lo = t0 > a0 ? t0 : a0;
+    real hi = t1 < a1 ? t1 : a1;
+    return hi > lo ? hi - lo : 0.0;
+  endfunction
+
+  // Output network, per side: X -R_x- out, out to vss through R_m || R_BENCH and C_o + C_BENCH
+  real v_xp, v_op, v_xn, v_on;
+
+  task automatic network(input real i_x, i_o, r_m, inout real v_x, v_o);
+    real dt, g_x, g_l, a11, a12, a21, a22, b1, b2, det;
+    dt = STEP * 1e-12;
+    g_x = 1.0 / r_x;
+    g_l = 1.0 / r_m + 1.0 / R_BENCH;
+
+    // Backward Euler on C_x dv_x/dt = i_x - g_x (v_x - v_o),
+    // (C_o + C_BENCH) dv_o/dt = i_o + g_x (v_x - v_o) - g_l v_o
+    a11 = c_x / dt + g_x;
+    a12 = -g_x;
+    a21 = -g_x;
+    a22 = (c_o + C_BENCH) / dt + g_x + g_l;
+    b1 = c_x / dt * v_x + i_x;
+    b2 = (c_o + C_BENCH) / dt * v_o + i_o;
+    det = a11 * a22 - a12 * a21;
+    v_x = (b1 * a22 - a12 * b2) / det;
+    v_o = (a11 * b2 - a21 * b1) / det;
+  endtask
+
+  // Advance one step: each cell's current averaged over [t0, t1]
+  task automatic advance(input real t0, t1);
+    real i_xp, i_op, i_xn, i_on, share, on, q_p, glitch;
+    i_xp = 0.0;
+    i_op = 0.0;
+    i_xn = 0.0;
+    i_on = 0.0;
+    for (int k = 0; k < LANES; k++) begin
+      share = overlap(t0, t1, t_switch[k], t1 + 1.0) / (t1 - t0);
+      on = bit_old[k] * (1.0 - share) + bit_new[k] * share;
+
+      // Glitch: charge q into p (and -q into n) over t_glitch after the crossing
+      q_p = bit_new[k] ? q_rise[k] : q_fall[k];
+      if (bit_new[k] == bit_old[k]) q_p = 0.0;
+      glitch = q_p * overlap(t0, t1, t_switch[k], t_switch[k] + t_glitch[k])
+               / (t_glitch[k] * (t1 - t0));
+
+      if (k == 1 || k == 2) begin
+        i_xp += on * i_p[k] + glitch / 2.0;
+        i_xn += (1.0 - on) * i_n[k] - glitch / 2.0;
+      end else begin
+        i_op += on * i_p[k] + glitch / 2.0;
+        i_on += (1.0 - on) * i_n[k] - glitch / 2.0;
+      end
+    end
+    network(i_xp, i_op, r_mp, v_xp, v_op);
+    network(i_xn, i_on, r_mn, v_xn, v_on);
+    vout = v_op - v_on;
+  endtask
+
+  // Parameters at time 0, then the network at a fixed step
+  initial begin
+    load();
+    v_xp = 0.0;
+    v_op = 0.0;
+    v_xn = 0.0;
+    v_on = 0.0;
+    vout = 0.0;
+    forever begin
+      #(STEP);
+      advance(($realtime - STEP) * 1e-12, $realtime * 1e-12);
+    end
+  end
+
+endmodule
