@@ -11,50 +11,65 @@ module dac_model (
 );
 
   localparam int  LANES = 7;
+  localparam int  X_UNITS = 32;         // t1 and t2 sit on X
+  localparam int  OUT_UNITS = 31;
   localparam real I_U = 4.0e-3 / 63.0;
   localparam real R_BENCH = 100.0;      // bench load a side, 100 ohm || 0.5 pF
   localparam real C_BENCH = 0.5e-12;
   localparam real STEP = 0.5;           // network time step, ps
 
-  // Parameter names and nominal design values (SI units)
-  localparam int COUNT = 2 + 7 * LANES + 4;
+  // Units of lane k: t0, t1, t2 16 each, b3..b0 8, 4, 2, 1
+  function automatic int units(input int k);
+    return k <= 2 ? 16 : 16 >> (k - 2);
+  endfunction
+
+  // Parameter names and nominal design values, SI units
+  localparam int COUNT = 9 * LANES + 8;
   string name [COUNT];
   real   value[COUNT];
   bit    given[COUNT];
   int    entries = 0;
 
-  function automatic void entry(input string n, input real v);
-    name[entries] = n;
-    value[entries] = v;
+  function automatic void entry(input string key, input real nominal);
+    name[entries] = key;
+    value[entries] = nominal;
     entries++;
   endfunction
 
+  function automatic void lane_entry(input string key, input real per_unit, input bit scaled);
+    for (int k = 0; k < LANES; k++)
+      entry($sformatf("%s%0d", key, k), scaled ? per_unit * units(k) : per_unit);
+  endfunction
+
   task automatic nominal();
-    int units[LANES] = '{16, 16, 16, 8, 4, 2, 1};
     entries = 0;
+    lane_entry("i_p", I_U, 1);          // cell current into p, lane bit 1
+    lane_entry("i_n", I_U, 1);          // cell current into n, lane bit 0
+    lane_entry("t_rise", 190e-12, 0);   // pin edge to gate crossing, bit 0 -> 1
+    lane_entry("t_fall", 190e-12, 0);   // pin edge to gate crossing, bit 1 -> 0
+    lane_entry("q_rise_p", 0.0, 0);     // glitch charge into p and n after the crossing
+    lane_entry("q_rise_n", 0.0, 0);
+    lane_entry("q_fall_p", 0.0, 0);
+    lane_entry("q_fall_n", 0.0, 0);
+    lane_entry("t_glitch", 20e-12, 0);  // glitch decay time
     entry("clk_div_delay", 150e-12);
     entry("r_x", 10.0);
-    for (int k = 0; k < LANES; k++) entry($sformatf("i_p%0d", k), units[k] * I_U);
-    for (int k = 0; k < LANES; k++) entry($sformatf("i_n%0d", k), units[k] * I_U);
-    for (int k = 0; k < LANES; k++) entry($sformatf("t_rise%0d", k), 190e-12);
-    for (int k = 0; k < LANES; k++) entry($sformatf("t_fall%0d", k), 190e-12);
-    for (int k = 0; k < LANES; k++) entry($sformatf("q_rise%0d", k), 0.0);
-    for (int k = 0; k < LANES; k++) entry($sformatf("q_fall%0d", k), 0.0);
-    for (int k = 0; k < LANES; k++) entry($sformatf("t_glitch%0d", k), 50e-12);
     entry("r_mp", 100.0);
     entry("r_mn", 100.0);
-    entry("c_x", 86e-15);
-    entry("c_o", 89e-15);
+    entry("c_x_on", 86e-15);            // node capacitance with every switch on it on, or off
+    entry("c_x_off", 46e-15);
+    entry("c_o_on", 89e-15);
+    entry("c_o_off", 52e-15);
   endtask
 
-  function automatic int find(input string n);
-    for (int i = 0; i < entries; i++) if (name[i] == n) return i;
+  function automatic int find(input string key);
+    for (int i = 0; i < entries; i++) if (name[i] == key) return i;
     return -1;
   endfunction
 
-  function automatic real param(input string n);
-    int i = find(n);
-    if (i < 0) $fatal(1, "dac_model: no parameter %s", n);
+  function automatic real param(input string key);
+    int i = find(key);
+    if (i < 0) $fatal(1, "dac_model: no parameter %s", key);
     return value[i];
   endfunction
 
@@ -62,7 +77,7 @@ module dac_model (
   task automatic read_params(input string file);
     int fd, line_no, fields, i;
     string line, key, rest;
-    real v;
+    real number;
     fd = $fopen(file, "r");
     if (fd == 0) $fatal(1, "dac_model: cannot open parameter file %s", file);
     line_no = 0;
@@ -70,14 +85,14 @@ module dac_model (
       line_no++;
       key = "";
       rest = "";
-      fields = $sscanf(line, "%s %f %s", key, v, rest);
+      fields = $sscanf(line, "%s %f %s", key, number, rest);
       if (fields <= 0 || key == "" || key.substr(0, 0) == "#") continue;
-      if (fields != 2 || v != v || v > 1e300 || v < -1e300)
+      if (fields != 2 || number != number || number > 1e300 || number < -1e300)
         $fatal(1, "dac_model: %s:%0d: garbled line: %s", file, line_no, line);
       i = find(key);
       if (i < 0) $fatal(1, "dac_model: %s:%0d: unknown parameter %s", file, line_no, key);
       if (given[i]) $fatal(1, "dac_model: %s:%0d: %s given twice", file, line_no, key);
-      value[i] = v;
+      value[i] = number;
       given[i] = 1;
     end
     $fclose(fd);
@@ -86,9 +101,9 @@ module dac_model (
   endtask
 
   // Working values
-  real clk_div_delay, r_x, r_mp, r_mn, c_x, c_o;
-  real i_p[LANES], i_n[LANES], t_rise[LANES], t_fall[LANES];
-  real q_rise[LANES], q_fall[LANES], t_glitch[LANES];
+  real clk_div_delay, r_x, r_mp, r_mn, c_x_on, c_x_off, c_o_on, c_o_off;
+  real i_p[LANES], i_n[LANES], t_rise[LANES], t_fall[LANES], t_glitch[LANES];
+  real q_rise_p[LANES], q_rise_n[LANES], q_fall_p[LANES], q_fall_n[LANES];
 
   task automatic load();
     string file;
@@ -98,18 +113,25 @@ module dac_model (
     r_x = param("r_x");
     r_mp = param("r_mp");
     r_mn = param("r_mn");
-    c_x = param("c_x");
-    c_o = param("c_o");
+    c_x_on = param("c_x_on");
+    c_x_off = param("c_x_off");
+    c_o_on = param("c_o_on");
+    c_o_off = param("c_o_off");
     for (int k = 0; k < LANES; k++) begin
       i_p[k] = param($sformatf("i_p%0d", k));
       i_n[k] = param($sformatf("i_n%0d", k));
       t_rise[k] = param($sformatf("t_rise%0d", k));
       t_fall[k] = param($sformatf("t_fall%0d", k));
-      q_rise[k] = param($sformatf("q_rise%0d", k));
-      q_fall[k] = param($sformatf("q_fall%0d", k));
+      q_rise_p[k] = param($sformatf("q_rise_p%0d", k));
+      q_rise_n[k] = param($sformatf("q_rise_n%0d", k));
+      q_fall_p[k] = param($sformatf("q_fall_p%0d", k));
+      q_fall_n[k] = param($sformatf("q_fall_n%0d", k));
       t_glitch[k] = param($sformatf("t_glitch%0d", k));
       if (!(t_glitch[k] > 0)) $fatal(1, "dac_model: t_glitch%0d must be positive", k);
     end
+    if (!(r_x > 0 && r_mp > 0 && r_mn > 0)) $fatal(1, "dac_model: resistances must be positive");
+    if (!(c_x_on > 0 && c_x_off > 0 && c_o_on > 0 && c_o_off > 0))
+      $fatal(1, "dac_model: capacitances must be positive");
   endtask
 
   // Reset synchroniser and divider on the pin clock
@@ -153,17 +175,24 @@ module dac_model (
     end
   endgenerate
 
-  // Overlap of the intervals [t0, t1] and [a0, a1]
-  function automatic real overlap(input real t0, t1, a0, a1);
-    real lo = t0 > a0 ? t0 : a0;
-    real hi = t1 < a1 ? t1 : a1;
-    return hi > lo ? hi - lo : 0.0;
+  // Share of [t0, t1] after the instant ts
+  function automatic real after(input real t0, t1, ts);
+    if (ts <= t0) return 1.0;
+    if (ts >= t1) return 0.0;
+    return (t1 - ts) / (t1 - t0);
+  endfunction
+
+  // Charge of q (1/tau) exp(-(t - ts)/tau) that falls in [t0, t1]
+  function automatic real decay(input real q, tau, t0, t1, ts);
+    real lo = t0 > ts ? t0 : ts;
+    if (t1 <= ts) return 0.0;
+    return q * ($exp(-(lo - ts) / tau) - $exp(-(t1 - ts) / tau));
   endfunction
 
   // Output network, per side: X -R_x- out, out to vss through R_m || R_BENCH and C_o + C_BENCH
   real v_xp, v_op, v_xn, v_on;
 
-  task automatic network(input real i_x, i_o, r_m, inout real v_x, v_o);
+  task automatic network(input real i_x, i_o, c_x, c_o, r_m, inout real v_x, v_o);
     real dt, g_x, g_l, a11, a12, a21, a22, b1, b2, det;
     dt = STEP * 1e-12;
     g_x = 1.0 / r_x;
@@ -182,33 +211,49 @@ module dac_model (
     v_o = (a11 * b2 - a21 * b1) / det;
   endtask
 
-  // Advance one step: each cell's current averaged over [t0, t1]
+  // Advance one step [t0, t1]: each cell's current and glitch averaged over it
   task automatic advance(input real t0, t1);
-    real i_xp, i_op, i_xn, i_on, share, on, q_p, glitch;
+    real i_xp, i_op, i_xn, i_on, u_xp, u_op, share, on, q_p, q_n, g_p, g_n;
+    real c_xp, c_xn, c_op, c_on;
+    real dt = t1 - t0;
     i_xp = 0.0;
     i_op = 0.0;
     i_xn = 0.0;
     i_on = 0.0;
+    u_xp = 0.0;
+    u_op = 0.0;
     for (int k = 0; k < LANES; k++) begin
-      share = overlap(t0, t1, t_switch[k], t1 + 1.0) / (t1 - t0);
-      on = bit_old[k] * (1.0 - share) + bit_new[k] * share;
+      share = after(t0, t1, t_switch[k]);
+      on = (1.0 - share) * bit_old[k] + share * bit_new[k];
 
-      // Glitch: charge q into p (and -q into n) over t_glitch after the crossing
-      q_p = bit_new[k] ? q_rise[k] : q_fall[k];
-      if (bit_new[k] == bit_old[k]) q_p = 0.0;
-      glitch = q_p * overlap(t0, t1, t_switch[k], t_switch[k] + t_glitch[k])
-               / (t_glitch[k] * (t1 - t0));
+      q_p = 0.0;
+      q_n = 0.0;
+      if (bit_new[k] != bit_old[k]) begin
+        q_p = bit_new[k] ? q_rise_p[k] : q_fall_p[k];
+        q_n = bit_new[k] ? q_rise_n[k] : q_fall_n[k];
+      end
+      g_p = decay(q_p, t_glitch[k], t0, t1, t_switch[k]) / dt;
+      g_n = decay(q_n, t_glitch[k], t0, t1, t_switch[k]) / dt;
 
       if (k == 1 || k == 2) begin
-        i_xp += on * i_p[k] + glitch / 2.0;
-        i_xn += (1.0 - on) * i_n[k] - glitch / 2.0;
+        i_xp += on * i_p[k] + g_p;
+        i_xn += (1.0 - on) * i_n[k] + g_n;
+        u_xp += on * units(k);
       end else begin
-        i_op += on * i_p[k] + glitch / 2.0;
-        i_on += (1.0 - on) * i_n[k] - glitch / 2.0;
+        i_op += on * i_p[k] + g_p;
+        i_on += (1.0 - on) * i_n[k] + g_n;
+        u_op += on * units(k);
       end
     end
-    network(i_xp, i_op, r_mp, v_xp, v_op);
-    network(i_xn, i_on, r_mn, v_xn, v_on);
+
+    // Node capacitances follow the units whose switch is on at that node
+    c_xp = c_x_off + (c_x_on - c_x_off) * u_xp / X_UNITS;
+    c_xn = c_x_off + (c_x_on - c_x_off) * (1.0 - u_xp / X_UNITS);
+    c_op = c_o_off + (c_o_on - c_o_off) * u_op / OUT_UNITS;
+    c_on = c_o_off + (c_o_on - c_o_off) * (1.0 - u_op / OUT_UNITS);
+
+    network(i_xp, i_op, c_xp, c_op, r_mp, v_xp, v_op);
+    network(i_xn, i_on, c_xn, c_on, r_mn, v_xn, v_on);
     vout = v_op - v_on;
   endtask
 

@@ -37,7 +37,7 @@ LEAD_IN = 16              # tone: words played before the 128-word record
 # KLU and these caps against the earlier 5 ps caps: the tone reads sfdr_db 45.977 in 201 s (46.03
 # in 582 s, without KLU), the 1.25 GS/s tone 45.992 (46.02); the step reads settle_ps 323.3 in
 # 137 s (323.5 in 314 s, with KLU).
-TMAX = {"tone": 20e-12, "tone_fast": 20e-12, "step": 10e-12}
+TMAX = {"tone": 20e-12, "tone_fast": 20e-12, "step": 10e-12, "switching": 5e-12}
 
 
 def tone_record(n=128, cycles=31):
@@ -51,6 +51,15 @@ def step_words():
     return list(range(64)) + [63] * 4 + [0] * 4 + [63] * 4
 
 
+def switching_words():
+    """Each lane alone (t0, t1, t2, b3, b2, b1, b0) steps up and down twice from its base code,
+    once on a word A and once on a word B each way."""
+    words = [0, 0]
+    for base, step in ((0, 16), (16, 16), (32, 16), (0, 8), (0, 4), (0, 2), (0, 1)):
+        words += [base, base + step, base, base, base + step, base]
+    return words
+
+
 def tone_words():
     """The record played cyclically: a lead-in of its last words, the record, the latency."""
     rec = tone_record()
@@ -61,6 +70,7 @@ def tone_words():
 BENCHES = {
     # name: (period, words, words after the first counted one at which the run stops)
     "step": (1e-9, step_words, None),
+    "switching": (1e-9, switching_words, None),
     "tone": (1e-9, tone_words, LEAD_IN + 128),
     "tone_fast": (0.8e-9, tone_words, LEAD_IN + 128),
 }

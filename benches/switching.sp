@@ -1,0 +1,42 @@
+switching: every lane's gate crossing and its cell's current transfer, one lane at a time
+* The logic, dac_retime, dac_bias and dac_core as in dac_top, with the four output nodes held by
+* sources that read the cells' currents. Each lane is stepped up on a word A and down on the word
+* B after it (benches/switching_words.inc from scripts/patterns.py). outp and outn are held at
+* 0.1 V, the tone's mean level, and xp, xn 10 mV above them, so R_x and R_m carry a constant
+* current, the sources see each transfer as the cells give it, and at time 0 (reset: every cell
+* on n) the current out of xp gives R_x. The model adds the output network's own response.
+* The record, switching.dat: time, v(clkp) - v(clkn), the seven gate differences v(gkp) - v(gkn),
+* the currents into the held nodes xp, outp, xn, outn, and v(clk_div).
+* scripts/model_bench.py reads it.
+.include benches/switching_words.inc
+
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vdd}
+Iref iref 0 507.9u
+Rref iref 0 10meg
+Cdiv clk_div 0 20f
+
+xlogic dvdd 0 clk_div rst_n da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
++ a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6 dac_logic
+xretime dvdd 0 clkp clkn rst_n clk_div a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6
++ g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n dac_retime
+xbias avdd 0 iref vbp vbc 0 dac_bias
+xcore avdd 0 vbp vbc g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n xp xn outp outn
++ dac_core
+
+* held output nodes
+.param vhold=0.1 vrx=0.01
+vxp xp 0 {vhold + vrx}
+vop outp 0 {vhold}
+vxn xn 0 {vhold + vrx}
+von outn 0 {vhold}
+
+.save v(clkp) v(clkn) v(g0p) v(g0n) v(g1p) v(g1n) v(g2p) v(g2n) v(g3p) v(g3n) v(g4p) v(g4n)
++ v(g5p) v(g5n) v(g6p) v(g6n) i(vxp) i(vop) i(vxn) i(von) v(clk_div)
+
+.control
+set wr_singlescale
+run
+wrdata switching.dat v(clkp)-v(clkn) v(g0p)-v(g0n) v(g1p)-v(g1n) v(g2p)-v(g2n) v(g3p)-v(g3n) v(g4p)-v(g4n) v(g5p)-v(g5n) v(g6p)-v(g6n) i(vxp) i(vop) i(vxn) i(von) v(clk_div)
+.endc
+.end

@@ -1,0 +1,437 @@
+#!/usr/bin/env python3
+"""Model bench: block benches, model parameters, model tone against transistor tone"""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import inl  # noqa: E402
+import patterns  # noqa: E402
+import sfdr  # noqa: E402
+import wavefile  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LANES = 7
+UNITS = (16, 16, 16, 8, 4, 2, 1)
+X_LANES = (1, 2)
+I_U = 4e-3 / 63
+RX_OFFSET = 0.01            # switching.sp holds xp and xn this far above outp and outn
+SWITCHING_COLUMNS = ("time", "clk", "g0", "g1", "g2", "g3", "g4", "g5", "g6",
+                     "ixp", "iop", "ixn", "ion", "clk_div")
+MODEL_SOURCES = ("model/dac_model.sv", "rtl/dac_logic.sv", "model/tone_tb.sv")
+TONE = {"samples": 128, "bin": 31}
+
+
+class BenchError(Exception):
+    """A simulation, parse or measurement of the model bench failed."""
+
+
+def say(text):
+    sys.stderr.write(f"model_bench: {text}\n")
+    sys.stderr.flush()
+
+
+# --- lanes and static transfer ---
+
+def lane_bits(code):
+    """Lane bits of a 6-bit code: t0 = d5|d4, t1 = d5, t2 = d5&d4, b3..b0 = d3..d0."""
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} is outside 0..63")
+    d = [(code >> b) & 1 for b in range(6)]
+    return (d[5] | d[4], d[5], d[5] & d[4], d[3], d[2], d[1], d[0])
+
+
+def code_matrix():
+    return np.array([lane_bits(k) for k in range(64)], dtype=float)
+
+
+def lane_currents(i_p, i_n):
+    """Per-lane currents into p (bit 1) and n (bit 0) fitted to the side currents of 64 codes,
+    and the largest residual of either fit, in amperes."""
+    i_p, i_n = np.asarray(i_p, float), np.asarray(i_n, float)
+    if i_p.shape != (64,) or i_n.shape != (64,):
+        raise BenchError("the side currents must hold 64 codes")
+    bits = code_matrix()
+    cells_p, *_ = np.linalg.lstsq(bits, i_p, rcond=None)
+    cells_n, *_ = np.linalg.lstsq(1.0 - bits, i_n, rcond=None)
+    if np.any(cells_p <= 0) or np.any(cells_n <= 0):
+        raise BenchError("a lane current fitted to the dc record is not positive")
+    residual = max(np.max(np.abs(bits @ cells_p - i_p)), np.max(np.abs((1 - bits) @ cells_n - i_n)))
+    return cells_p, cells_n, float(residual)
+
+
+def static_transfer(cells_p, cells_n):
+    """The model's side currents I_p(k), I_n(k) for k = 0..63."""
+    bits = code_matrix()
+    return bits @ np.asarray(cells_p, float), (1.0 - bits) @ np.asarray(cells_n, float)
+
+
+def worst_dnl(cells_p, cells_n):
+    """Worst |DNL| in LSB of either side of the model's static transfer (n side as -I_n)."""
+    i_p, i_n = static_transfer(cells_p, cells_n)
+    try:
+        _, dnl_p, _ = inl.linearity(i_p)
+        _, dnl_n, _ = inl.linearity(-i_n)
+    except inl.RecordError as e:
+        raise BenchError(str(e))
+    return inl.worst(dnl_p, dnl_n)
+
+
+def gap(model, transistor):
+    """|model - transistor| of one figure."""
+    if not (math.isfinite(model) and math.isfinite(transistor)):
+        raise BenchError("a figure of the gap is not a finite number")
+    return abs(model - transistor)
+
+
+# --- switching record: crossings, delays, glitches ---
+
+def crossing(t, x, t0, t1, falling):
+    """First time in [t0, t1] at which x passes 0 (falling or rising), linear between points."""
+    i = np.nonzero((t >= t0) & (t <= t1))[0]
+    if i.size < 2:
+        raise BenchError(f"no points between {t0:.4g} and {t1:.4g} s")
+    xs, ts = x[i], t[i]
+    hits = np.nonzero((xs[:-1] > 0) & (xs[1:] <= 0) if falling else (xs[:-1] < 0) & (xs[1:] >= 0))[0]
+    if hits.size == 0:
+        raise BenchError(f"no {'falling' if falling else 'rising'} crossing between "
+                         f"{t0:.4g} and {t1:.4g} s")
+    j = hits[0]
+    return ts[j] + (0 - xs[j]) * (ts[j + 1] - ts[j]) / (xs[j + 1] - xs[j])
+
+
+def window_mean(t, x, t0, t1):
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 2:
+        raise BenchError(f"no points to average between {t0:.4g} and {t1:.4g} s")
+    return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
+
+
+def window_integral(t, x, t0, t1):
+    m = (t >= t0) & (t <= t1)
+    if np.count_nonzero(m) < 2:
+        raise BenchError(f"no points to integrate between {t0:.4g} and {t1:.4g} s")
+    return float(np.trapezoid(x[m], t[m]))
+
+
+def single_lane_events(words):
+    """(word index, lane, rising) for every word whose lanes differ from the word before in
+    exactly one lane."""
+    events = []
+    for n in range(1, len(words)):
+        before, after = lane_bits(words[n - 1]), lane_bits(words[n])
+        changed = [k for k in range(LANES) if before[k] != after[k]]
+        if len(changed) == 1:
+            k = changed[0]
+            events.append((n, k, after[k] == 1))
+    return events
+
+
+def transfer(t, side, t_edge, t_cross, period):
+    """Charge of a side current against an ideal step at the crossing, from the pin edge to the
+    end of the slot, the step's size, and the error current."""
+    before = window_mean(t, side, t_edge - 0.25 * period, t_edge)
+    after = window_mean(t, side, t_edge + 0.75 * period, t_edge + 0.98 * period)
+    error = side - np.where(t < t_cross, before, after)
+    charge = window_integral(t, error, t_edge, t_edge + 0.98 * period)
+    return charge, after - before, error
+
+
+def glitch_time(t, error, t_edge, t_cross, period):
+    """Decay time of a glitch: mean time of |error| after the crossing."""
+    m = (t >= t_cross) & (t <= t_edge + 0.98 * period)
+    weight = np.trapezoid(np.abs(error[m]), t[m])
+    if not weight > 0:
+        return 1e-12
+    return float(np.trapezoid((t[m] - t_cross) * np.abs(error[m]), t[m]) / weight)
+
+
+def measure_switching(record, words, period, first_edge):
+    """Per-lane delays, glitch charges and decay times, R_x and the clk_div delay from the
+    switching bench's record (an array with the columns of SWITCHING_COLUMNS)."""
+    col = {name: record[:, i] for i, name in enumerate(SWITCHING_COLUMNS)}
+    t = col["time"]
+    side_p = col["ixp"] + col["iop"]
+    side_n = col["ixn"] + col["ion"]
+
+    # R_x at time 0: every cell on n, so xp's source carries R_x's current alone
+    if not col["ixp"][0] < 0:
+        raise BenchError("no current from xp into R_x at time 0: is xp held above outp?")
+    r_x = RX_OFFSET / -col["ixp"][0]
+
+    # clk_div: first rise after the pin edge E8, the first pair's capture edge
+    edge8 = patterns.edge(patterns.FIRST_CAPTURE_EDGE, period)
+    t_e8 = crossing(t, col["clk"], edge8 - 0.3 * period, edge8 + 0.3 * period, False)
+    half = 0.5 * np.max(col["clk_div"])
+    clk_div_delay = crossing(t, col["clk_div"] - half, t_e8, t_e8 + period, False) - t_e8
+
+    found = {}
+    for n, k, rising in single_lane_events(words):
+        nominal = first_edge + n * period
+        t_edge = crossing(t, col["clk"], nominal - 0.3 * period, nominal + 0.3 * period, False)
+        # a lane bit 1 pulls gp low: its gate difference falls
+        t_cross = crossing(t, col[f"g{k}"], t_edge, t_edge + 0.9 * period, rising)
+        q_p, step_p, error_p = transfer(t, side_p, t_edge, t_cross, period)
+        q_n, step_n, error_n = transfer(t, side_n, t_edge, t_cross, period)
+        expected = UNITS[k] * I_U * (1 if rising else -1)
+        if not (0.5 < step_p / expected < 1.5 and 0.5 < -step_n / expected < 1.5):
+            raise BenchError(f"word {n}: lane {k} moved {step_p * 1e6:.1f} uA on p and "
+                             f"{step_n * 1e6:.1f} uA on n, expected about {expected * 1e6:.1f}")
+        tau = glitch_time(t, error_p - error_n, t_edge, t_cross, period)
+        found.setdefault((k, rising, n % 2), []).append((t_cross - t_edge, q_p, q_n, tau))
+
+    # Average the words A and B alike, so that a difference between them is not taken for one
+    # between rise and fall.
+    params = {}
+    for k in range(LANES):
+        taus = []
+        for rising, name in ((True, "rise"), (False, "fall")):
+            slots = []
+            for slot in (0, 1):
+                if (k, rising, slot) not in found:
+                    raise BenchError(f"the words step lane {k} {'up' if rising else 'down'} alone "
+                                     f"on no word {'AB'[slot]}")
+                slots.append(np.mean(np.array(found[(k, rising, slot)]), axis=0))
+            mean = np.mean(slots, axis=0)
+            params[f"t_{name}{k}"] = mean[0]
+            params[f"q_{name}_p{k}"] = mean[1]
+            params[f"q_{name}_n{k}"] = mean[2]
+            taus.append(mean[3])
+        params[f"t_glitch{k}"] = max(float(np.mean(taus)), 1e-12)
+    params["r_x"] = r_x
+    params["clk_div_delay"] = clk_div_delay
+    return params
+
+
+# --- parameter file ---
+
+def parameter_names():
+    """The model's parameter names, in the order dac_model.sv declares them."""
+    names = []
+    for key in ("i_p", "i_n", "t_rise", "t_fall", "q_rise_p", "q_rise_n", "q_fall_p", "q_fall_n",
+                "t_glitch"):
+        names += [f"{key}{k}" for k in range(LANES)]
+    return names + ["clk_div_delay", "r_x", "r_mp", "r_mn", "c_x_on", "c_x_off", "c_o_on", "c_o_off"]
+
+
+def write_params(path, params):
+    missing = [n for n in parameter_names() if n not in params]
+    extra = [n for n in params if n not in parameter_names()]
+    if missing or extra:
+        raise BenchError(f"parameters missing {missing} or unknown {extra}")
+    with open(path, "w") as f:
+        for name in parameter_names():
+            value = float(params[name])
+            if not math.isfinite(value):
+                raise BenchError(f"parameter {name} is not finite")
+            f.write(f"{name} {value:.9e}\n")
+
+
+def readable(params):
+    """The parameters in the units the datasheet uses, as (name, value) pairs."""
+    scale = {"i_": ("ua", 1e6), "t_": ("ps", 1e12), "q_": ("fc", 1e15), "c_": ("ff", 1e15),
+             "r_": ("ohm", 1.0), "clk": ("ps", 1e12)}
+    out = []
+    for name in parameter_names():
+        for prefix, (unit, factor) in scale.items():
+            if name.startswith(prefix):
+                out.append((f"{name}_{unit}", params[name] * factor))
+                break
+    return out
+
+
+# --- decks and runs ---
+
+def subckt_names(path):
+    with open(path) as f:
+        return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", f.read(), re.M | re.I)}
+
+
+def build_deck(bench, out, header, netlist):
+    """The bench's text after the signoff header and netlist: includes of listed cells are
+    dropped, others made absolute, and ngspice is held to one thread."""
+    listed = subckt_names(netlist)
+    with open(os.path.join(ROOT, bench)) as f:
+        lines = f.read().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        m = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        if m:
+            path = os.path.join(ROOT, m.group(1))
+            if not os.path.isfile(path):
+                raise BenchError(f"{bench}: included file {m.group(1)} is missing")
+            if subckt_names(path) & listed:
+                continue
+            line = f".include {path}"
+        deck.append(line)
+        if line.strip().lower() == ".control":
+            deck.append("set num_threads=1")
+    with open(out, "w") as f:
+        f.write("\n".join(deck) + "\n")
+
+
+def run(command, folder, log):
+    """Run a command in FOLDER with its output in LOG; BenchError unless it exits 0."""
+    start = time.time()
+    with open(os.path.join(folder, log), "w") as f:
+        p = subprocess.run(command, cwd=folder, stdout=f, stderr=subprocess.STDOUT)
+    if p.returncode != 0:
+        raise BenchError(f"{' '.join(command[:2])} failed (exit {p.returncode}): see {folder}/{log}")
+    return time.time() - start
+
+
+def spice(name, bench, base, header, netlist, outputs):
+    """Run one deck in its own folder; the paths of its OUTPUTS."""
+    folder = os.path.join(base, name)
+    os.makedirs(folder, exist_ok=True)
+    build_deck(bench, os.path.join(folder, f"{name}.sp"), header, netlist)
+    seconds = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
+    with open(os.path.join(folder, f"{name}.log")) as f:
+        log = f.read()
+    bad = [line for line in log.splitlines() if re.match(r"^\s*(error|fatal)", line, re.I)]
+    if bad:
+        raise BenchError(f"{name}: ngspice reported: {bad[0].strip()}")
+    paths = [os.path.join(folder, o) for o in outputs]
+    for p in paths:
+        if not os.path.isfile(p):
+            raise BenchError(f"{name}: ngspice wrote no {os.path.basename(p)}")
+    say(f"{name}: ngspice done in {seconds:.0f} s")
+    return paths, log
+
+
+def echoed(log, names):
+    """Values printed by a deck as 'name = number'."""
+    values = {}
+    for name in names:
+        m = re.search(rf"^{name}\s*=\s*(\S+)\s*$", log, re.M)
+        if not m:
+            raise BenchError(f"the deck printed no {name}")
+        try:
+            values[name] = float(m.group(1))
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {m.group(1)}")
+    return values
+
+
+def model_tone(params_path, folder, name):
+    """Compile and run the model on the tone's words; the path of its record."""
+    period, words, first_edge, t_data0, t_stop = patterns.timing(name)
+    vvp = os.path.join(folder, "model.vvp")
+    run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, s) for s in MODEL_SOURCES],
+        folder, "iverilog.log")
+    out = os.path.join(folder, f"model_{name}.dat")
+    seconds = run(["vvp", "-n", vvp, f"+model_params={params_path}",
+                   f"+words={os.path.join(ROOT, 'benches', name + '_words.txt')}", f"+out={out}",
+                   f"+period={period:.6e}",
+                   f"+t_reset={patterns.RST_RISE_T * period + patterns.DATA_EDGE / 2:.6e}",
+                   f"+t_data={t_data0 + patterns.DATA_EDGE / 2:.6e}", f"+t_stop={t_stop:.6e}"],
+                  folder, "model.log")
+    say(f"model tone done in {seconds:.0f} s")
+    return out
+
+
+def tone_figures(record, name):
+    """sfdr_db and error_spur_dbc of a tone record."""
+    period, *_ = patterns.timing(name)
+    words = os.path.join(ROOT, "benches", f"{name}_words.txt")
+    try:
+        t, v = sfdr.read_wave(record)
+        y = sfdr.resample(t, v, period, TONE["samples"])
+        db, _ = sfdr.sfdr(sfdr.spectrum(y, TONE["samples"]), TONE["bin"])
+        err, _ = sfdr.error_spur(y, sfdr.record_codes(words, TONE["samples"]),
+                                 TONE["samples"], TONE["bin"])
+    except sfdr.RecordError as e:
+        raise BenchError(f"{os.path.basename(record)}: {e}")
+    return db, err
+
+
+# --- the whole bench ---
+
+def characterise(base, header, netlist):
+    """Model parameters from the dc, cx and switching benches at this corner."""
+    say("dc bench")
+    (dc_dat,), _ = spice("dc", "benches/dc.sp", base, header, netlist, ["dc.dat"])
+    try:
+        i_p, i_n, g_p, g_n = inl.side_currents(inl.read_record(dc_dat))
+    except inl.RecordError as e:
+        raise BenchError(f"dc.dat: {e}")
+    cells_p, cells_n, residual = lane_currents(i_p, i_n)
+    say(f"lane currents fitted within {residual * 1e9:.1f} nA")
+
+    say("cx bench")
+    _, log = spice("cx", "benches/cx.sp", base, header, netlist, [])
+    cx = echoed(log, ("cx_on_ff", "cx_off_ff", "co_cells_on_ff", "co_cells_off_ff"))
+
+    say("switching bench")
+    (sw_dat,), _ = spice("switching", "benches/switching.sp", base, header, netlist,
+                         ["switching.dat"])
+    try:
+        record = wavefile.read_wrdata(sw_dat, SWITCHING_COLUMNS, 100)
+        _, words = wavefile.read_words(os.path.join(ROOT, "benches", "switching_words.txt"))
+    except wavefile.WaveError as e:
+        raise BenchError(str(e))
+    period, _, first_edge, _, _ = patterns.timing("switching")
+    params = measure_switching(record, words, period, first_edge)
+
+    for k in range(LANES):
+        params[f"i_p{k}"] = cells_p[k]
+        params[f"i_n{k}"] = cells_n[k]
+    params.update(r_mp=1.0 / g_p, r_mn=1.0 / g_n,
+                  c_x_on=cx["cx_on_ff"] * 1e-15, c_x_off=cx["cx_off_ff"] * 1e-15,
+                  c_o_on=cx["co_cells_on_ff"] * 1e-15, c_o_off=cx["co_cells_off_ff"] * 1e-15)
+    return params, residual
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="The model bench (a signoff command bench).")
+    ap.add_argument("--params-only", action="store_true",
+                    help="write the parameter file and stop (no model or transistor tone)")
+    args = ap.parse_args(argv)
+    try:
+        base, header, netlist = (os.environ.get(v) for v in
+                                 ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        if not (base and header and netlist):
+            raise BenchError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it "
+                             "through signoff)")
+        for tool in ("ngspice", "iverilog", "vvp"):
+            if not shutil.which(tool):
+                raise BenchError(f"{tool} is not installed")
+        start = time.time()
+
+        params, residual = characterise(base, header, netlist)
+        params_path = os.path.join(base, "model_params.txt")
+        write_params(params_path, params)
+        say(f"parameters written to {params_path}")
+        dnl = worst_dnl([params[f"i_p{k}"] for k in range(LANES)],
+                        [params[f"i_n{k}"] for k in range(LANES)])
+        figures = [("dnl_lsb", dnl), ("lane_fit_residual_na", residual * 1e9)]
+
+        if not args.params_only:
+            say("model tone")
+            model_sfdr, model_spur = tone_figures(model_tone(params_path, base, "tone"), "tone")
+            say("transistor tone (about two minutes)")
+            (tone_dat,), _ = spice("tone", "benches/tone.sp", base, header, netlist, ["tone.dat"])
+            tone_sfdr, tone_spur = tone_figures(tone_dat, "tone")
+            figures = [("sfdr_gap_db", gap(model_sfdr, tone_sfdr)),
+                       ("error_spur_gap_db", gap(model_spur, tone_spur))] + figures + [
+                       ("model_sfdr_db", model_sfdr), ("model_error_spur_dbc", model_spur),
+                       ("tone_sfdr_db", tone_sfdr), ("tone_error_spur_dbc", tone_spur)]
+        figures += readable(params)
+        figures.append(("run_s", time.time() - start))
+    except (BenchError, OSError) as e:
+        say(f"failed: {e}")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

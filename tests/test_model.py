@@ -1,0 +1,349 @@
+"""Tests of the real-number model and its bench (scripts/model_bench.py); no ngspice"""
+import math
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench as mb  # noqa: E402
+import patterns  # noqa: E402
+
+I_U = 4e-3 / 63
+
+
+def known_params():
+    """Unequal lanes, sides and resistors, so that a swapped side or lane shows."""
+    params = {}
+    for k in range(mb.LANES):
+        params[f"i_p{k}"] = mb.UNITS[k] * I_U * (1 + 0.01 * (k + 1))
+        params[f"i_n{k}"] = mb.UNITS[k] * I_U * (1 - 0.02 * (k + 1))
+        params[f"t_rise{k}"] = 140e-12
+        params[f"t_fall{k}"] = 142e-12
+        for name in ("q_rise_p", "q_rise_n", "q_fall_p", "q_fall_n"):
+            params[f"{name}{k}"] = 0.0
+        params[f"t_glitch{k}"] = 20e-12
+    params.update(clk_div_delay=150e-12, r_x=10.0, r_mp=90.0, r_mn=110.0, c_x_on=86e-15,
+                  c_x_off=46e-15, c_o_on=89e-15, c_o_off=52e-15)
+    return params
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    """The model and its testbench, compiled once."""
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus is needed for the model tests"
+    folder = tmp_path_factory.mktemp("model")
+    vvp = folder / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(vvp)] + [str(ROOT / s) for s in mb.MODEL_SOURCES],
+                   check=True)
+    return vvp
+
+
+def play(vvp, folder, words, params_text=None, t_stop=None):
+    """Run the model on WORDS with the tone's timing; (process, output file)."""
+    print(f"model run: {len(words)} words")
+    words_file = folder / "words.txt"
+    words_file.write_text("# test words\n" + "\n".join(str(w) for w in words) + "\n")
+    out = folder / "out.dat"
+    args = ["vvp", "-n", str(vvp), f"+words={words_file}", f"+out={out}", "+period=1e-9",
+            "+t_reset=2.25e-9", "+t_data=7.05e-9",
+            f"+t_stop={t_stop if t_stop else 10.5e-9 + len(words) * 1e-9:.6e}", "+t_sample=1e-11"]
+    if params_text is not None:
+        (folder / "params.txt").write_text(params_text)
+        args.append(f"+model_params={folder / 'params.txt'}")
+    return subprocess.run(args, capture_output=True, text=True), out
+
+
+def params_text(params):
+    return "".join(f"{n} {params[n]:.9e}\n" for n in mb.parameter_names())
+
+
+# --- parameter file ---
+
+def test_parameter_file_missing_name_fails(model, tmp_path):
+    text = "".join(line + "\n" for line in params_text(known_params()).splitlines()
+                   if not line.startswith("r_mn "))
+    p, _ = play(model, tmp_path, [0, 0], text)
+    assert p.returncode != 0 and "missing parameter r_mn" in p.stdout + p.stderr
+
+
+def test_parameter_file_unknown_name_fails(model, tmp_path):
+    p, _ = play(model, tmp_path, [0, 0], params_text(known_params()) + "r_load 50\n")
+    assert p.returncode != 0 and "unknown parameter r_load" in p.stdout + p.stderr
+
+
+@pytest.mark.parametrize("line", ["r_mn fifty", "r_mn 100 ohm", "r_mn", "r_mn 1e999"])
+def test_parameter_file_garbled_line_fails(model, tmp_path, line):
+    text = params_text(known_params()).replace(f"r_mn {110.0:.9e}", line)
+    p, _ = play(model, tmp_path, [0, 0], text)
+    assert p.returncode != 0 and "garbled line" in p.stdout + p.stderr
+
+
+def test_parameter_given_twice_fails(model, tmp_path):
+    p, _ = play(model, tmp_path, [0, 0], params_text(known_params()) + "r_x 12\n")
+    assert p.returncode != 0 and "given twice" in p.stdout + p.stderr
+
+
+def test_parameter_file_that_cannot_be_read_fails(model, tmp_path):
+    p = subprocess.run(["vvp", "-n", str(model), f"+model_params={tmp_path / 'none.txt'}"],
+                       capture_output=True, text=True)
+    assert p.returncode != 0 and "cannot open" in p.stdout + p.stderr
+
+
+# --- static output against the equation ---
+
+def expected_vout(params, code):
+    bits = mb.lane_bits(code)
+    r_lp = 1 / (1 / params["r_mp"] + 1 / 100.0)
+    r_ln = 1 / (1 / params["r_mn"] + 1 / 100.0)
+    i_p = sum(params[f"i_p{k}"] for k in range(mb.LANES) if bits[k])
+    i_n = sum(params[f"i_n{k}"] for k in range(mb.LANES) if not bits[k])
+    return i_p * r_lp - i_n * r_ln
+
+
+def test_static_output_follows_the_equation(model, tmp_path):
+    params = known_params()
+    codes = [0, 21, 40, 63, 15, 48]
+    words = [c for c in codes for _ in range(6)]
+    p, out = play(model, tmp_path, words, params_text(params))
+    assert p.returncode == 0, p.stdout + p.stderr
+    t, v = np.loadtxt(out, unpack=True)
+    for block, code in enumerate(codes):
+        # the block's last word: retimed at 10.5 ns + its index, settled 0.8 ns later
+        at = 10.5e-9 + (6 * block + 5) * 1e-9 + 0.8e-9
+        got = np.interp(at, t, v)
+        want = expected_vout(params, code)
+        print(f"code {code}: {got:.6f} V, equation {want:.6f} V")
+        assert got == pytest.approx(want, abs=2e-6)
+
+
+def test_nominal_model_gives_full_scale_and_reset_level(model, tmp_path):
+    p, out = play(model, tmp_path, [63] * 4 + [0] * 4)
+    assert p.returncode == 0, p.stdout + p.stderr
+    t, v = np.loadtxt(out, unpack=True)
+    assert np.interp(2e-9, t, v) == pytest.approx(-0.2, abs=1e-6)      # in reset: code 0
+    assert np.interp(13.9e-9, t, v) == pytest.approx(0.2, abs=1e-5)    # code 63: 4 mA x 50 ohm
+    assert np.interp(17.9e-9, t, v) == pytest.approx(-0.2, abs=1e-5)
+
+
+def test_words_play_with_the_transistor_benches_timing(model, tmp_path):
+    # one word A of 63 among zeros: up at the first retiming edge, 10.5 ns, plus the lane delay
+    p, out = play(model, tmp_path, [63, 0, 0, 0])
+    assert p.returncode == 0
+    t, v = np.loadtxt(out, unpack=True)
+    assert np.interp(10.6e-9, t, v) < -0.19
+    assert np.interp(11.45e-9, t, v) > 0.19
+    assert np.interp(12.45e-9, t, v) < -0.19
+
+
+def test_written_parameters_are_read_back(model, tmp_path):
+    path = tmp_path / "p.txt"
+    mb.write_params(path, known_params())
+    p, _ = play(model, tmp_path, [0, 0], path.read_text())
+    assert p.returncode == 0, p.stdout + p.stderr
+
+
+# --- figures ---
+
+def test_dnl_of_nominal_currents_is_zero():
+    cells = [u * I_U for u in mb.UNITS]
+    assert mb.worst_dnl(cells, cells) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dnl_of_a_large_t0():
+    cells = [u * I_U for u in mb.UNITS]
+    wide = list(cells)
+    wide[0] = 16.5 * I_U
+    # 15 -> 16: b3..b0 (15 units) off, t0 (16.5) on; LSB = 63.5 I_u / 63
+    want = 1.5 * 63 / 63.5 - 1
+    assert mb.worst_dnl(wide, cells) == pytest.approx(want, rel=1e-9)
+    assert mb.worst_dnl(cells, wide) == pytest.approx(want, rel=1e-9)
+
+
+def test_dnl_picks_the_worse_side_in_either_order():
+    cells = [u * I_U for u in mb.UNITS]
+    small, large = list(cells), list(cells)
+    small[3] = 8.2 * I_U
+    large[3] = 8.4 * I_U
+    a = mb.worst_dnl(small, large)
+    b = mb.worst_dnl(large, small)
+    assert a == b == pytest.approx(max(mb.worst_dnl(small, cells), mb.worst_dnl(large, cells)))
+    assert a > mb.worst_dnl(small, cells)
+
+
+def test_gap_is_the_absolute_difference_in_either_order():
+    assert mb.gap(-60.3, -59.1) == pytest.approx(1.2)
+    assert mb.gap(-59.1, -60.3) == pytest.approx(1.2)
+    assert mb.gap(46.06, 46.05) == pytest.approx(0.01)
+    with pytest.raises(mb.BenchError):
+        mb.gap(float("nan"), -59.1)
+
+
+def test_lane_currents_are_recovered_from_the_side_currents():
+    cells_p = np.array([u * I_U * (1 + 0.003 * k) for k, u in enumerate(mb.UNITS)])
+    cells_n = np.array([u * I_U * (1 - 0.004 * k) for k, u in enumerate(mb.UNITS)])
+    i_p, i_n = mb.static_transfer(cells_p, cells_n)
+    got_p, got_n, residual = mb.lane_currents(i_p, i_n)
+    assert np.allclose(got_p, cells_p, rtol=1e-12) and np.allclose(got_n, cells_n, rtol=1e-12)
+    assert residual < 1e-15
+    with pytest.raises(mb.BenchError):
+        mb.lane_currents(i_n, i_p)       # sides swapped: negative lane currents
+    with pytest.raises(mb.BenchError):
+        mb.lane_currents(i_p[:63], i_n)
+
+
+def test_lane_bits_decode():
+    assert mb.lane_bits(0) == (0, 0, 0, 0, 0, 0, 0)
+    assert mb.lane_bits(16) == (1, 0, 0, 0, 0, 0, 0)
+    assert mb.lane_bits(32) == (1, 1, 0, 0, 0, 0, 0)
+    assert mb.lane_bits(53) == (1, 1, 1, 0, 1, 0, 1)
+    with pytest.raises(mb.BenchError):
+        mb.lane_bits(64)
+
+
+# --- switching record ---
+
+def synthetic_switching(truth, words, period=1e-9, first_edge=10.5e-9, step=1e-12):
+    """A switching.dat array with known crossings, glitches, R_x and clk_div delay."""
+    t = np.arange(0, first_edge + len(words) * period + 0.3 * period, step)
+    clk = np.sin(2 * np.pi * (t / period - 0.5))               # rises through 0 at (n + 0.5) T
+    gates = np.ones((t.size, mb.LANES))
+    side_p = np.zeros_like(t)
+    side_n = np.zeros_like(t)
+    state = mb.lane_bits(words[0])
+    for k in range(mb.LANES):
+        gates[:, k] = 1.0 if not state[k] else -1.0
+        side_p += state[k] * mb.UNITS[k] * I_U
+        side_n += (1 - state[k]) * mb.UNITS[k] * I_U
+    for n in range(1, len(words)):
+        before, after = mb.lane_bits(words[n - 1]), mb.lane_bits(words[n])
+        t_edge = first_edge + n * period
+        for k in range(mb.LANES):
+            if before[k] == after[k]:
+                continue
+            rising = after[k] == 1
+            name = "rise" if rising else "fall"
+            t_cross = t_edge + truth[f"t_{name}{k}"]
+            sign = 1 if rising else -1
+            ramp = np.clip((t - t_cross) / 20e-12, -1, 1)          # gate difference crossing 0
+            live = (t > t_edge) & (t < t_edge + 0.9 * period)
+            gates[live, k] = -sign * ramp[live]
+            gates[t >= t_edge + 0.9 * period, k] = -sign
+            current = mb.UNITS[k] * I_U
+            on = (t >= t_cross).astype(float)
+            side_p += sign * current * on
+            side_n -= sign * current * on
+            # a glitch of unit charge whose mean time after the crossing is t_glitch
+            tau = truth[f"t_glitch{k}"] / 2
+            late = np.maximum(t - t_cross, 0.0)
+            shape = late / tau ** 2 * np.exp(-late / tau)
+            side_p += truth[f"q_{name}_p{k}"] * shape
+            side_n += truth[f"q_{name}_n{k}"] * shape
+    # R_x's current out of xp; R_m at 0.1 V on each side's output
+    ixp = -mb.RX_OFFSET / truth["r_x"] + 0.6 * side_p
+    iop = 0.4 * side_p - 1e-3
+    ixn = -mb.RX_OFFSET / truth["r_x"] + 0.5 * side_n
+    ion = 0.5 * side_n - 1e-3
+    edge8 = patterns.edge(patterns.FIRST_CAPTURE_EDGE, period)
+    clk_div = 1.8 * np.clip((t - edge8 - truth["clk_div_delay"]) / 20e-12 + 0.5, 0, 1)
+    cols = [t, clk] + [gates[:, k] for k in range(mb.LANES)] + [ixp, iop, ixn, ion, clk_div]
+    return np.column_stack(cols)
+
+
+def switching_truth():
+    truth = {"r_x": 9.5, "clk_div_delay": 155e-12}
+    for k in range(mb.LANES):
+        truth[f"t_rise{k}"] = (143 + 0.5 * k) * 1e-12
+        truth[f"t_fall{k}"] = (141 - 0.25 * k) * 1e-12
+        truth[f"q_rise_p{k}"] = -1.2e-15 * mb.UNITS[k]
+        truth[f"q_rise_n{k}"] = 0.9e-15 * mb.UNITS[k]
+        truth[f"q_fall_p{k}"] = 1.1e-15 * mb.UNITS[k]
+        truth[f"q_fall_n{k}"] = -0.8e-15 * mb.UNITS[k]
+        truth[f"t_glitch{k}"] = (15 + 5 * k) * 1e-12
+    return truth
+
+
+def test_switching_measurement_recovers_known_values():
+    truth = switching_truth()
+    words = patterns.switching_words()
+    record = synthetic_switching(truth, words)
+    got = mb.measure_switching(record, words, 1e-9, 10.5e-9)
+    for name, value in truth.items():
+        if name.startswith("t_glitch"):
+            assert got[name] == pytest.approx(value, rel=0.1), name
+        elif name.startswith("q_"):
+            assert got[name] == pytest.approx(value, rel=0.01), name
+        elif name.startswith("t_") or name == "clk_div_delay":
+            assert got[name] == pytest.approx(value, abs=0.05e-12), name
+        else:
+            assert got[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_switching_measurement_fails_without_a_lane_step():
+    truth = switching_truth()
+    words = [w if w != 1 else 0 for w in patterns.switching_words()]    # b0 never moves
+    record = synthetic_switching(truth, words)
+    with pytest.raises(mb.BenchError, match="lane 6"):
+        mb.measure_switching(record, words, 1e-9, 10.5e-9)
+
+
+def test_switching_measurement_fails_on_a_dead_lane():
+    truth = switching_truth()
+    words = patterns.switching_words()
+    record = synthetic_switching(truth, words)
+    idx = mb.SWITCHING_COLUMNS.index("g4")
+    record[:, idx] = 1.0                                                # gate never crosses
+    with pytest.raises(mb.BenchError, match="crossing"):
+        mb.measure_switching(record, words, 1e-9, 10.5e-9)
+
+
+# --- decks and parameter files ---
+
+def test_deck_drops_listed_cells_and_holds_one_thread(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dac_bias avdd vss iref vbp vbc vgl\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    out = tmp_path / "dc.sp"
+    mb.build_deck("benches/dc.sp", str(out), str(header), str(netlist))
+    text = out.read_text().splitlines()
+    assert text[1] == f".include {header}" and text[2] == f".include {netlist}"
+    assert not any("ip/dac_bias.sp" in line for line in text)
+    assert text[text.index(".control") + 1] == "set num_threads=1"
+    out = tmp_path / "tone.sp"
+    mb.build_deck("benches/tone.sp", str(out), str(header), str(netlist))
+    assert f".include {ROOT / 'ip/dac_top.sp'}" in out.read_text().splitlines()
+
+
+def test_parameter_file_needs_every_finite_parameter(tmp_path):
+    params = known_params()
+    del params["c_o_off"]
+    with pytest.raises(mb.BenchError, match="c_o_off"):
+        mb.write_params(tmp_path / "p.txt", params)
+    params = known_params()
+    params["r_x"] = math.inf
+    with pytest.raises(mb.BenchError, match="r_x"):
+        mb.write_params(tmp_path / "p.txt", params)
+    params = known_params()
+    params["r_load"] = 50.0
+    with pytest.raises(mb.BenchError, match="r_load"):
+        mb.write_params(tmp_path / "p.txt", params)
+
+
+def test_echoed_values_must_be_printed_numbers():
+    log = "cx_on_ff = 85.8551\ncx_off_ff = 45.6423\nco_cells_on_ff = nothing\n"
+    assert mb.echoed(log, ("cx_on_ff",)) == {"cx_on_ff": 85.8551}
+    with pytest.raises(mb.BenchError):
+        mb.echoed(log, ("co_cells_on_ff",))
+    with pytest.raises(mb.BenchError):
+        mb.echoed(log, ("co_cells_off_ff",))
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert mb.main([]) == 1
