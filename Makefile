@@ -8,7 +8,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 TONE_DIR := build/signoff/dac.sim.tone/spec/tone/tt
 
-.PHONY: all deps logic layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings clean
+.PHONY: all deps logic layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings spectra inl-histogram clean
 
 all: logic extract
 
@@ -73,6 +73,26 @@ crossings: logic extract
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml dc --corner $(ROOM_CROSSINGS) --samples 8 --at temp=27
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml lane --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml step --corner ss_hot_low
+
+# --- the real-number model (outside CI; results in doc/model.md) ---
+# Parameters from the block benches at each corner (benches/char.toml model_params), then the
+# model's 1024-sample spectra; and the model's INL and DNL over mismatch draws with the dc
+# bench's 16 transistor samples at tt, 27 C beside them. UNIT_SIGMA_PCT is the unit current
+# sigma that make mismatch measured (sigma_iu_pct 1.092 and 1.028 % in its two samples of 200
+# devices at tt; 1.06 % pooled).
+MODEL_PARAMS := build/sim-model-params/spec/model_params
+UNIT_SIGMA_PCT ?= 1.06
+spectra: deps logic extract
+	$(SIGNOFF) sim -j 2 benches/char.toml model_params --corner tt,ss_cold,ff_hot --out build/sim-model-params
+	$(PYTHON) scripts/model_figures.py spectra --work build/model-spectra --png doc/model_spectra.png \
+	  --params tt=$(MODEL_PARAMS)/tt/model_params.txt ss_cold=$(MODEL_PARAMS)/ss_cold/model_params.txt \
+	  ff_hot=$(MODEL_PARAMS)/ff_hot/model_params.txt
+inl-histogram: deps logic extract
+	$(SIGNOFF) sim -j 2 benches/char.toml model_params --corner tt --out build/sim-model-params-tt
+	$(SIGNOFF) sim -j 2 signoff/dac.toml dc --corner tt --samples 16 --at temp=27 --out build/sim-model-dc
+	$(PYTHON) scripts/model_figures.py inl-histogram --sigma-pct $(UNIT_SIGMA_PCT) --draws 2000 --seed 1 \
+	  --params build/sim-model-params-tt/spec/model_params/tt/model_params.txt \
+	  --png doc/model_inl_histogram.png 'build/sim-model-dc/spec/dc/*/dc.dat'
 
 # --- tests and sign-off ---
 test: deps

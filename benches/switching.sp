@@ -1,13 +1,14 @@
 switching: every lane's gate crossing and its cell's current transfer, one lane at a time
 * The logic, dac_retime, dac_bias and dac_core as in dac_top, with the four output nodes held by
-* sources that read the cells' currents. Each lane is stepped up on a word A and down on the word
-* B after it (benches/switching_words.inc from scripts/patterns.py). outp and outn are held at
-* 0.1 V, the tone's mean level, and xp, xn 10 mV above them, so R_x and R_m carry a constant
-* current, the sources see each transfer as the cells give it, and at time 0 (reset: every cell
-* on n) the current out of xp gives R_x. The model adds the output network's own response.
+* sources that read the cells' currents. Each lane alone steps up and down on a word A and on a
+* word B (benches/switching_words.inc from scripts/patterns.py). outp and outn are held at
+* 0.1 V, the tone's mean level, plus and minus vskew (v(outp) - v(outn) = 2 vskew), and xp, xn
+* 10 mV above them, so R_x and R_m carry a constant current, the sources see each transfer as
+* the cells give it, and at time 0 (reset: every cell on n) the current out of xp gives R_x.
+* The model adds the output network's own response. scripts/model_bench.py runs it at vskew
+* = -0.1 and 0.1 V, because the transfer's charge moves with the drains' difference.
 * The record, switching.dat: time, v(clkp) - v(clkn), the seven gate differences v(gkp) - v(gkn),
 * the currents into the held nodes xp, outp, xn, outn, and v(clk_div).
-* scripts/model_bench.py reads it.
 .include benches/switching_words.inc
 
 Vavdd avdd 0 {vdd}
@@ -25,11 +26,11 @@ xcore avdd 0 vbp vbc g0p g0n g1p g1n g2p g2n g3p g3n g4p g4n g5p g5n g6p g6n xp 
 + dac_core
 
 * held output nodes
-.param vhold=0.1 vrx=0.01
-vxp xp 0 {vhold + vrx}
-vop outp 0 {vhold}
-vxn xn 0 {vhold + vrx}
-von outn 0 {vhold}
+.param vhold=0.1 vskew=0 vrx=0.01
+vxp xp 0 {vhold + vskew + vrx}
+vop outp 0 {vhold + vskew}
+vxn xn 0 {vhold - vskew + vrx}
+von outn 0 {vhold - vskew}
 
 .save v(clkp) v(clkn) v(g0p) v(g0n) v(g1p) v(g1n) v(g2p) v(g2n) v(g3p) v(g3n) v(g4p) v(g4n)
 + v(g5p) v(g5n) v(g6p) v(g6n) i(vxp) i(vop) i(vxn) i(von) v(clk_div)

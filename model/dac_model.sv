@@ -24,7 +24,7 @@ module dac_model (
   endfunction
 
   // Parameter names and nominal design values, SI units
-  localparam int COUNT = 9 * LANES + 8;
+  localparam int COUNT = 13 * LANES + 8;
   string name [COUNT];
   real   value[COUNT];
   bit    given[COUNT];
@@ -51,6 +51,10 @@ module dac_model (
     lane_entry("q_rise_n", 0.0, 0);
     lane_entry("q_fall_p", 0.0, 0);
     lane_entry("q_fall_n", 0.0, 0);
+    lane_entry("dq_rise_p", 0.0, 0);    // glitch charge per volt of the cell's v(p) - v(n)
+    lane_entry("dq_rise_n", 0.0, 0);
+    lane_entry("dq_fall_p", 0.0, 0);
+    lane_entry("dq_fall_n", 0.0, 0);
     lane_entry("t_glitch", 20e-12, 0);  // glitch decay time
     entry("clk_div_delay", 150e-12);
     entry("r_x", 10.0);
@@ -104,6 +108,7 @@ module dac_model (
   real clk_div_delay, r_x, r_mp, r_mn, c_x_on, c_x_off, c_o_on, c_o_off;
   real i_p[LANES], i_n[LANES], t_rise[LANES], t_fall[LANES], t_glitch[LANES];
   real q_rise_p[LANES], q_rise_n[LANES], q_fall_p[LANES], q_fall_n[LANES];
+  real dq_rise_p[LANES], dq_rise_n[LANES], dq_fall_p[LANES], dq_fall_n[LANES];
 
   task automatic load();
     string file;
@@ -126,6 +131,10 @@ module dac_model (
       q_rise_n[k] = param($sformatf("q_rise_n%0d", k));
       q_fall_p[k] = param($sformatf("q_fall_p%0d", k));
       q_fall_n[k] = param($sformatf("q_fall_n%0d", k));
+      dq_rise_p[k] = param($sformatf("dq_rise_p%0d", k));
+      dq_rise_n[k] = param($sformatf("dq_rise_n%0d", k));
+      dq_fall_p[k] = param($sformatf("dq_fall_p%0d", k));
+      dq_fall_n[k] = param($sformatf("dq_fall_n%0d", k));
       t_glitch[k] = param($sformatf("t_glitch%0d", k));
       if (!(t_glitch[k] > 0)) $fatal(1, "dac_model: t_glitch%0d must be positive", k);
     end
@@ -191,6 +200,7 @@ module dac_model (
 
   // Output network, per side: X -R_x- out, out to vss through R_m || R_BENCH and C_o + C_BENCH
   real v_xp, v_op, v_xn, v_on;
+  real v_cross[LANES];
 
   task automatic network(input real i_x, i_o, c_x, c_o, r_m, inout real v_x, v_o);
     real dt, g_x, g_l, a11, a12, a21, a22, b1, b2, det;
@@ -226,11 +236,18 @@ module dac_model (
       share = after(t0, t1, t_switch[k]);
       on = (1.0 - share) * bit_old[k] + share * bit_new[k];
 
+      // Glitch: its charge moves with the drains' difference at the crossing
+      if (t_switch[k] > t0 && t_switch[k] <= t1)
+        v_cross[k] = (k == 1 || k == 2) ? v_xp - v_xn : v_op - v_on;
       q_p = 0.0;
       q_n = 0.0;
-      if (bit_new[k] != bit_old[k]) begin
-        q_p = bit_new[k] ? q_rise_p[k] : q_fall_p[k];
-        q_n = bit_new[k] ? q_rise_n[k] : q_fall_n[k];
+      if (bit_new[k] && !bit_old[k]) begin
+        q_p = q_rise_p[k] + dq_rise_p[k] * v_cross[k];
+        q_n = q_rise_n[k] + dq_rise_n[k] * v_cross[k];
+      end
+      if (!bit_new[k] && bit_old[k]) begin
+        q_p = q_fall_p[k] + dq_fall_p[k] * v_cross[k];
+        q_n = q_fall_n[k] + dq_fall_n[k] * v_cross[k];
       end
       g_p = decay(q_p, t_glitch[k], t0, t1, t_switch[k]) / dt;
       g_n = decay(q_n, t_glitch[k], t0, t1, t_switch[k]) / dt;

@@ -23,6 +23,7 @@ UNITS = (16, 16, 16, 8, 4, 2, 1)
 X_LANES = (1, 2)
 I_U = 4e-3 / 63
 RX_OFFSET = 0.01            # switching.sp holds xp and xn this far above outp and outn
+SKEW = 0.1                  # switching.sp runs at v(outp) - v(outn) = -2 SKEW and 2 SKEW
 SWITCHING_COLUMNS = ("time", "clk", "g0", "g1", "g2", "g3", "g4", "g5", "g6",
                      "ixp", "iop", "ixn", "ion", "clk_div")
 MODEL_SOURCES = ("model/dac_model.sv", "rtl/dac_logic.sv", "model/tone_tb.sv")
@@ -210,13 +211,23 @@ def measure_switching(record, words, period, first_edge):
     return params
 
 
+def combine_switching(low, high, span):
+    """One set of switching parameters from runs at two drain differences SPAN volts apart:
+    means, and each glitch charge's slope against the difference."""
+    params = {name: (low[name] + high[name]) / 2 for name in low}
+    for k in range(LANES):
+        for key in ("rise_p", "rise_n", "fall_p", "fall_n"):
+            params[f"dq_{key}{k}"] = (high[f"q_{key}{k}"] - low[f"q_{key}{k}"]) / span
+    return params
+
+
 # --- parameter file ---
 
 def parameter_names():
     """The model's parameter names, in the order dac_model.sv declares them."""
     names = []
     for key in ("i_p", "i_n", "t_rise", "t_fall", "q_rise_p", "q_rise_n", "q_fall_p", "q_fall_n",
-                "t_glitch"):
+                "dq_rise_p", "dq_rise_n", "dq_fall_p", "dq_fall_n", "t_glitch"):
         names += [f"{key}{k}" for k in range(LANES)]
     return names + ["clk_div_delay", "r_x", "r_mp", "r_mn", "c_x_on", "c_x_off", "c_o_on", "c_o_off"]
 
@@ -236,8 +247,8 @@ def write_params(path, params):
 
 def readable(params):
     """The parameters in the units the datasheet uses, as (name, value) pairs."""
-    scale = {"i_": ("ua", 1e6), "t_": ("ps", 1e12), "q_": ("fc", 1e15), "c_": ("ff", 1e15),
-             "r_": ("ohm", 1.0), "clk": ("ps", 1e12)}
+    scale = {"i_": ("ua", 1e6), "t_": ("ps", 1e12), "q_": ("fc", 1e15), "dq_": ("fc_per_v", 1e15),
+             "c_": ("ff", 1e15), "r_": ("ohm", 1.0), "clk": ("ps", 1e12)}
     out = []
     for name in parameter_names():
         for prefix, (unit, factor) in scale.items():
@@ -254,10 +265,11 @@ def subckt_names(path):
         return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", f.read(), re.M | re.I)}
 
 
-def build_deck(bench, out, header, netlist):
+def build_deck(bench, out, header, netlist, values=None):
     """The bench's text after the signoff header and netlist: includes of listed cells are
-    dropped, others made absolute, and ngspice is held to one thread."""
+    dropped, others made absolute, the .param VALUES set, and ngspice held to one thread."""
     listed = subckt_names(netlist)
+    values = dict(values or {})
     with open(os.path.join(ROOT, bench)) as f:
         lines = f.read().splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}"]
@@ -270,9 +282,16 @@ def build_deck(bench, out, header, netlist):
             if subckt_names(path) & listed:
                 continue
             line = f".include {path}"
+        if re.match(r"^\s*\.param\s", line, re.I):
+            for name in list(values):
+                line, hits = re.subn(rf"\b{name}\s*=\s*[^\s]+", f"{name}={values[name]:g}", line)
+                if hits:
+                    del values[name]
         deck.append(line)
         if line.strip().lower() == ".control":
             deck.append("set num_threads=1")
+    if values:
+        raise BenchError(f"{bench} has no .param {', '.join(values)}")
     with open(out, "w") as f:
         f.write("\n".join(deck) + "\n")
 
@@ -287,11 +306,11 @@ def run(command, folder, log):
     return time.time() - start
 
 
-def spice(name, bench, base, header, netlist, outputs):
+def spice(name, bench, base, header, netlist, outputs, values=None):
     """Run one deck in its own folder; the paths of its OUTPUTS."""
     folder = os.path.join(base, name)
     os.makedirs(folder, exist_ok=True)
-    build_deck(bench, os.path.join(folder, f"{name}.sp"), header, netlist)
+    build_deck(bench, os.path.join(folder, f"{name}.sp"), header, netlist, values)
     seconds = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
     with open(os.path.join(folder, f"{name}.log")) as f:
         log = f.read()
@@ -369,16 +388,19 @@ def characterise(base, header, netlist):
     _, log = spice("cx", "benches/cx.sp", base, header, netlist, [])
     cx = echoed(log, ("cx_on_ff", "cx_off_ff", "co_cells_on_ff", "co_cells_off_ff"))
 
-    say("switching bench")
-    (sw_dat,), _ = spice("switching", "benches/switching.sp", base, header, netlist,
-                         ["switching.dat"])
-    try:
-        record = wavefile.read_wrdata(sw_dat, SWITCHING_COLUMNS, 100)
-        _, words = wavefile.read_words(os.path.join(ROOT, "benches", "switching_words.txt"))
-    except wavefile.WaveError as e:
-        raise BenchError(str(e))
+    runs = []
     period, _, first_edge, _, _ = patterns.timing("switching")
-    params = measure_switching(record, words, period, first_edge)
+    for name, skew in (("switching_low", -SKEW), ("switching_high", SKEW)):
+        say(f"switching bench, v(outp) - v(outn) held at {2 * skew:g} V")
+        (sw_dat,), _ = spice(name, "benches/switching.sp", base, header, netlist,
+                             ["switching.dat"], {"vskew": skew})
+        try:
+            record = wavefile.read_wrdata(sw_dat, SWITCHING_COLUMNS, 100)
+            _, words = wavefile.read_words(os.path.join(ROOT, "benches", "switching_words.txt"))
+        except wavefile.WaveError as e:
+            raise BenchError(str(e))
+        runs.append(measure_switching(record, words, period, first_edge))
+    params = combine_switching(runs[0], runs[1], 4 * SKEW)
 
     for k in range(LANES):
         params[f"i_p{k}"] = cells_p[k]

@@ -24,7 +24,8 @@ def known_params():
         params[f"i_n{k}"] = mb.UNITS[k] * I_U * (1 - 0.02 * (k + 1))
         params[f"t_rise{k}"] = 140e-12
         params[f"t_fall{k}"] = 142e-12
-        for name in ("q_rise_p", "q_rise_n", "q_fall_p", "q_fall_n"):
+        for name in ("q_rise_p", "q_rise_n", "q_fall_p", "q_fall_n",
+                     "dq_rise_p", "dq_rise_n", "dq_fall_p", "dq_fall_n"):
             params[f"{name}{k}"] = 0.0
         params[f"t_glitch{k}"] = 20e-12
     params.update(clk_div_delay=150e-12, r_x=10.0, r_mp=90.0, r_mn=110.0, c_x_on=86e-15,
@@ -138,6 +139,28 @@ def test_words_play_with_the_transistor_benches_timing(model, tmp_path):
     assert np.interp(10.6e-9, t, v) < -0.19
     assert np.interp(11.45e-9, t, v) > 0.19
     assert np.interp(12.45e-9, t, v) < -0.19
+
+
+def test_glitch_charge_moves_with_the_drains_difference(model, tmp_path):
+    # b0 rises from code 0: v(outp) - v(outn) = -(31 units on n) x 50 ohm at the crossing
+    params = known_params()
+    for k in range(mb.LANES):
+        params[f"i_p{k}"] = params[f"i_n{k}"] = mb.UNITS[k] * I_U
+    params.update(r_mp=100.0, r_mn=100.0)
+    words = [0, 0, 1, 1, 1, 1, 1, 1]
+    p, out = play(model, tmp_path, words, params_text(params))
+    assert p.returncode == 0, p.stdout + p.stderr
+    t, clean = np.loadtxt(out, unpack=True)
+    params.update(q_rise_p6=20e-15, dq_rise_p6=100e-15, q_rise_n6=-4e-15)
+    p, out = play(model, tmp_path, words, params_text(params))
+    assert p.returncode == 0, p.stdout + p.stderr
+    _, glitched = np.loadtxt(out, unpack=True)
+    v_cross = -31 * I_U * 50.0
+    q_p = 20e-15 + 100e-15 * v_cross
+    q_n = -4e-15
+    area = np.trapezoid(glitched - clean, t)
+    print(f"glitch area {area:.4e} V s, equation {50.0 * (q_p - q_n):.4e}")
+    assert area == pytest.approx(50.0 * (q_p - q_n), rel=0.02)
 
 
 def test_written_parameters_are_read_back(model, tmp_path):
@@ -317,6 +340,32 @@ def test_deck_drops_listed_cells_and_holds_one_thread(tmp_path):
     out = tmp_path / "tone.sp"
     mb.build_deck("benches/tone.sp", str(out), str(header), str(netlist))
     assert f".include {ROOT / 'ip/dac_top.sp'}" in out.read_text().splitlines()
+
+
+def test_deck_sets_a_bench_parameter(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt dac_logic a\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    out = tmp_path / "switching.sp"
+    mb.build_deck("benches/switching.sp", str(out), str(header), str(netlist), {"vskew": -0.1})
+    assert ".param vhold=0.1 vskew=-0.1 vrx=0.01" in out.read_text().splitlines()
+    with pytest.raises(mb.BenchError, match="vtilt"):
+        mb.build_deck("benches/switching.sp", str(out), str(header), str(netlist), {"vtilt": 1})
+
+
+def test_switching_runs_combine_into_means_and_slopes():
+    low = {f"{key}{k}": 0.0 for key in ("t_rise", "t_fall", "t_glitch") for k in range(mb.LANES)}
+    high = dict(low)
+    for k in range(mb.LANES):
+        for key in ("rise_p", "rise_n", "fall_p", "fall_n"):
+            low[f"q_{key}{k}"] = -2e-15 * (k + 1)
+            high[f"q_{key}{k}"] = 6e-15 * (k + 1)
+    got = mb.combine_switching(low, high, 0.4)
+    assert got["q_rise_p3"] == pytest.approx(2 * 4e-15)
+    assert got["dq_fall_n3"] == pytest.approx(8e-15 * 4 / 0.4)
+    swapped = mb.combine_switching(high, low, 0.4)
+    assert swapped["dq_fall_n3"] == pytest.approx(-got["dq_fall_n3"])
 
 
 def test_parameter_file_needs_every_finite_parameter(tmp_path):
