@@ -98,22 +98,23 @@ def spectra(args):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    os.makedirs(args.work, exist_ok=True)
-    vvp = os.path.join(args.work, "model.vvp")
+    work = os.path.abspath(args.work)
+    os.makedirs(work, exist_ok=True)
+    vvp = os.path.join(work, "model.vvp")
     mb.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(mb.ROOT, s) for s in mb.MODEL_SOURCES],
-           args.work, "iverilog.log")
+           work, "iverilog.log")
     corners = []
     for item in args.params:
         corner, _, path = item.partition("=")
         if not path:
             raise FigureError(f"--params takes CORNER=FILE, not {item!r}")
         read_params(path)
-        corners.append((corner, path))
+        corners.append((corner, os.path.abspath(path)))
 
     fig, axes = plt.subplots(len(corners), 1, figsize=(6.4, 1.6 + 1.3 * len(corners)),
                              sharex=True, squeeze=False)
     for ax, (corner, path) in zip(axes[:, 0], corners):
-        db, err, spectrum = long_tone(vvp, path, args.work, corner)
+        db, err, spectrum = long_tone(vvp, path, work, corner)
         print(f"{corner}_sfdr_db = {db:.3f}")
         print(f"{corner}_error_spur_dbc = {err:.3f}")
         bins = np.arange(1, len(spectrum))

@@ -156,3 +156,23 @@ made by the bench named beside it with `signoff sim` at the corner named.
   and 10 ps for the step (scripts/patterns.py gives the figures each change moved: sfdr_db 46.03
   to 45.98 at tt, settle_ps 323.5 to 323.3), and `minutes` from a run of `.ci/run` pinned to two
   cores.
+
+## Model
+
+- **The model's first tone read the right error spur level for the wrong reason.** With the
+  glitch charges measured at one held output level (v(outp) = v(outn) = 0.1 V), the model's
+  largest error spur was bin 62 (second harmonic) at -60.2 dBc, 1.1 dB from the transistors'
+  -59.1 dBc, but the transistors' largest is bin 35 (third harmonic), which the model put at
+  -64.6 dBc (model bench at tt, commit dba8864). Cause: the charge of a cell's transfer moves
+  with the drains' difference v(p) - v(n). Held at -0.2 and 0.2 V, a 16-unit cell's turn-on side
+  moves 21 fC/V and its turn-off side 2 fC/V, so each transition errs in proportion to the
+  output level at that moment, a third-order error. Fix: the switching bench runs at both held
+  differences, and the model takes each glitch charge as q + dq (v(p) - v(n)) at the crossing:
+  bin 35 at -57.6 dBc, bin 62 at -60.4 (transistors -59.1, -62.1).
+- **Every lane switched the wrong way in the first model tone** (error spur -19 dBc). Cause: the
+  share of a step after a crossing was written `bit_old + (bit_new - bit_old) * share` with
+  1-bit operands, and `bit_new - bit_old` wraps to 1 where it should be -1. Fix: the share is
+  weighted on each bit separately, `(1 - share) * bit_old + share * bit_new`.
+- **Icarus 13 refused three constructs of the first model:** a generate block labelled `cell`
+  (a Verilog configuration keyword), an unpacked array as a localparam, and `exp` (it takes
+  `$exp`). Fix: the block is `crossing`, the units come from a function, and `$exp` is used.
