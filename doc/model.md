@@ -1,0 +1,175 @@
+# The real-number model
+
+`model/dac_model.sv` is a real-number SystemVerilog model of drumroll-dac for Icarus Verilog
+(`iverilog -g2012`). It carries the retiming of dac_retime (reset synchroniser, divider and the
+two-word serializer) and the analog path: the seven cells' currents into each side, each
+lane's delay from its retiming edge to its gate crossing, each cell's switching glitch, and the
+two-pole output network of R_x, C_x, C_o and the load. Its parameters are measured on the
+transistors with the extracted core at the corner in question by `scripts/model_bench.py`. With
+no parameter file it runs on nominal design values, so that a logic testbench can use it alone.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| `clk` | in | pin clock, 1 GHz; each rising edge is a pin edge E |
+| `rst_n` | in | asynchronous reset, active low |
+| `a[6:0]` | in | lane word played first, from `rtl/dac_logic.sv` |
+| `b[6:0]` | in | lane word played second |
+| `clk_div` | out | 500 MHz, clocks `rtl/dac_logic.sv` |
+| `vout` | out, real | v(outp) - v(outn) in volts, with the bench's load |
+
+Lanes are numbered as in the architecture: 0 = t0, 1 = t1, 2 = t2 (16 units each, t1 and t2 on
+X), 3..6 = b3..b0 (8, 4, 2, 1 units). A lane bit of 1 steers the cell's current to p.
+
+## Timing
+
+The reset synchroniser is two flip-flops on `clk`, cleared by `rst_n`. The divider toggles on
+every pin edge once the synchroniser has set, and `clk_div` follows it after `clk_div_delay`, so
+it rises that long after each even edge E0. The logic launches a pair on that rise. Lane B is
+held by a latch that is open while `clk_div` is low. The retiming flip-flops take A at E2 and
+the latched B at E3. In reset every lane is 0 (code 0, all current on n) and `clk_div` is low.
+
+## Equations
+
+Lane k switches at its gate crossing, `t_rise` or `t_fall` after its retiming edge. Each side's
+current is the sum of its cells' currents, every current averaged over the model's 0.5 ps step
+so that a crossing inside a step is placed exactly:
+
+    i_p = sum_k b_k i_p,k + glitches      i_n = sum_k (1 - b_k) i_n,k + glitches
+
+t1 and t2 feed node X, the other cells feed the output. A transition of lane k adds a glitch
+of charge q into each side, decaying exponentially over `t_glitch` from the crossing, with
+
+    q = q_rise_p,k + dq_rise_p,k (v_p - v_n)      (p side, bit 0 -> 1; likewise n and falls)
+
+where v_p - v_n is the cell's drain difference (X for t1, t2) at the crossing. Each side is the
+two-pole network
+
+    C_x dv_x/dt = i_x - (v_x - v_o)/R_x
+    (C_o + 0.5 pF) dv_o/dt = i_o + (v_x - v_o)/R_x - v_o (1/R_m + 1/100 ohm)
+
+integrated by backward Euler. C_x and C_o move between their values with every switch on that
+node off and on, in proportion to the units steered there. `vout` is v_op - v_on.
+
+## Parameters
+
+A parameter file holds one `name value` line for each parameter, in SI units; `#` starts a
+comment line. An unknown name, a missing name, a name given twice or a line that is not one
+name and one number stops the simulation with `$fatal`. The nominal values and the names are
+kept in one place, the task `nominal` of the model.
+
+| name (k = 0..6) | meaning | measured by | nominal |
+|---|---|---|---|
+| `i_pk`, `i_nk` | cell current into p (bit 1) and into n (bit 0) | dc bench, least squares over 64 codes | units x 4 mA/63 |
+| `t_risek`, `t_fallk` | pin edge to gate crossing, bit 0 -> 1 and 1 -> 0 | switching bench | 190 ps |
+| `q_rise_pk`, `q_rise_nk`, `q_fall_pk`, `q_fall_nk` | glitch charge into each side, at v_p = v_n | switching bench | 0 |
+| `dq_rise_pk`, ... `dq_fall_nk` | glitch charge per volt of v_p - v_n | switching bench at two differences | 0 |
+| `t_glitchk` | glitch decay time | switching bench | 20 ps |
+| `clk_div_delay` | even pin edge to the clk_div rise | switching bench | 150 ps |
+| `r_x` | interstage resistor | switching bench at time 0 | 10 ohm |
+| `r_mp`, `r_mn` | matching resistors | dc bench | 100 ohm |
+| `c_x_on`, `c_x_off`, `c_o_on`, `c_o_off` | X and output capacitance of the core with every switch on that node on or off (the bench's 0.5 pF apart) | cx bench | 86, 46, 89, 52 fF |
+
+The glitch charge is measured against an ideal step at the gate crossing, so it also holds the
+time the current takes to follow the gates (about 20 ps for a 16-unit cell at tt).
+
+## Running the model
+
+To use the model in a testbench, compile it with the logic and your own top level:
+
+    iverilog -g2012 -o tb.vvp model/dac_model.sv rtl/dac_logic.sv tb.sv
+    vvp -n tb.vvp +model_params=build/sim-model/spec/model/tt/model_params.txt
+
+`model/tone_tb.sv` is the testbench that plays a words file of `scripts/patterns.py` with the
+transistor benches' timing and writes `vout` as a two-column record for `scripts/sfdr.py`.
+
+The `model` bench of `signoff/dac.toml` measures the parameters and compares the model with the
+transistors:
+
+    signoff sim signoff/dac.toml model --corner tt --out build/sim-model
+
+It runs the dc, cx and switching benches (`benches/dc.sp`, `benches/cx.sp`,
+`benches/switching.sp`) on the signoff header and netlist, writes `model_params.txt`, plays the
+tone record of `benches/tone.sp` on the model and on the transistors (the whole dac_top), and
+prints `sfdr_gap_db`, `error_spur_gap_db` and `dnl_lsb`, the figures of both tones and every
+parameter. The switching bench holds the four output nodes with sources that read the cells'
+currents, steps each lane alone up and down on words A and B, and runs at v(outp) - v(outn) =
+-0.2 and 0.2 V.
+
+Two make targets run the model on longer records. They are outside CI.
+
+    make spectra          # parameters at tt, ss_cold, ff_hot; 1024-sample spectra; doc/model_spectra.png
+    make inl-histogram    # INL and DNL over 2000 mismatch draws with the dc bench's 16 samples; doc/model_inl_histogram.png
+
+The spectra use a 1024-word record of 251 cycles, played as the tone bench plays its record.
+The histogram draws each cell's current with a sigma of `UNIT_SIGMA_PCT`/sqrt(units) (1.06 %
+a unit, from `make mismatch`) on the model's static transfer, which `tests/test_model.py`
+checks against the model's own output, and reads the 16 transistor samples of the dc bench at
+tt, 27 C with `scripts/inl.py`.
+
+## Results
+
+Every figure below is from the model (its parameters from the extracted core's benches) or,
+where it says so, from the transistors with the extracted core.
+
+| figure | value | command | commit |
+|---|---|---|---|
+| `sfdr_gap_db` (limit 2 dB) | 0.03 dB: model 46.02 dB, transistors 46.05 dB | `signoff sim signoff/dac.toml model --corner tt` | 1eb4db0 |
+| `error_spur_gap_db` (limit 3 dB) | 1.52 dB: model -57.59 dBc, transistors -59.10 dBc, both at bin 35 | same run | 1eb4db0 |
+| `dnl_lsb` (limit 0.3 LSB) | 0.001 LSB | same run | 1eb4db0 |
+| run time of the model bench | 413 s; 560 s beside another model job on two cores | same bench, two runs | 02966be, 1eb4db0 |
+| first model bench, one held level (failure) | error spur gap 1.10 dB, but the model's largest error spur at bin 62 (-60.2 dBc) with bin 35 at -64.6 dBc | `signoff sim signoff/dac.toml model --corner tt` | dba8864 |
+| 1024-sample tone, tt | SFDR 51.68 dB, error spur -58.0 dBc | `make spectra` | 1eb4db0 |
+| 1024-sample tone, ss_cold | SFDR 51.67 dB, error spur -57.1 dBc | `make spectra` | 1eb4db0 |
+| 1024-sample tone, ff_hot | SFDR 51.67 dB, error spur -55.5 dBc | `make spectra` | 1eb4db0 |
+| worst INL over 2000 draws, tt | median 0.067, 99 % 0.134, largest 0.189 LSB; none over 0.5 | `make inl-histogram` | 1eb4db0 |
+| worst DNL over 2000 draws, tt | median 0.074, 99 % 0.171, largest 0.226 LSB; none over 0.3 | `make inl-histogram` | 1eb4db0 |
+| dc bench, 16 transistor samples, tt, 27 C | INL median 0.074, largest 0.113 LSB; DNL median 0.092, largest 0.150 LSB | `make inl-histogram` | 1eb4db0 |
+
+The ideal held 1024-sample record reads 51.71 dB, so the model's SFDR is at the quantisation
+limit at every corner, and the error spur again shows the switching errors. The first
+`make spectra` (commit 02966be) measured the parameters and then stopped, because the model
+runs were given paths relative to another folder. After the fix (1eb4db0) its second step was
+run alone on those parameters. The spectra are in doc/model_spectra.png and the histograms, with
+the transistor samples as lines, in doc/model_inl_histogram.png.
+
+![1024-sample spectra of the model](model_spectra.png)
+
+![INL and DNL of the model over mismatch, with the transistor samples](model_inl_histogram.png)
+
+## What sets the error spur
+
+The tone's SFDR sits at the 6-bit quantisation limit in both the model and the transistors,
+so the figure that shows the circuit's own errors is the error spur. At tt the transistors'
+largest error spur is the third harmonic (bin 35, -59.1 dBc), with the second harmonic (bin 62,
+-62.1 dBc) next. Taken word by word, nearly all of the transistors' error lies in the first
+quarter of each word after the retiming edge, and the error in the second half of each word
+reads -72 dBc or less at these bins, so static errors do not set it. A fit of each word's
+error charge to its lanes' transitions explains the second harmonic fully and the third to
+within 8 dB.
+
+The mechanism is the transfer of each cell's current. The current follows the gate crossing
+by about 20 ps, a little later on a rise than on a fall and later in the binary cells than in
+the thermometer cells, and the charge of the transfer moves with the drains' difference. A
+16-unit cell's turn-on side moves 21 fC/V and its turn-off side 2 fC/V, so the error of every
+transition is proportional to the output level at that moment, which is a third-order error.
+Without that dependence the model puts bin 35 at -64.6 dBc. Two variants of the model on the tt
+parameters show what else counts: with every lane crossing at one delay, bin 35 stays at -57.6
+dBc and bin 62 falls from -60.4 to -61.8 dBc, and with C_x and C_o held at their on values
+bin 35 moves by 0.2 dB.
+
+The model takes the drains' difference at the crossing, before the output has moved, and reads
+1.5 to 1.7 dB above the transistors at bins 35 and 62. In the circuit the transfer lasts some tens of
+picoseconds while the output already moves towards its new level, so the model overstates the
+dependence a little and errs on the pessimistic side.
+
+## What the model leaves out
+
+The model has no noise, no clock jitter and no supply or bias ripple of its own (the ripple a
+transition puts on vbp and vbc is inside that transition's measured charge). The cells' output
+resistance and the X drop enter only through the dc fit, whose residual is 39 nA at tt. A
+transition's charge is measured with one lane switching, so effects of several lanes switching
+together, such as a later clock edge, are missing. With every lane switching at once, the lane
+bench's crossings (`signoff sim benches/char.toml lane --corner tt`) differ from the switching
+bench's by -0.1 to 0.6 ps.
