@@ -17,6 +17,7 @@ module dac_model (
   localparam real R_BENCH = 100.0;      // bench load a side, 100 ohm || 0.5 pF
   localparam real C_BENCH = 0.5e-12;
   localparam real STEP = 0.5;           // network time step, ps
+  localparam real STEP_MAX = 50.0;      // backward Euler holds any step; settled codes stay exact
 
   // Units of lane k: t0, t1, t2 16 each, b3..b0 8, 4, 2, 1
   function automatic int units(input int k);
@@ -275,7 +276,12 @@ module dac_model (
   endtask
 
   // Parameters at time 0, then the network at a fixed step
+  real step = STEP;
+
   initial begin
+    // Take a longer step where only settled codes are read (the logic bench)
+    if ($value$plusargs("model_step_ps=%f", step) && !(step > 0.0 && step <= STEP_MAX))
+      $fatal(1, "dac_model: model_step_ps %g is outside (0, %g]", step, STEP_MAX);
     load();
     v_xp = 0.0;
     v_op = 0.0;
@@ -283,8 +289,8 @@ module dac_model (
     v_on = 0.0;
     vout = 0.0;
     forever begin
-      #(STEP);
-      advance(($realtime - STEP) * 1e-12, $realtime * 1e-12);
+      #(step);
+      advance(($realtime - step) * 1e-12, $realtime * 1e-12);
     end
   end
 
