@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+"""Logic bench in Icarus."""
+import argparse
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURES = ("bench_failures", "reset_unknowns")
+TIME_LIMIT_S = 600
+
+
+class BenchError(Exception):
+    pass
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def read_figures(text):
+    figures = {}
+    for name in FIGURES:
+        found = re.findall(rf"^{name} = (\S*)\s*$", text, re.M)
+        if len(found) != 1:
+            raise BenchError(f"{name}: {len(found)} lines in the simulation's output, expected one")
+        if not re.fullmatch(r"\d+", found[0]):
+            raise BenchError(f"{name}: '{found[0]}' is not a count")
+        figures[name] = int(found[0])
+    return figures
+
+
+def simulate(rtl, model, bench, work):
+    for source in (rtl, model, bench):
+        if not source.is_file():
+            raise BenchError(f"missing source {source}")
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "logic_bench.vvp"
+
+    # Compile
+    log(f"logic_bench: compiling {bench.name}, {rtl.name}, {model.name} in {work}")
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), str(bench), str(rtl), str(model)],
+        capture_output=True, text=True)
+    if compiled.stdout or compiled.stderr:
+        log(compiled.stdout + compiled.stderr)
+    if compiled.returncode != 0:
+        raise BenchError(f"iverilog exited with {compiled.returncode}")
+
+    # Simulate
+    log("logic_bench: simulating")
+    try:
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                             cwd=work, timeout=TIME_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"vvp ran past {TIME_LIMIT_S} s")
+    (work / "logic_bench.log").write_text(run.stdout + run.stderr)
+    log(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"vvp exited with {run.returncode}")
+    return read_figures(run.stdout)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rtl", type=pathlib.Path, default=ROOT / "rtl/dac_logic.sv")
+    parser.add_argument("--model", type=pathlib.Path, default=ROOT / "model/dac_model.sv")
+    parser.add_argument("--bench", type=pathlib.Path, default=ROOT / "benches/logic_bench.sv")
+    parser.add_argument("--work", type=pathlib.Path,
+                        help="run folder (default: $SIGNOFF_DIR, else a temporary folder)")
+    args = parser.parse_args(argv)
+
+    work = args.work or (pathlib.Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR")
+                         else pathlib.Path(tempfile.mkdtemp(prefix="logic_bench_")))
+    try:
+        figures = simulate(args.rtl.resolve(), args.model.resolve(), args.bench.resolve(),
+                           work.resolve())
+    except BenchError as error:
+        log(f"logic_bench: {error}")
+        return 1
+
+    for name in FIGURES:
+        print(f"{name} = {figures[name]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
