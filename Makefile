@@ -8,7 +8,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 TONE_DIR := build/signoff/dac.sim.tone/spec/tone/tt
 
-.PHONY: all deps logic layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings clean
+.PHONY: all deps logic logic-bench flow flow-png layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings clean
 
 all: logic extract
 
@@ -23,6 +23,14 @@ logic:
 	openroad -exit -no_init -log build/logic/openroad.log rtl/cdl.tcl > /dev/null
 	$(PYTHON) rtl/netlist.py build/logic/dac_logic.cdl \
 	  $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice build/logic/dac_logic.sp
+
+# --- the logic's own benches: Icarus around the model, and the kit's stock OpenROAD flow (build/flow) ---
+logic-bench:
+	$(PYTHON) scripts/logic_bench.py
+flow:
+	bash flow/run.sh
+flow-png: flow
+	$(LAYOUT_PYTHON) flow/png.py
 
 # --- the drawn core: layout/dac_core.py -> GDS; Magic's extraction -> the netlist signoff simulates ---
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
