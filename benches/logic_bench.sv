@@ -8,11 +8,7 @@ module logic_bench;
   localparam real LSB = 2.0 * (4.0e-3 / 63.0) * 50.0;
   localparam real TOLERANCE = 0.25 * LSB;
   localparam int SWEEP_PAIRS = 64;
-  localparam int RANDOM_PAIRS = 10000;
-  localparam int PAIRS = SWEEP_PAIRS + RANDOM_PAIRS;
-  localparam int RESET_AT_PAIR = SWEEP_PAIRS + RANDOM_PAIRS / 2;
   localparam int SHOWN_FAILURES = 20;
-  localparam int EDGES = 3 * PAIRS + 200;
   localparam int NONE = -2;
 
   logic clk = 1'b0;
@@ -20,19 +16,23 @@ module logic_bench;
   logic clock_on = 1'b0;
   logic [5:0] da = '0;
   logic [5:0] db = '0;
-  logic [5:0] pair_a [PAIRS];
-  logic [5:0] pair_b [PAIRS];
+  logic [5:0] pair_a [];
+  logic [5:0] pair_b [];
   wire  [6:0] a, b;
   wire        clk_div;
   real        vout;
 
+  int random_pairs = 10000;
+  int pairs, reset_at_pair, last_edge;
   int edges = 0;
   int reset_edges = 0;
   int rises_since_release = 0;
   int next_pair = 0;
   bit zero_hold = 0;
-  int expected_code [EDGES];
-  int expected_pair [EDGES];
+
+  // Words expected at each pin edge: pair -1 marks lanes held in reset, NONE no word
+  int expected_code [];
+  int expected_pair [];
   int pending = 0;
   int unsigned random_state = 32'h2545_F491;
 
@@ -54,12 +54,21 @@ module logic_bench;
 
   initial begin
     int unsigned word;
-    for (int m = 0; m < EDGES; m++) expected_pair[m] = NONE;
+    if ($value$plusargs("random_pairs=%d", random_pairs))
+      $display("random pairs %0d", random_pairs);
+    pairs = SWEEP_PAIRS + random_pairs;
+    reset_at_pair = pairs / 2;
+    last_edge = 3 * pairs + 200;
+    pair_a = new[pairs];
+    pair_b = new[pairs];
+    expected_code = new[last_edge];
+    expected_pair = new[last_edge];
+    for (int m = 0; m < last_edge; m++) expected_pair[m] = NONE;
     for (int k = 0; k < SWEEP_PAIRS; k++) begin
       pair_a[k] = k;
       pair_b[k] = 63 - k;
     end
-    for (int k = SWEEP_PAIRS; k < PAIRS; k++) begin
+    for (int k = SWEEP_PAIRS; k < pairs; k++) begin
       word = next_random();
       pair_a[k] = word[5:0];
       pair_b[k] = word[21:16];
@@ -82,7 +91,7 @@ module logic_bench;
 
   // Expect a word at edge m
   task automatic expect_word(input int m, input int code, input int pair);
-    if (m < EDGES) begin
+    if (m < last_edge) begin
       if (expected_pair[m] == NONE) pending++;
       expected_code[m] = code;
       expected_pair[m] = pair;
@@ -91,7 +100,7 @@ module logic_bench;
 
   // Sample late in the word retimed at edge m
   task automatic sample(input int m);
-    if (m >= EDGES) begin
+    if (m >= last_edge) begin
       bench_failures++;
       $display("FAIL edge %0d: past the bench's last edge", m);
     end else if (expected_pair[m] != NONE) begin
@@ -106,6 +115,7 @@ module logic_bench;
   endtask
 
   // Count outputs left unknown
+  // vout is judged only with the clock running, because the retime flip-flops may flush only then.
   task automatic count_unknowns(input string label, input bit with_vout);
     int count_before;
     count_before = reset_unknowns;
@@ -122,6 +132,9 @@ module logic_bench;
   endtask
 
   // Run the pin clock and sample each word
+  // The edge is counted before clk rises, so that clk_div's handler reads the edge that made it
+  // even from a model with no delay. From the third edge in reset, the flushed retime flip-flops
+  // must play code 0.
   initial forever begin
     wait (clock_on);
     edges++;
@@ -145,12 +158,16 @@ module logic_bench;
     if (rises_since_release <= 2) begin
       expect_word(e0 + 2, 0, -1);
       expect_word(e0 + 3, 0, -1);
-    end else if (next_pair < PAIRS) begin
+    end else if (next_pair < pairs) begin
       expect_word(e0 + 2, da, next_pair);
       expect_word(e0 + 3, db, next_pair);
       next_pair++;
+      if (next_pair % 1000 == 0) begin
+        $display("pair %0d of %0d", next_pair, pairs);
+        $fflush;
+      end
       #(DRIVE_AT);
-      if (next_pair < PAIRS) begin
+      if (next_pair < pairs) begin
         da = pair_a[next_pair];
         db = pair_b[next_pair];
       end
@@ -161,7 +178,7 @@ module logic_bench;
   always @(negedge rst_n) begin
     int replay;
     replay = next_pair;
-    for (int m = 0; m < EDGES; m++)
+    for (int m = 0; m < last_edge; m++)
       if (expected_pair[m] != NONE) begin
         if (expected_pair[m] >= 0 && expected_pair[m] < replay) replay = expected_pair[m];
         expected_pair[m] = NONE;
@@ -171,7 +188,7 @@ module logic_bench;
     reset_edges = 0;
     rises_since_release = 0;
     next_pair = replay;
-    if (next_pair < PAIRS) begin
+    if (next_pair < pairs) begin
       da = pair_a[next_pair];
       db = pair_b[next_pair];
     end
@@ -181,9 +198,9 @@ module logic_bench;
   task automatic report(input string how);
     if (!finished) begin
       finished = 1;
-      if (next_pair < PAIRS) begin
-        $display("FAIL %s: pairs %0d to %0d never registered", how, next_pair, PAIRS - 1);
-        bench_failures += 2 * (PAIRS - next_pair);
+      if (next_pair < pairs) begin
+        $display("FAIL %s: pairs %0d to %0d never registered", how, next_pair, pairs - 1);
+        bench_failures += 2 * (pairs - next_pair);
       end
       if (pending > 0) begin
         $display("FAIL %s: %0d words registered and never sampled", how, pending);
@@ -197,7 +214,8 @@ module logic_bench;
   endtask
 
   initial begin
-    #(4 * PAIRS * PERIOD + 1000.0);
+    wait (pairs > 0);
+    #(4 * pairs * PERIOD + 1000.0);
     report("time-out");
   end
 
@@ -210,7 +228,7 @@ module logic_bench;
     #0.3 rst_n = 1'b1;
 
     // Reset in mid-run, between clk_div edges
-    wait (next_pair == RESET_AT_PAIR);
+    wait (next_pair == reset_at_pair);
     @(posedge clk_div);
     #0.7 rst_n = 1'b0;
     $display("reset in mid-run at pair %0d", next_pair);
@@ -218,7 +236,7 @@ module logic_bench;
     #0.3 rst_n = 1'b1;
 
     // Drain the pipeline
-    wait (next_pair == PAIRS);
+    wait (next_pair == pairs);
     #(10 * PERIOD);
     report("end of run");
   end

@@ -7,10 +7,11 @@ import re
 import subprocess
 import sys
 import tempfile
+import threading
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURES = ("bench_failures", "reset_unknowns")
-TIME_LIMIT_S = 600
+TIME_LIMIT_S = 4 * 3600
 
 
 class BenchError(Exception):
@@ -33,7 +34,7 @@ def read_figures(text):
     return figures
 
 
-def simulate(rtl, model, bench, work):
+def simulate(rtl, model, bench, work, random_pairs=None):
     for source in (rtl, model, bench):
         if not source.is_file():
             raise BenchError(f"missing source {source}")
@@ -50,18 +51,24 @@ def simulate(rtl, model, bench, work):
     if compiled.returncode != 0:
         raise BenchError(f"iverilog exited with {compiled.returncode}")
 
-    # Simulate
+    # Simulate, passing the bench's progress on as it comes
     log("logic_bench: simulating")
-    try:
-        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                             cwd=work, timeout=TIME_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"vvp ran past {TIME_LIMIT_S} s")
-    (work / "logic_bench.log").write_text(run.stdout + run.stderr)
-    log(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"vvp exited with {run.returncode}")
-    return read_figures(run.stdout)
+    plusargs = [] if random_pairs is None else [f"+random_pairs={random_pairs}"]
+    lines = []
+    with subprocess.Popen(["vvp", "-n", str(image)] + plusargs, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, cwd=work) as run:
+        timer = threading.Timer(TIME_LIMIT_S, run.kill)
+        timer.start()
+        for line in run.stdout:
+            lines.append(line)
+            log(line.rstrip())
+        returncode = run.wait()
+        timer.cancel()
+    output = "".join(lines)
+    (work / "logic_bench.log").write_text(output)
+    if returncode != 0:
+        raise BenchError(f"vvp exited with {returncode}")
+    return read_figures(output)
 
 
 def main(argv=None):
@@ -69,6 +76,8 @@ def main(argv=None):
     parser.add_argument("--rtl", type=pathlib.Path, default=ROOT / "rtl/dac_logic.sv")
     parser.add_argument("--model", type=pathlib.Path, default=ROOT / "model/dac_model.sv")
     parser.add_argument("--bench", type=pathlib.Path, default=ROOT / "benches/logic_bench.sv")
+    parser.add_argument("--random-pairs", type=int,
+                        help="random word pairs after the sweep (default: the bench's 10,000)")
     parser.add_argument("--work", type=pathlib.Path,
                         help="run folder (default: $SIGNOFF_DIR, else a temporary folder)")
     args = parser.parse_args(argv)
@@ -77,7 +86,7 @@ def main(argv=None):
                          else pathlib.Path(tempfile.mkdtemp(prefix="logic_bench_")))
     try:
         figures = simulate(args.rtl.resolve(), args.model.resolve(), args.bench.resolve(),
-                           work.resolve())
+                           work.resolve(), args.random_pairs)
     except BenchError as error:
         log(f"logic_bench: {error}")
         return 1

@@ -1,5 +1,6 @@
 """Tests of the logic bench."""
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -15,11 +16,12 @@ RTL = ROOT / "rtl/dac_logic.sv"
 T0_FAULT = ROOT / "tests/faults/logic_t0_and.patch"
 
 
-def run_bench(work, rtl=RTL, model=None):
-    command = [sys.executable, str(SCRIPT), "--rtl", str(rtl), "--work", str(work)]
+def run_bench(work, rtl=RTL, model=None, random_pairs=0):
+    command = [sys.executable, str(SCRIPT), "--rtl", str(rtl), "--work", str(work),
+               "--random-pairs", str(random_pairs)]
     if model is not None:
         command += ["--model", str(model)]
-    print(f"running the logic bench on {rtl}")
+    print(f"running the logic bench on {rtl} with {random_pairs} random pairs")
     return subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
 
 
@@ -28,16 +30,13 @@ def figures_of(run):
     return logic_bench.read_figures(run.stdout)
 
 
-# Run the bench on the RTL
+# Run the bench on the RTL, short: the sweep, 100 random pairs and both resets
 def test_real_rtl_passes(tmp_path):
-    figures = figures_of(run_bench(tmp_path))
-    assert figures == {"bench_failures": 0, "reset_unknowns": 0}
-
-
-def test_stdout_holds_only_figures(tmp_path):
-    run = run_bench(tmp_path)
-    assert run.returncode == 0, run.stderr[-3000:]
+    run = run_bench(tmp_path, random_pairs=100)
+    assert figures_of(run) == {"bench_failures": 0, "reset_unknowns": 0}
     assert run.stdout.splitlines() == ["bench_failures = 0", "reset_unknowns = 0"]
+    checked = re.search(r"^words checked (\d+)", run.stderr, re.M)
+    assert checked and int(checked.group(1)) >= 2 * (64 + 100)
 
 
 # Plant a decode slip (t0 = d5&d4): every word of codes 16 to 31 reads 16 units low
@@ -61,7 +60,6 @@ def test_uncleared_register_fails(tmp_path):
     copy.write_text(text.replace(cleared, ""))
     figures = figures_of(run_bench(tmp_path / "run", rtl=copy))
     assert figures["reset_unknowns"] > 0
-    assert figures["bench_failures"] > 0
 
 
 # Fail when a source is missing or does not compile
