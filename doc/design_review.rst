@@ -47,8 +47,9 @@ named, and the crossings from ``doc/crossings.md``.
      - high
      - Asynchronous clear in the logic, released through two flip-flops on clk_div; rst_n
        synchronised to ck in dac_retime; every lane 0 in reset.
-     - Step bench ``code_errors`` 0 at every corner from the first word after reset;
-       tests/test_logic_rtl.py (Icarus, clock stopped in reset).
+     - Step bench ``code_errors`` 0 at every corner from the first word after reset; logic bench
+       ``reset_unknowns`` (rst_n low with the clock stopped, then running, and in mid-run) and
+       its reset words; tests/test_logic_bench.py (a lane register left uncleared fails).
    * - R5
      - A fixed 6.35 mV LSB collides with the resistor corners (R_m 91-111 ohm).
      - high
@@ -112,9 +113,11 @@ named, and the crossings from ``doc/crossings.md``.
      - da/db may change 0.1 ns after clk_div rises, before the logic's own clock tree; a plain
        set_input_delay 1.0 hides the hold.
      - medium
-     - Rule for the flow's SDC: ``set_input_delay -max 1.0 -min 0.0`` on da/db, propagated clock.
-     - ``logic_tr --at tdata=0``: 0 errors at tt and ff_hot without a clock tree; the flow is on
-       ``signoff/pending`` (``flow-input-hold``).
+     - flow/constraint.sdc: ``set_input_delay -max 1.0 -min 0.0`` on da/db against clk_div at
+       the pin, propagated clock; the logic's clock has no tree (dac_retime's clk_div stage
+       drives the flip-flops, as the transistor benches simulate it).
+     - ``flow`` bench ``hold_slack_ns`` +0.029 ns at the fast corner with the 5 % derate (commit
+       045f45b); ``logic_tr --at tdata=0``: 0 errors at tt and ff_hot.
    * - S2
      - avdd difference between dac_bias and the arrays moves full scale by -0.62 % a mV.
      - high

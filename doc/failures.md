@@ -106,6 +106,24 @@ made by the bench named beside it with `signoff sim` at the corner named.
   wrong counts (and stray files named after the expression). Fix: `gt`/`lt`.
 - **A 5 ps `.tran` step forced 5 ps steps** (minutes under load). Fix: tmax 20 ps in the logic
   bench (clock-to-Q moved by 0.7 ps, power by 0.2 %).
+- **The stock OpenROAD flow missed the lanes' output budget by 0.69 ns** (flow/run.sh with the
+  flow's own clock tree and port buffers, OpenSTA at ss_n40C_1v60: setup -0.69 ns at a[1], and
+  hold -0.12 ns at da[2], which the flow's repair left alone). Cause: the tree (a clkbuf_8 root
+  and two clkbuf_8 leaves) put the flip-flops' clock 0.56 ns behind clk_div at the pin, and each
+  output's port buffer added 0.27 ns, while a lane is due 0.95 ns after clk_div. Fix: no tree on
+  clk (`set_cts_config -skip_nets`), because dac_retime's clk_div stage was sized to drive the 16
+  flip-flops itself and every transistor bench simulates it so, and no port buffers
+  (DONT_BUFFER_PORTS). Setup then reads +0.039 ns (da to t0 at the slow corner) and hold
+  +0.029 ns (da/db at the fast corner).
+- **The flow's SDC between its steps has no derate.** ORFS writes the SDC of each step with
+  write_sdc, which leaves out set_timing_derate (seen in 6_final.sdc), so its repairs timed
+  without the 5 %. Fix: the steps that repair re-read flow/constraint.sdc (PRE_FLOORPLAN_TCL,
+  POST_CTS_TCL with the CTS repair moved there, PRE_GLOBAL_ROUTE_TCL), and the figures come from
+  OpenSTA with flow/constraint.sdc at each corner (flow/sta.tcl).
+- **The flow's hold repair inserts no buffer on da/db** (RSZ-0064 at CTS and global routing: ten
+  inputs at 0.03 to 0.05 ns, under the 0.05 ns HOLD_SLACK_MARGIN; with the repair's debug trace,
+  each candidate driver is the port itself and none is buffered). Not fixed: the slack stays
+  positive, +0.029 ns at the fast corner against `set_input_delay -min 0.0`.
 
 ## Retime block
 
@@ -156,3 +174,12 @@ made by the bench named beside it with `signoff sim` at the corner named.
   and 10 ps for the step (scripts/patterns.py gives the figures each change moved: sfdr_db 46.03
   to 45.98 at tt, settle_ps 323.5 to 323.3), and `minutes` from a run of `.ci/run` pinned to two
   cores.
+- **Icarus Verilog 13 would not compile the first logic bench**: "Unpacked structs not
+  supported", and no `exists` or `delete` on an associative array with an int index. Fix: two
+  int arrays indexed by pin edge, sized at run time with `new[]`, and a marker for no word.
+- **The logic bench ran past the script's 10-minute limit with the model** (logic_bench.py, the
+  model of commit d857144): about 8 ns of simulated time a second, 44.7 min for the 20 us of a
+  whole run (20,182 words read, 0 failures). Cause: the model's output network advances at a
+  fixed 0.5 ps step whatever the lanes do. Not fixed in the bench: its `minutes` is 90, and
+  tests/test_logic_bench.py runs the sweep with at most 100 random pairs (three simulations,
+  95 s in all).
