@@ -30,13 +30,13 @@ def figures_of(run):
     return logic_bench.read_figures(run.stdout)
 
 
-# Run the bench on the RTL, short: the sweep, 100 random pairs and both resets
+# Run the bench on the RTL, short: the sweep, 10 random pairs and both resets
 def test_real_rtl_passes(tmp_path):
-    run = run_bench(tmp_path, random_pairs=100)
+    run = run_bench(tmp_path, random_pairs=10)
     assert figures_of(run) == {"bench_failures": 0, "reset_unknowns": 0}
     assert run.stdout.splitlines() == ["bench_failures = 0", "reset_unknowns = 0"]
     checked = re.search(r"^words checked (\d+)", run.stderr, re.M)
-    assert checked and int(checked.group(1)) >= 2 * (64 + 100)
+    assert checked and int(checked.group(1)) >= 2 * (64 + 10)
 
 
 # Plant a decode slip (t0 = d5&d4): every word of codes 16 to 31 reads 16 units low

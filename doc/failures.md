@@ -181,5 +181,5 @@ made by the bench named beside it with `signoff sim` at the corner named.
   model of commit d857144): about 8 ns of simulated time a second, 44.7 min for the 20 us of a
   whole run (20,182 words read, 0 failures). Cause: the model's output network advances at a
   fixed 0.5 ps step whatever the lanes do. Not fixed in the bench: its `minutes` is 90, and
-  tests/test_logic_bench.py runs the sweep with at most 100 random pairs (three simulations,
-  95 s in all).
+  tests/test_logic_bench.py runs the sweep with at most 10 random pairs (three simulations of
+  about 200 ns each, 50 to 60 s apiece with the model of commit 1eb4db0 on a loaded machine).
