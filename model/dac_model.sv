@@ -18,6 +18,7 @@ module dac_model (
   localparam real C_BENCH = 0.5e-12;
   localparam real STEP = 0.5;           // network time step, ps
   localparam real STEP_MAX = 50.0;      // backward Euler holds any step; settled codes stay exact
+  real step = STEP;                     // +model_step_ps= sets it
 
   // Units of lane k: t0, t1, t2 16 each, b3..b0 8, 4, 2, 1
   function automatic int units(input int k);
@@ -205,7 +206,7 @@ module dac_model (
 
   task automatic network(input real i_x, i_o, c_x, c_o, r_m, inout real v_x, v_o);
     real dt, g_x, g_l, a11, a12, a21, a22, b1, b2, det;
-    dt = STEP * 1e-12;
+    dt = step * 1e-12;
     g_x = 1.0 / r_x;
     g_l = 1.0 / r_m + 1.0 / R_BENCH;
 
@@ -276,8 +277,6 @@ module dac_model (
   endtask
 
   // Parameters at time 0, then the network at a fixed step
-  real step = STEP;
-
   initial begin
     // Take a longer step where only settled codes are read (the logic bench)
     if ($value$plusargs("model_step_ps=%f", step) && !(step > 0.0 && step <= STEP_MAX))
