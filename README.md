@@ -53,7 +53,7 @@ both temperature ends and 16 fixed-seed mismatch samples.
 | model_agreement: SFDR of the model against the transistors, same record | <= 2 dB | 0.03 dB | tt (model 46.02, transistors 46.05) | model; extracted |
 | error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 1.52 dB | tt (model -57.6, transistors -59.1 dBc) | model; extracted |
 | model_dnl (own row): DNL of the model's cell currents | <= 0.3 LSB | 0.001 LSB | tt | model |
-| logic_bench, logic_reset | 0 | not measured | | not built yet |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | 10,000 random pairs and every code in both slots | RTL and model |
 | logic_routed: routing and antenna violations | 0 | 0 | | routed (flow) |
 | logic_setup | >= 0 ns | +0.039 ns | slow, ss_n40C_1v60, da to t0 (fast +0.671 ns) | routed (flow) |
 | logic_hold | >= 0 ns | +0.029 ns | fast, ff_n40C_1v95, da and db (slow +0.086 ns) | routed (flow) |
@@ -119,7 +119,7 @@ Icarus Verilog, Python 3 with numpy, matplotlib, pytest and klayout, and the sky
 | `scripts/` | `sfdr.py` (SFDR and error spur), `inl.py`, `step.py` (measurements; `wavefile.py` reads their files), `patterns.py` (stimuli), `core_netlist.py` (the extracted core's netlist), `spectrum_png.py`, `step_png.py`, `network_png.py` (the datasheet's plots), `model_bench.py` (the `model` bench), `model_figures.py` (the model's spectra and INL histograms), `logic_bench.py` (the `logic` bench), `flow_report.py` (the `flow` bench's figures) |
 | `signoff/` | `dac.toml` (the whole DAC), `core.toml` (the drawn core, kind analog, with the layout fault), the locked limits' copies, `pending` |
 | `tests/` | unit tests of the measurements, the stimuli, the layout script's checks, the model, the logic bench and the flow's report; `cases/` holds their inputs, `faults/` the planted faults |
-| `doc/` | `datasheet.md` (first cut), `design.md` (the design guide: every block's sizes, the benches and the measurements), `design_review.rst` (every review finding), `crossings.md`, `failures.md`, plots |
+| `doc/` | `datasheet.md` (the datasheet), `design.md` (the design guide: every block's sizes, the benches and the measurements), `design_review.rst` (every review finding), `crossings.md`, `failures.md`, plots |
 
 Characterisation runs (results in doc/crossings.md, doc/design_review.rst and doc/design.md):
 `make mismatch` (A_VT, A_beta of pfet_01v8), `make unit` (a unit cell's R_out),
@@ -165,8 +165,8 @@ once and is not part of the bench.
 ## Status
 
 Built: every block as transistors, the drawn and extracted core (DRC and LVS clean), the logic
-that runs the lanes, the sign-off benches, the measurement scripts with tests, the layout fault,
-CI, the design guide (doc/design.md) and the datasheet's first cut (doc/datasheet.md). Not built
-yet (all on `signoff/pending`): the real-number model, the logic's self-checking bench and
-OpenROAD flow, the circuit and logic faults, the datasheet's model, logic and flow figures, and
-the return-to-zero mode.
+with its self-checking bench, reset test and OpenROAD flow, the real-number model with its
+agreement bench, spectra and mismatch histograms, the sign-off benches, the measurement scripts
+with tests, the four planted faults (two in circuits, one in the layout, one in the logic), CI,
+the design guide (doc/design.md) and the datasheet (doc/datasheet.md). Not built yet (on
+`signoff/pending`): the return-to-zero mode.

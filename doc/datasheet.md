@@ -1,4 +1,4 @@
-# drumroll-dac datasheet (first cut)
+# drumroll-dac datasheet
 
 drumroll-dac is a 6-bit, 1 GS/s current-steering transmit DAC on SKY130 (sky130A, 1.8 V devices),
 delivered as hard IP for the baseband of an ultra-wideband radio. It uses the two-stage topology of
@@ -21,7 +21,7 @@ Every figure below is labelled by what was simulated.
 | extracted | the drawn core's extracted netlist (Magic, capacitance only, with the resistors' contact heads), with every other block as transistors |
 | schematic | every block as transistors with no layout |
 | drawn | the layout itself (DRC, LVS, area) |
-| model | the real-number model, which is not built yet |
+| model | the real-number model (model/dac_model.sv) with its parameters measured on the extracted core at that corner (doc/model.md) |
 
 ## Pins
 
@@ -99,7 +99,8 @@ doc/crossings.md, and lane_errors was 0 and reset_lanes_zero 1 at every corner.
 ## Results
 
 From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` on commit 1c5e44a, except
-where a row names another run. The limits are the specification's, except the error spur's,
+the model, logic and flow rows, which are from `signoff sim signoff/dac.toml model --corner tt`,
+`signoff sim signoff/dac.toml logic` and `signoff sim signoff/dac.toml flow` on commit d2a9866. The limits are the specification's, except the error spur's,
 which is the project's own row. The *datasheet runs* named in this document were made for it with
 `signoff sim` on the circuit of commit f2b36fd, which has not changed since 1c5e44a. At tt they
 repeat the sign-off run's tone, step and dc figures exactly.
@@ -115,9 +116,11 @@ repeat the sign-off run's tone, step and dc figures exactly.
 | settling to 0.5 LSB from the retiming edge | <= 600 ps | 342.4 ps | 393.2 ps | 308.4 ps | extracted |
 | power at 1 GS/s | <= 30 mW | 11.26 mW | | | extracted |
 | SFDR at 1.25 GS/s (stretch) | >= 40 dB | 46.01 dB | | | extracted |
-| model agreement, SFDR of model and transistors | <= 2 dB | not measured yet | | | model |
-| logic bench failures, reset unknowns | 0 | not measured yet | | | logic bench |
-| logic routed, setup and hold slack | 0, >= 0 ns | not measured yet | | | OpenROAD flow |
+| model agreement, SFDR of model and transistors, same record | <= 2 dB | 0.03 dB (model 46.02, transistors 46.05 dB) | | | model, extracted |
+| error spur of model and transistors, same record (own row) | <= 3 dB | 1.52 dB (model -57.6, transistors -59.1 dBc) | | | model, extracted |
+| model DNL from its cell currents (own row) | <= 0.3 LSB | 0.001 LSB | | | model |
+| logic bench failures, reset unknowns | 0 | 0, 0 | | | RTL and model |
+| logic routed: violations, setup and hold slack | 0, >= 0 ns | 0, 0.039 ns, 0.029 ns | | | OpenROAD flow |
 
 The same benches on the schematic (`signoff sim ... --schematic`, same commit) read:
 
@@ -207,10 +210,28 @@ about R_x C_x (0.86 ps).
 The 31/128 fs tone at 1 GS/s at tt on the extracted core (the tt record of
 `signoff run signoff/dac.toml`, commit 1c5e44a). `make tone` redraws it from a fresh run.
 
-### Not measured yet
+### The model
 
-| curve | source | status |
-|---|---|---|
-| 1024-sample spectra at every corner | model | not measured yet |
-| INL and DNL histograms over mismatch | model | not measured yet |
-| model against transistors on the same record | model | not measured yet |
+![1024-sample spectra of the model at tt, ss_cold and ff_hot](model_spectra.png)
+
+The model's 1024-sample spectra (a record of 251 cycles) with its parameters measured on the
+extracted core at each corner (`make spectra`, commit 1eb4db0): SFDR 51.68, 51.67 and 51.67 dB and
+error spur -58.0, -57.1 and -55.5 dBc at tt, ss_cold and ff_hot. The ideal held record reads
+51.71 dB, so the SFDR is again at the quantisation limit.
+
+![INL and DNL of the model over mismatch, with the transistor samples](model_inl_histogram.png)
+
+The worst INL and DNL of 2000 mismatch draws of the model's cell currents at tt, with a unit
+sigma of 1.06 % (the mismatch bench's figure), and the 16 samples of the dc bench on the extracted
+core at tt and 27 C as lines (`make inl-histogram`, commit 1eb4db0). INL reads a median of
+0.067 LSB and at most 0.189 LSB, DNL a median of 0.074 LSB and at most 0.226 LSB, and no draw
+passes either limit. The transistor samples read at most 0.113 LSB of INL and 0.150 LSB of DNL.
+
+### The logic
+
+![The routed logic](flow_dac_logic.png)
+
+dac_logic routed by the kit's stock OpenROAD flow (sky130hd) in `signoff sim signoff/dac.toml
+flow`, commit d2a9866. With the 5 % derate, OpenSTA reads a setup slack of 0.039 ns and a hold
+slack of 0.086 ns at the slow corner (ss_n40C_1v60), and 0.671 ns and 0.029 ns at the fast corner
+(ff_n40C_1v95). The constraints are in flow/constraint.sdc and the README.

@@ -34,7 +34,8 @@ the latched B at E3. In reset every lane is 0 (code 0, all current on n) and `cl
 
 Lane k switches at its gate crossing, `t_rise` or `t_fall` after its retiming edge. Each side's
 current is the sum of its cells' currents, every current averaged over the model's 0.5 ps step
-so that a crossing inside a step is placed exactly:
+(`+model_step_ps=` sets another, as the logic bench does with 25 ps) so that a crossing inside a
+step is placed exactly:
 
     i_p = sum_k b_k i_p,k + glitches      i_n = sum_k (1 - b_k) i_n,k + glitches
 
