@@ -60,8 +60,9 @@ named, and the crossings from ``doc/crossings.md``.
      - medium
      - Faults chosen that the short benches see; the layout fault (one t1 drain strip off xp) is
        built.
-     - signoff/core.toml ``[[fault]]``: LVS fails on it. The circuit and logic faults are on
-       ``signoff/pending``.
+     - signoff/core.toml ``[[fault]]``: LVS fails on it. signoff/dac.toml ``[[fault]]``: b2 of 3
+       units fails dnl and model_dnl, array1's cascodes on vbp fail inl, t0 = d5&d4 fails
+       logic_bench (tests/faults/).
    * - R7
      - The settling budget ignored the capacitances the switch sizes bring.
      - high
@@ -79,8 +80,10 @@ named, and the crossings from ``doc/crossings.md``.
    * - R9
      - A model of currents and two poles alone reads about 46 dB while transistors read less.
      - medium
-     - The model is to carry per-lane delays and per-cell-size glitches.
-     - Not built yet (``model`` on ``signoff/pending``).
+     - The model carries per-lane delays and per-cell-size glitches whose charge moves with the
+       drains' difference, both measured by the switching bench at the corner.
+     - ``model`` bench at tt (commit d2a9866): sfdr_gap_db 0.03, error_spur_gap_db 1.52 (model
+       -57.6, transistors -59.1 dBc, both at bin 35); doc/model.md.
    * - R10
      - avdd drop across the array is invisible to a capacitance-only extraction.
      - high
@@ -168,7 +171,8 @@ named, and the crossings from ``doc/crossings.md``.
      - medium
      - The tone's post also prints ``error_spur_dbc`` (output less the ideal held record, fitted
        for offset, gain and 8 taps); the project's own row ``error_spur`` holds it at -50 dBc or
-       less at every corner. The model's part is not built yet.
+       less at every corner. The model's error spur is held within 3 dB of the transistors' by
+       the own row ``error_spur_gap``.
      - tests/test_error_spur.py; tone bench, schematic against extracted, in the README.
    * - T5
      - Input conditions were shown only with ideal bench edges and an ideal reference sink:

@@ -141,8 +141,9 @@ from a fixed seed and a reset in mid-run, and reads each word at vout 0.9 ns aft
 edge, where it must lie within a quarter LSB of its code (the model's nominal 6.35 mV LSB). Its
 reset test holds rst_n low with the clock stopped and then running, and counts the outputs left
 unknown (a, b, clk_div, and vout as NaN). The bench prints `bench_failures` and `reset_unknowns`.
-A whole run takes about 45 minutes, because the model's output network steps at 0.5 ps, so the
-tests (tests/test_logic_bench.py) run it short with `--random-pairs`.
+The model's output network steps at 25 ps there (its own 0.5 ps would take 45 minutes), and a
+whole run takes about 80 s; the tests (tests/test_logic_bench.py) run it short with
+`--random-pairs`.
 
 `make flow` runs flow/run.sh, which takes the RTL through the kit's stock OpenROAD flow (sky130hd)
 in build/flow and then times the routed block with OpenSTA, one corner at a time. It prints

@@ -207,6 +207,27 @@ made by the bench named beside it with `signoff sim` at the corner named.
 - **The logic bench ran past the script's 10-minute limit with the model** (logic_bench.py, the
   model of commit d857144): about 8 ns of simulated time a second, 44.7 min for the 20 us of a
   whole run (20,182 words read, 0 failures). Cause: the model's output network advances at a
-  fixed 0.5 ps step whatever the lanes do. Not fixed in the bench: its `minutes` is 90, and
-  tests/test_logic_bench.py runs the sweep with at most 10 random pairs (three simulations of
-  about 200 ns each, 50 to 60 s apiece with the model of commit 1eb4db0 on a loaded machine).
+  fixed 0.5 ps step whatever the lanes do. Fix: the step is a plusarg of the model
+  (`+model_step_ps`, at most 50 ps), and the logic bench takes 25 ps, because it reads only
+  settled codes 0.9 ns after each edge and backward Euler holds any step. A whole run then took
+  81 s with 0 failures (`signoff sim signoff/dac.toml logic`, commit d2a9866), and `minutes` is 4.
+  The first try read 19,876 failures: the network still took the fixed 0.5 ps as its dt while the
+  loop advanced 25 ps, so the output never settled. tests/test_logic_bench.py still runs the
+  sweep with at most 10 random pairs.
+
+## Planted faults
+
+- **The first b2 fault stopped its own build.** b2 was made 3 units by leaving one unit's drain
+  off its strap, with xb2 n=3 in the schematic. `make extract` then failed LVS (a floating unit
+  in the layout, and a cascode and switch pair drawn for 4 units against 3 in the schematic), and
+  a fault whose build fails is no catch. Drawing the row for 3 units moved the cells after b2 and
+  broke the straps' channel. Fix: the patch takes one unit from b2's source in the schematic
+  (a parameter nd of dac_cell, 0 in the product), puts that unit in as a dummy with its drain on
+  avdd, and ties the drawn unit's drain to its source strips, so that LVS matches and the dnl
+  row reads 0.99 to 1.18 LSB at tt (`signoff run signoff/dac.toml --only faults`, commit a5422d0).
+- **signoff could not size `nfs={ns > 0 ? 2*ns : 2*n}`** in the first form of that parameter: LVS
+  takes plain arithmetic on parameters only. Fix: `nfs={2*(n-nd)}`.
+- **The two circuit faults take 192 dc runs.** Each reruns its row at every corner, both
+  temperature ends and 16 samples, 96 runs apiece: 2404 s for both at `-j 2` on a machine that
+  three other jobs shared, with a clean run of the whole spec check beside them
+  (`--only faults`). Not changed: the rows are the specification's.
