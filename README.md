@@ -28,8 +28,8 @@ core's extracted netlist.
 
 ## Results
 
-From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` on commit 1c5e44a (this
-machine, 7 workers): dac SIGNOFF OPEN, every failure on `signoff/pending`; core SIGNOFF PASS.
+From CI (`bash .ci/run`) on commit 907afee, a clean clone pinned to two cores: signoff/dac.toml
+and signoff/core.toml both SIGNOFF PASS, with `rz-mode` alone on `signoff/pending`.
 *Extracted* means the drawn core's extracted netlist (Magic, capacitance only, with the poly
 contact heads; scripts/core_netlist.py) with every other block as transistors; *schematic* means
 every block as transistors with no layout. Worst over the row's corners (tt; ss_cold: ss, 1.71 V,
@@ -58,11 +58,11 @@ both temperature ends and 16 fixed-seed mismatch samples.
 | logic_setup | >= 0 ns | +0.039 ns | slow, ss_n40C_1v60, da to t0 (fast +0.671 ns) | routed (flow) |
 | logic_hold | >= 0 ns | +0.029 ns | fast, ff_n40C_1v95, da and db (slow +0.086 ns) | routed (flow) |
 
-The three model rows are from `signoff sim signoff/dac.toml model --corner tt` on commit 1eb4db0,
-not from a whole `signoff run`: the model against a transistor tone with the extracted core
-(doc/model.md).
+The model rows compare the model with a transistor tone on the extracted core at tt, in one run
+of the `model` bench (doc/model.md).
 
-The same benches on the schematic (`signoff sim ... --schematic`, same commit) read: SFDR 46.05 /
+The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, whose
+circuits are unchanged since) read: SFDR 46.05 /
 45.97 / 46.04 dB, error spur -60.2 / -58.7 / -58.4 dBc, settle_ps 311.1 / 360.5 / 275.4, INL
 0.128 / 0.127 / 0.129 LSB, DNL 0.126 / 0.129 / 0.127 LSB, full scale 1.55 / 1.48 / 1.64 % (tt /
 ss_cold / ff_hot). The drawing adds 16-21 fF to C_x and 20-26 fF to C_o (benches/cx.sp), which
@@ -75,14 +75,13 @@ linearity. The spectrum at tt is doc/tone_spectrum_tt.png (scripts/spectrum_png.
 tt record). The corners' crossings are in doc/crossings.md, every review finding with its run in
 doc/design_review.rst.
 
-CI (`bash .ci/run` on a clean clone with an empty HOME, pinned to two cores with taskset, commit
-f7ce20b) read the same figures and took 945 s in all: tests 15 s, signoff/core.toml 3 min (DRC,
-LVS, 32 dc runs of 6-14 s, the layout fault), signoff/dac.toml 12.4 min (96 dc runs of 4-11 s,
-step 74-82 s, tone 98-127 s, tone_fast 79 s each).
-
-The logic's flow rows are from `bash flow/run.sh` on commit 045f45b (this machine, two threads,
-78 s): the kit's stock OpenROAD flow, then OpenSTA on the routed block at each Liberty corner with
-the 5 % derate.
+CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it, pinned to two
+cores with taskset, commit 907afee) took 3081 s in all: the build and tests 1 min,
+signoff/core.toml 3 min (DRC, LVS, 32 dc runs, the layout fault), and signoff/dac.toml 47 min:
+its rows 1319 s (96 dc runs of about 8 s, three steps, three tones, tone_fast, the model bench of
+about 6.5 min, the logic bench and the flow) and its four faults 1516 s. Each circuit fault
+reruns its row over every corner, both temperature ends and 16 samples (96 dc runs), and the
+model fault reruns the whole model bench, so CI runs past the 30 minutes it aims at.
 
 ## Two commands
 
@@ -160,8 +159,8 @@ in build/flow and then times the routed block with OpenSTA, one corner at a time
 Every cell delay and net delay is derated by 5 % (early 0.95, late 1.05), in the flow's repairs
 too. The ports have no buffers and clk no tree, because either one costs more than the 0.95 ns
 that a lane has from clk_div at the slow corner (doc/failures.md). The flow's own KLayout deck
-(its `drc` target) found no violation on the routed GDS of the same commit. That check was run
-once and is not part of the bench.
+(its `drc` target) found no violation on the routed GDS of commit 045f45b, whose logic and flow
+are unchanged since but for comments. That check was run once and is not part of the bench.
 
 ## Status
 

@@ -122,7 +122,7 @@ repeat the sign-off run's tone, step and dc figures exactly.
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | RTL and model |
 | logic routed: violations, setup and hold slack | 0, >= 0 ns | 0, 0.039 ns, 0.029 ns | | | OpenROAD flow |
 
-The same benches on the schematic (`signoff sim ... --schematic`, same commit) read:
+The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a) read:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
