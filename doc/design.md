@@ -9,8 +9,11 @@ parallel with 0.5 pF. A full-rate retiming stage sets every cell's switch gates 
 clock, and a small synthesised logic block decodes two input words per 500 MHz cycle.
 
 This guide gives you the reasons behind every size in `ip/`, the benches that produced them, and
-the definitions of the figures that the scripts measure. Each figure names the bench or command
-that produced it.
+the definitions of the figures that the scripts measure. Most figures name the bench or command
+that produced it. The operating points of the cell and the bias block (V_dsat, V_C, margins,
+R_out) come from the unit and margins benches, which simulate those blocks as schematics, and
+were not run again on the extracted core. Where a table names no run, its figures were carried
+from the blocks' earlier design comments, which named none either.
 
 ## Current cell (dac_cell)
 
