@@ -15,7 +15,22 @@ RST_RISE_T = 2.2          # rst_n rises at this many periods
 FIRST_CAPTURE_EDGE = 8    # the pin edge whose clk_div rise captures the first counted pair
 LEAD_IN = 16              # tone: words played before the 128-word record
 # largest time step of each bench's .tran: the edges set the step wherever anything moves
-TMAX = {"tone": 20e-12, "tone_fast": 20e-12, "step": 10e-12, "switching": 5e-12}
+TMAX = {"tone": 20e-12, "tone_fast": 20e-12, "tone_rz": 20e-12, "step": 10e-12,
+        "switching": 5e-12}
+
+# rz synchroniser
+# rz is taken into the clock domain by two flip-flops on the retiming clock. A bench changes the
+# rz pin midway before retiming edge j, at first_edge + (j - RZ_PIN_LEAD) periods, and the words
+# then change mode at fixed distances from word j.
+RZ_PIN_LEAD = 0.5         # periods before retiming edge j at which the rz pin changes
+ENTER_AFTER_RISE = 1      # after a rise, word j + 1 is the enter_rz word and j + 2 on are rz
+LAST_AFTER_FALL = 0       # after a fall, word j is the last rz word and j + 1 is NRZ
+
+# the step's RZ segment
+STEP_NRZ_WORDS = 76       # the NRZ words ahead of it, which benches/step.sp's windows rely on
+STEP_RZ_RISE = 77         # retiming edges j of the rz pin's rise and fall
+STEP_RZ_FALL = 100
+STEP_RZ_RAMP = [0, 15, 16, 23, 31, 32, 40, 47, 48, 63]    # over the carries 15/16, 31/32, 47/48
 
 
 def tone_record(n=128, cycles=31):
@@ -25,8 +40,13 @@ def tone_record(n=128, cycles=31):
 
 
 def step_words():
-    """Reset, ramp 0..63, then 63 -> 0 -> 63 with 4-word (4 ns) holds."""
-    return list(range(64)) + [63] * 4 + [0] * 4 + [63] * 4
+    """Reset, ramp 0..63, then 63 -> 0 -> 63 with 4-word (4 ns) holds (NRZ). Then the RZ segment:
+    63 while rz rises, the enter_rz word, RZ holds of 63, 0 and 63, the short RZ ramp, and NRZ
+    holds of 0 and 63 after rz falls."""
+    nrz = list(range(64)) + [63] * 4 + [0] * 4 + [63] * 4
+    entering = [63] * (STEP_RZ_RISE + ENTER_AFTER_RISE + 1 - STEP_NRZ_WORDS)
+    rz = [63] * 4 + [0] * 4 + [63] * 4 + STEP_RZ_RAMP
+    return nrz + entering + rz + [0] * 4 + [63] * 4
 
 
 def switching_words():
@@ -46,11 +66,13 @@ def tone_words():
 
 
 BENCHES = {
-    # name: (period, words, words after the first counted one at which the run stops)
-    "step": (1e-9, step_words, None),
-    "switching": (1e-9, switching_words, None),
-    "tone": (1e-9, tone_words, LEAD_IN + 128),
-    "tone_fast": (0.8e-9, tone_words, LEAD_IN + 128),
+    # name: (period, words, words after the first counted one at which the run stops,
+    #        rz pin: "low", "high" from t = 0, or the retiming edges j of its rise and fall)
+    "step": (1e-9, step_words, None, (STEP_RZ_RISE, STEP_RZ_FALL)),
+    "switching": (1e-9, switching_words, None, "low"),
+    "tone": (1e-9, tone_words, LEAD_IN + 128, "low"),
+    "tone_fast": (0.8e-9, tone_words, LEAD_IN + 128, "low"),
+    "tone_rz": (1e-9, tone_words, LEAD_IN + 128, "high"),
 }
 
 
@@ -60,7 +82,7 @@ def edge(n, period):
 
 
 def timing(name):
-    period, gen, stop_word = BENCHES[name]
+    period, gen, stop_word, _ = BENCHES[name]
     words = gen()
     if len(words) % 2:
         words = words + [words[-1]]
@@ -71,6 +93,28 @@ def timing(name):
     else:                                                  # tone: the window ends mid-slot
         t_stop = first_edge + stop_word * period + 0.5 * period
     return period, words, first_edge, t_data0, t_stop
+
+
+def rz_edges(name):
+    """Times at which a switched rz pin starts to rise and to fall."""
+    period, _, first_edge, _, _ = timing(name)
+    rise, fall = BENCHES[name][3]
+    return (first_edge + (rise - RZ_PIN_LEAD) * period,
+            first_edge + (fall - RZ_PIN_LEAD) * period)
+
+
+def word_modes(name):
+    """The mode of every word of the bench: 'nrz', 'enter_rz' or 'rz'."""
+    _, words, _, _, _ = timing(name)
+    rz = BENCHES[name][3]
+    if rz == "low":
+        return ["nrz"] * len(words)
+    if rz == "high":
+        return ["rz"] * len(words)
+    enter = rz[0] + ENTER_AFTER_RISE
+    last = rz[1] + LAST_AFTER_FALL
+    return ["enter_rz" if j == enter else "rz" if enter < j <= last else "nrz"
+            for j in range(len(words))]
 
 
 def bits(code):
@@ -89,6 +133,10 @@ def pwl(levels, t0, step, rise, vname):
         pts.append(f"{t + rise:.4e} {'{vdd}' if lv else 0}")
         cur = lv
     return f"PWL({' '.join(pts)})"
+
+
+def words_line(code, mode):
+    return str(code) if mode == "nrz" else f"{code} {mode}"
 
 
 def render(name):
@@ -118,6 +166,21 @@ def render(name):
             lv = [bits(w)[b] for w in seq]
             lines.append(f"V{bus}{b} n{bus}{b} 0 {pwl(lv, t_data0, 2 * period, DATA_EDGE, bus)}")
             lines.append(f"R{bus}{b} n{bus}{b} {bus}{b} 50")
+    rz = BENCHES[name][3]
+    if rz == "low":
+        lines.append("* rz held low: every word NRZ")
+        lines.append("Vrz nrz 0 0")
+    elif rz == "high":
+        lines.append("* rz held high from t = 0: every word RZ")
+        lines.append("Vrz nrz 0 {vdd}")
+    else:
+        rise, fall = rz_edges(name)
+        lines.append(f"* rz rises at {rise * 1e9:g} ns (word {rz[0] + ENTER_AFTER_RISE} enters RZ) "
+                     f"and falls at {fall * 1e9:g} ns (word {rz[1] + LAST_AFTER_FALL} is the last "
+                     "RZ word)")
+        lines.append(f"Vrz nrz 0 PWL(0 0 {rise:.4e} 0 {rise + DATA_EDGE:.4e} {{vdd}} "
+                     f"{fall:.4e} {{vdd}} {fall + DATA_EDGE:.4e} 0)")
+    lines.append("Rrz nrz rz 50")
     lines.append(f".tran 1e-12 {t_stop:.4e} 0 {TMAX[name]:.0e}")
     inc = "\n".join(lines) + "\n"
     txt = "\n".join([
@@ -125,8 +188,9 @@ def render(name):
         f"# period {period:.6e}",
         f"# first_edge {first_edge:.6e}",
         f"# t_stop {t_stop:.6e}",
-        "# one expected output code per word period, from the first counted word on",
-    ] + [str(w) for w in words]) + "\n"
+        "# one expected output code per word period, from the first counted word on,",
+        "# then its mode where it is not NRZ",
+    ] + [words_line(w, m) for w, m in zip(words, word_modes(name))]) + "\n"
     return inc, txt
 
 

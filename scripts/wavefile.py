@@ -42,10 +42,15 @@ def read_wrdata(path, names, min_points):
     return a
 
 
+MARKED_MODES = ("rz", "enter_rz")     # the second field of a words line
+
+
 def read_words(path):
     """(header, codes) of a words file from scripts/patterns.py: '# period S' and '# first_edge S'
-    header lines, then one code 0..63 a line. WaveError for anything else."""
-    meta, codes = {}, []
+    header lines, then one code 0..63 a line, optionally followed by the word's mode (rz or
+    enter_rz; a bare code is an NRZ word). header["modes"] lists 'nrz', 'rz' or 'enter_rz' for
+    every code. WaveError for anything else."""
+    meta, codes, modes = {}, [], []
     try:
         with open(path) as f:
             lines = f.read().splitlines()
@@ -63,13 +68,30 @@ def read_words(path):
                 except ValueError:
                     raise WaveError(f"{path}:{n}: bad number in '{s}'")
             continue
+        fields = s.split()
+        if len(fields) > 2:
+            raise WaveError(f"{path}:{n}: expected a code and at most a mode: '{s}'")
         try:
-            c = int(s)
+            c = int(fields[0])
         except ValueError:
             raise WaveError(f"{path}:{n}: not a code: '{s}'")
         if not 0 <= c <= 63:
             raise WaveError(f"{path}:{n}: code {c} outside 0..63")
+        if len(fields) == 1:
+            mode = "nrz"
+        elif fields[1] in MARKED_MODES:
+            mode = fields[1]
+        else:
+            raise WaveError(f"{path}:{n}: unknown mode '{fields[1]}' (rz or enter_rz)")
+
+        # Reject an order that rz's synchroniser cannot make
+        before = modes[-1] if modes else None
+        if mode == "rz" and before == "nrz":
+            raise WaveError(f"{path}:{n}: an rz word after an NRZ word, with no enter_rz word")
+        if mode == "enter_rz" and before in ("rz", "enter_rz"):
+            raise WaveError(f"{path}:{n}: an enter_rz word while rz mode is already on")
         codes.append(c)
+        modes.append(mode)
     for key in ("period", "first_edge"):
         if key not in meta:
             raise WaveError(f"{path}: header line '# {key} SECONDS' missing")
@@ -77,4 +99,5 @@ def read_words(path):
         raise WaveError(f"{path}: period must be positive")
     if not codes:
         raise WaveError(f"{path}: no codes")
+    meta["modes"] = modes
     return meta, codes

@@ -41,7 +41,66 @@ def test_tone_is_cyclic_over_the_last_128_words():
 def test_step_words():
     w = patterns.step_words()
     assert w[:64] == list(range(64))
-    assert w[64:] == [63] * 4 + [0] * 4 + [63] * 4
+    assert w[64:76] == [63] * 4 + [0] * 4 + [63] * 4
+    assert w[76:79] == [63] * 3
+    assert w[79:91] == [63] * 4 + [0] * 4 + [63] * 4
+    assert w[91:101] == patterns.STEP_RZ_RAMP
+    assert w[101:] == [0] * 4 + [63] * 4
+
+
+def test_step_modes_follow_the_synchroniser():
+    """rz rises midway before edge 77 and falls midway before edge 100: word 78 enters RZ,
+    words 79..100 are RZ, and word 101 is NRZ again."""
+    period, words, first_edge, _, t_stop = patterns.timing("step")
+    modes = patterns.word_modes("step")
+    assert modes[:78] == ["nrz"] * 78
+    assert modes[78] == "enter_rz"
+    assert modes[79:101] == ["rz"] * 22
+    assert modes[101:] == ["nrz"] * (len(words) - 101)
+    rise, fall = patterns.rz_edges("step")
+    assert rise == pytest.approx(first_edge + 76.5 * period, abs=1e-15) == pytest.approx(87e-9)
+    assert fall == pytest.approx(first_edge + 99.5 * period, abs=1e-15) == pytest.approx(110e-9)
+    assert len(words) == 110 and t_stop == pytest.approx(120.8e-9, abs=1e-15)
+    # the RZ words: holds of 63, 0 and 63, then a ramp over the major carries
+    rz = [words[j] for j in range(len(words)) if modes[j] == "rz"]
+    assert rz[:12] == [63] * 4 + [0] * 4 + [63] * 4
+    ramp = rz[12:]
+    assert ramp[0] == 0 and ramp[-1] == 63 and ramp == sorted(ramp)
+    for low, high in ((15, 16), (31, 32), (47, 48)):
+        assert ramp[ramp.index(low) + 1] == high
+
+
+def _rz_source(inc):
+    lines = inc.splitlines()
+    source = [l for l in lines if l.startswith("Vrz ")]
+    assert len(source) == 1 and "Rrz nrz rz 50" in lines
+    return source[0]
+
+
+@pytest.mark.parametrize("name, level", [("tone", "0"), ("tone_fast", "0"), ("switching", "0"),
+                                         ("tone_rz", "{vdd}")])
+def test_rz_pin_held(name, level):
+    inc, txt = patterns.render(name)
+    assert _rz_source(inc) == f"Vrz nrz 0 {level}"
+    mode = "rz" if level != "0" else "nrz"
+    assert patterns.word_modes(name) == [mode] * len(patterns.timing(name)[1])
+    codes = [l for l in txt.splitlines() if not l.startswith("#")]
+    assert all(l.endswith(" rz") for l in codes) if mode == "rz" else all(" " not in l for l in codes)
+
+
+def test_step_rz_pin_edges():
+    inc, txt = patterns.render("step")
+    got = _rz_source(inc).split("PWL(")[1].rstrip(")").split()
+    times, levels = [float(x) for x in got[0::2]], got[1::2]
+    assert levels == ["0", "0", "{vdd}", "{vdd}", "0"]
+    assert times == pytest.approx([0, 87e-9, 87.1e-9, 110e-9, 110.1e-9], abs=1e-13)
+    lines = [l for l in txt.splitlines() if not l.startswith("#")]
+    assert lines[77:80] == ["63", "63 enter_rz", "63 rz"]
+    assert lines[100:102] == ["63 rz", "0"]
+
+
+def test_tone_rz_plays_the_tone():
+    assert patterns.timing("tone_rz") == patterns.timing("tone")
 
 
 def _bit_at(inc, bus, bit, t):
@@ -67,11 +126,13 @@ def test_pwl_plays_the_words_at_their_times():
 
 
 def test_step_deck_windows_follow_the_stimuli():
-    """benches/step.sp measures the common node over the two full-scale steps at fixed times:
-    they must be the retiming edges of the first word of the 0 hold and of the last 63 hold."""
+    """benches/step.sp measures the common node over the two full-scale NRZ steps at fixed
+    times: they must be the retiming edges of the first word of the 0 hold and of the 63 hold
+    after it."""
     period, words, first_edge, _, _ = patterns.timing("step")
     fall = next(j for j in range(1, len(words)) if words[j] == 0 and words[j - 1] == 63)
-    rise = max(j for j in range(1, len(words)) if words[j] == 63 and words[j - 1] == 0)
+    rise = next(j for j in range(fall, len(words)) if words[j] == 63 and words[j - 1] == 0)
+    assert (fall, rise) == (68, 72)
     deck = open(os.path.join(ROOT, "benches", "step.sp")).read()
     line = next(l for l in deck.splitlines() if l.strip().startswith("foreach w "))
     got = [float(x) for x in line.split()[2:]]

@@ -43,3 +43,40 @@ def test_bad_files_fail(tmp_path, text, says):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(wavefile.WaveError, match="cannot read"):
         wavefile.read_wrdata(tmp_path / "none.dat", ("time", "v"), 2)
+
+
+def words(tmp_path, body):
+    p = tmp_path / "words.txt"
+    p.write_text("# period 1e-9\n# first_edge 1.05e-8\n" + body)
+    return p
+
+
+def test_words_carry_their_modes(tmp_path):
+    meta, codes = wavefile.read_words(words(tmp_path, "5\n63\n63 enter_rz\n0 rz\n17 rz\n9\n"))
+    assert codes == [5, 63, 63, 0, 17, 9]
+    assert meta["modes"] == ["nrz", "nrz", "enter_rz", "rz", "rz", "nrz"]
+    assert meta["period"] == 1e-9 and meta["first_edge"] == 1.05e-8
+
+
+def test_words_without_modes_are_nrz(tmp_path):
+    meta, codes = wavefile.read_words(words(tmp_path, "1\n2\n3\n"))
+    assert meta["modes"] == ["nrz"] * 3
+
+
+def test_rz_from_the_first_word(tmp_path):
+    meta, _ = wavefile.read_words(words(tmp_path, "1 rz\n2 rz\n"))
+    assert meta["modes"] == ["rz", "rz"]
+
+
+@pytest.mark.parametrize("body, says", [
+    ("1\n2 nrz\n", "unknown mode"),
+    ("1\n2 RZ\n", "unknown mode"),
+    ("1\n2 rz x\n", "at most a mode"),
+    ("1\n2 enter_rz\n3 enter_rz\n", "already on"),
+    ("1\n2 enter_rz\n3 rz\n4\n5 rz\n", "no enter_rz"),
+    ("1\nrz 2\n", "not a code"),
+    ("1\n64 rz\n", "outside"),
+])
+def test_bad_modes_fail(tmp_path, body, says):
+    with pytest.raises(wavefile.WaveError, match=says):
+        wavefile.read_words(words(tmp_path, body))
