@@ -12,6 +12,7 @@ import wavefile  # noqa: E402
 
 POINTS_PER_PERIOD = 32
 TAPS = range(-2, 6)      # the error fit's linear response, in points around the alignment
+SEARCH = range(POINTS_PER_PERIOD)   # the output's delays tried after the retiming edges, in points
 
 
 class RecordError(Exception):
@@ -31,6 +32,17 @@ def read_wave(path):
     return a[:, 0], a[:, 1]
 
 
+class Record(np.ndarray):
+    """A resampled output that keeps its time axis: point i lies at t_start + (i + 0.5) step."""
+
+    def __array_finalize__(self, source):
+        self.t_start = getattr(source, "t_start", None)
+        self.step = getattr(source, "step", None)
+
+    def times(self):
+        return self.t_start + (np.arange(len(self)) + 0.5) * self.step
+
+
 def resample(t, v, period, samples):
     """The last SAMPLES periods at 32 points a period (mid-interval), linear interpolation."""
     t_end = t[-1]
@@ -41,7 +53,9 @@ def resample(t, v, period, samples):
         raise RecordError(f"record too short: {have:.3f} periods, need {samples}")
     n = POINTS_PER_PERIOD * samples
     ts = t_start + (np.arange(n) + 0.5) * (period / POINTS_PER_PERIOD)
-    return np.interp(ts, t, v)
+    y = np.interp(ts, t, v).view(Record)
+    y.t_start, y.step = t_start, period / POINTS_PER_PERIOD
+    return y
 
 
 def spectrum(y, samples):
@@ -61,11 +75,22 @@ def sfdr(mag, tone_bin):
     return 20 * math.log10(mag[tone_bin] / mag[worst]), worst
 
 
+class Words:
+    """Codes and modes of a words file; word j is retimed at first_edge + j period."""
+
+    def __init__(self, path, meta, codes):
+        self.path = path
+        self.period = meta["period"]
+        self.first_edge = meta["first_edge"]
+        self.codes = np.array(codes)
+        self.modes = meta["modes"]
+
+
 def record_codes(path, samples):
-    """The last SAMPLES codes of a words file, as an array; RecordError unless the file holds at
-    least SAMPLES codes and repeats with that period."""
+    """Every word of a words file, as Words; RecordError unless the file holds at least SAMPLES
+    codes and repeats with that period."""
     try:
-        _, codes = wavefile.read_words(path)
+        meta, codes = wavefile.read_words(path)
     except wavefile.WaveError as e:
         raise RecordError(str(e))
     if len(codes) < samples:
@@ -74,23 +99,81 @@ def record_codes(path, samples):
         if codes[i] != codes[i + samples]:
             raise RecordError(f"{path}: the codes do not repeat every {samples} words "
                               f"(word {i} is {codes[i]}, word {i + samples} is {codes[i + samples]})")
-    return np.array(codes[-samples:])
+    return Words(path, meta, codes)
 
 
-def error_spur(y, codes, samples, tone_bin):
-    """(error_spur_dbc, error_spur_bin) of the resampled output Y against the held CODES."""
-    ideal = np.repeat(2.0 * codes - 63.0, POINTS_PER_PERIOD)
+class ErrorSpur(tuple):
+    """(error_spur_dbc, error_spur_bin), with the alignment found beside them: the output's
+    delay after the retiming edges in points (delay_points) and in seconds (delay)."""
 
-    # Align by the circular cross-correlation's peak (either sign).
-    yc, xc = y - y.mean(), ideal - ideal.mean()
-    corr = np.fft.irfft(np.fft.rfft(yc) * np.conj(np.fft.rfft(xc)), n=len(y))
-    shift = int(np.argmax(np.abs(corr)))
+    def __new__(cls, dbc, spur_bin, delay_points, delay):
+        self = super().__new__(cls, (dbc, spur_bin))
+        self.delay_points, self.delay = delay_points, delay
+        return self
 
-    # Fit offset, gain and the short linear response.
-    columns = [np.ones_like(y)] + [np.roll(ideal, shift + k) for k in TAPS]
+
+def ideal_record(words, times, delay, rz):
+    """(values, word indices) of the ideal output at TIMES, DELAY seconds after each retiming
+    edge: 2 code - 63 over the whole period (NRZ), or over its first half and 0 over its second
+    (RZ)."""
+    phase = (times - delay - words.first_edge) / words.period
+    index = np.floor(phase).astype(int)
+    if index[0] < 0 or index[-1] >= len(words.codes):
+        raise RecordError(f"{words.path}: the record at a delay of {delay * 1e12:.1f} ps needs "
+                          f"words {index[0]} to {index[-1]}, the file holds 0 to "
+                          f"{len(words.codes) - 1}")
+    value = 2.0 * words.codes[index] - 63.0
+    if rz:
+        value = np.where(phase - index < 0.5, value, 0.0)
+    return value, index
+
+
+def fit(y, words, rz):
+    """(delay in points, word indices, residual) of the ideal record of WORDS fitted to the
+    resampled output Y by offset, gain, the short linear response and, in RZ, the previous word."""
+    times = y.times()
+    output = np.asarray(y)
+
+    def column(points):
+        return ideal_record(words, times, points * y.step, rz)
+
+    # Align within one period after the retiming edges
+    # The whole record's correlation has two peaks 31 words apart that differ by about 1e-5
+    # for this tone, so take the peak (either sign) among the delays the output can have.
+    centred = output - output.mean()
+    scores = []
+    for points in SEARCH:
+        x = column(points)[0]
+        x = x - x.mean()
+        norm = math.sqrt(float(x @ x))
+        scores.append(abs(float(centred @ x)) / norm if norm > 0 else 0.0)
+    shift = SEARCH[int(np.argmax(scores))]
+
+    # Fit the columns by least squares
+    columns = [np.ones(len(output))] + [column(shift + k)[0] for k in TAPS]
+    if rz:
+        columns.append(column(shift + POINTS_PER_PERIOD)[0])
     basis = np.column_stack(columns)
-    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
-    error = y - basis @ coef
+    coef, *_ = np.linalg.lstsq(basis, output, rcond=None)
+    return shift, column(shift)[1], output - basis @ coef
+
+
+def error_spur(y, words, samples, tone_bin, rz=False):
+    """ErrorSpur of the resampled output Y (a Record from resample) against the ideal record of
+    WORDS (from record_codes), NRZ or RZ."""
+    if getattr(y, "t_start", None) is None:
+        raise RecordError("the output has no time axis: take it from resample()")
+    if abs(y.step * POINTS_PER_PERIOD - words.period) > 1e-6 * words.period:
+        raise RecordError(f"{words.path}: word period {words.period:.6e} s, but the record is "
+                          f"resampled at {y.step * POINTS_PER_PERIOD:.6e} s a period")
+    shift, index, error = fit(y, words, rz)
+
+    # Check the aligned words' mode
+    mode = "RZ" if rz else "NRZ"
+    wrong = [j for j in range(index[0], index[-1] + 1) if words.modes[j] != mode.lower()]
+    if wrong:
+        raise RecordError(f"{words.path}: word {wrong[0]} of the record is "
+                          f"{words.modes[wrong[0]]}, but the fit is {mode}")
 
     tone = spectrum(y, samples)[tone_bin]
     if not tone > 0:
@@ -100,7 +183,18 @@ def error_spur(y, codes, samples, tone_bin):
     worst = max(spurs, key=lambda k: mag[k])
     if not mag[worst] > 0:
         raise RecordError("the error is zero in every bin: the record matches exactly")
-    return 20 * math.log10(mag[worst] / tone), worst
+    dbc = 20 * math.log10(mag[worst] / tone)
+
+    # Refuse a record that the other mode fits better
+    # The spur alone cannot tell: a wrong mode's error lands on the tone and above fs/2, and an
+    # NRZ record fitted as RZ still reads about -53 dBc.
+    other = fit(y, words, not rz)[2]
+    if np.std(other) < np.std(error):
+        raise RecordError(f"the record fits the {'NRZ' if rz else 'RZ'} ideal better than the "
+                          f"{mode} one (residual {np.std(other) / np.std(y):.1%} against "
+                          f"{np.std(error) / np.std(y):.1%} of the output's RMS; as {mode} it "
+                          f"reads {dbc:.1f} dBc at bin {worst})")
+    return ErrorSpur(dbc, worst, shift, shift * y.step)
 
 
 def measure(path, period, samples, tone_bin):
@@ -118,6 +212,8 @@ def arguments(argv):
     p.add_argument("--samples", type=int, required=True, help="record length, periods (even)")
     p.add_argument("--bin", type=int, required=True, help="tone bin of the record")
     p.add_argument("--codes", help="words file of the played codes: also measure the error spur")
+    p.add_argument("--rz", action="store_true",
+                   help="fit the error against the RZ record (the words must be rz words)")
     a = p.parse_args(argv)
     if not (a.period > 0 and math.isfinite(a.period)):
         p.error("--period must be a positive number of seconds")
@@ -125,6 +221,8 @@ def arguments(argv):
         p.error("--samples must be even and at least 4")
     if not 1 <= a.bin <= a.samples // 2:
         p.error("--bin must lie in 1..samples/2")
+    if a.rz and not a.codes:
+        p.error("--rz needs --codes")
     return a
 
 
@@ -139,16 +237,18 @@ def main(argv=None):
         progress(f"spectrum of the last {a.samples} periods, tone in bin {a.bin}")
 
         if a.codes:
-            err_db, err_bin = error_spur(y, record_codes(a.codes, a.samples), a.samples, a.bin)
-            progress(f"error fitted against the held codes of {a.codes}")
+            fit = error_spur(y, record_codes(a.codes, a.samples), a.samples, a.bin, rz=a.rz)
+            progress(f"output aligned {fit.delay * 1e12:.1f} ps ({fit.delay_points} points) "
+                     f"after the retiming edges")
+            progress(f"error fitted against the {'RZ' if a.rz else 'held'} codes of {a.codes}")
     except RecordError as e:
         sys.stderr.write(f"sfdr.py: error: {e}\n")
         return 1
     print(f"sfdr_db = {db:.3f}")
     print(f"spur_bin = {worst}")
     if a.codes:
-        print(f"error_spur_dbc = {err_db:.3f}")
-        print(f"error_spur_bin = {err_bin}")
+        print(f"error_spur_dbc = {fit[0]:.3f}")
+        print(f"error_spur_bin = {fit[1]}")
     return 0
 
 

@@ -46,6 +46,17 @@ def write_held(path, values, period=T, edge=1e-3):
     return path
 
 
+def write_rz(path, values, period=T, edge=1e-3):
+    """Return to zero: each value over the first half of its period, 0 over the second."""
+    with open(path, "w") as fh:
+        for i, v in enumerate(values):
+            for start, end, level in ((i, i + 0.5, v), (i + 0.5, i + 1, 0.0)):
+                fh.write(f"{start * period:.12e} {level:.12e}\n"
+                         f"{(end - edge) * period:.12e} {level:.12e}\n")
+        fh.write(f"{len(values) * period:.12e} 0.0\n")
+    return path
+
+
 def run(path, *extra):
     args = [sys.executable, str(SCRIPT), str(path), "--period", "1e-9", "--samples", "128",
             "--bin", "31", *extra]
@@ -104,6 +115,24 @@ def test_quantised_record():
     db, k = figures(run(CASES / "sfdr_quantised.dat"))
     assert k == 25
     assert abs(db - 46.06) < 0.05
+
+
+def test_quantised_rz_record(tmp_path):
+    # The same record in RZ, each code over the first half of its period: 46.29 dB at bin 25.
+    # The RZ hold's droop sin(pi k / 256) / sin(pi k / 4096) weighs the digital spectrum.
+    codes = np.array([math.floor(31.5 + 31.5 * math.sin(2 * math.pi * 31 * n / N) + 0.5)
+                      for n in range(N)])
+    digital = np.abs(np.fft.rfft(2.0 * codes - 63.0))
+    rz_droop = lambda k: math.sin(math.pi * k / 256) / math.sin(math.pi * k / 4096)
+    spurs = {k: digital[k] * rz_droop(k) for k in range(1, N // 2 + 1) if k != 31}
+    worst = max(spurs, key=spurs.get)
+    want = 20 * math.log10(digital[31] * rz_droop(31) / spurs[worst])
+    played = [codes[(n - LEAD) % N] for n in range(LEAD + N)]
+    db, k = figures(run(write_rz(tmp_path / "rz.dat", [(2 * c - 63) * 3.175e-3 for c in played])))
+    print(f"ideal RZ record: {db:.3f} dB at bin {k}, analytic {want:.3f} dB at bin {worst}")
+    assert k == worst == 25
+    assert abs(want - 46.29) < 0.005
+    assert abs(db - 46.29) < 0.01
 
 
 @pytest.mark.parametrize("name", ["sfdr_truncated.dat", "sfdr_garbled.dat", "sfdr_nan.dat",
