@@ -169,3 +169,150 @@ def test_words_file_without_header_fails(tmp_path):
     wf.write_text("\n".join(map(str, WORDS)) + "\n")
     rc, _, err = run(wave, str(wf))
     assert rc != 0 and "period" in err
+
+
+# --- RZ segment ---
+
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import patterns  # noqa: E402
+
+RZ_WORDS = patterns.step_words()
+RZ_MODES = patterns.word_modes("step")
+TAU = 40e-12
+RZ_DELAY_PS = (DELAY + TAU * math.log(2)) * 1e12          # 50 % of a pulse: 227.7 ps
+LSB_RZ_FVS = LSB * PERIOD / 2 * 1e15                      # one code over half a period: 3175
+
+
+def synth_rz(modes=RZ_MODES, words=RZ_WORDS, rz_gain=1.0, rz_units=None, later=0.0, nrz=None,
+             rz_level=None):
+    """t, v(outp)-v(outn), v(clkp)-v(clkn) of an ideal DAC with one 40 ps pole. NRZ words move
+    at E_j + DELAY + LATER; RZ words drive their level from then on and return to 0 half a
+    period later; the enter_rz word moves as an NRZ word and returns to 0 as an RZ word."""
+    n = len(words) + 4
+    t = np.arange(0, FIRST + n * PERIOD, DT)
+    vclk = 0.9 * np.sin(2 * np.pi * (t - FIRST) / PERIOD)
+    nrz = nrz or (lambda j, c: (2 * c - 63) * LSB / 2)
+    rz_level = rz_level or (lambda j, c: (2 * (rz_units(c) if rz_units else c) - 63) * LSB / 2
+                            * rz_gain)
+    events = []
+    for j, (c, m) in enumerate(zip(words, modes)):
+        edge = FIRST + j * PERIOD + DELAY + later
+        if m == "nrz":
+            events.append((edge, nrz(j, c)))
+        elif m == "enter_rz":
+            events += [(edge, nrz(j, c)), (edge + PERIOD / 2, 0.0)]
+        else:
+            events += [(edge, rz_level(j, c)), (edge + PERIOD / 2, 0.0)]
+    events.sort(key=lambda e: e[0])
+    times = np.array([e[0] for e in events])
+    before = nrz(-1, 0)
+    steps = np.diff(np.concatenate([[before], [e[1] for e in events]]))
+    v = np.full_like(t, before)
+    for when, step in zip(times, steps):
+        m = t >= when
+        v[m] += step * (1 - np.exp(-(t[m] - when) / TAU))
+    return t, v, vclk
+
+
+def write_rz_case(tmp_path, t, v, c, words=RZ_WORDS, modes=RZ_MODES, name="rz"):
+    wave = tmp_path / f"{name}.dat"
+    np.savetxt(wave, np.column_stack([t, v, c]), fmt="%.9e")
+    wf = tmp_path / f"{name}.txt"
+    lines = [str(w) if m == "nrz" else f"{w} {m}" for w, m in zip(words, modes)]
+    wf.write_text(f"# period {PERIOD:e}\n# first_edge {FIRST:e}\n" + "\n".join(lines) + "\n")
+    return str(wave), str(wf)
+
+
+def test_ideal_rz_segment(tmp_path):
+    rc, f, err = run(*write_rz_case(tmp_path, *synth_rz()))
+    assert rc == 0, err
+    print(f)
+    assert f["code_errors"] == 0 and f["rz_code_errors"] == 0
+    assert abs(f["rz_lsb_area_fvs"] - LSB_RZ_FVS) < 0.005 * LSB_RZ_FVS
+    assert abs(f["rz_delay_ps"] - RZ_DELAY_PS) < 2.0
+    # the NRZ steps are timed as before the RZ segment was added
+    assert abs(f["settle_ps"] - (DELAY + TAU * math.log(126)) * 1e12) < 2.0
+    assert abs(f["lsb_run_mv"] - LSB * 1e3) < 0.01
+    # The enter_rz word's window opens on the NRZ 63 before it: a quarter period of 31.5 LSB
+    # less the 50 % delay, plus the rise it does not make, in LSB_rz (LSB x half a period).
+    enter = 31.5 * (PERIOD / 4 - TAU * math.log(2) + TAU) / (PERIOD / 2)
+    assert abs(f["rz_enter_word_error_lsb"] - enter) < 0.1           # 16.5 LSB
+
+
+def test_rz_gain_of_five_percent_passes(tmp_path):
+    rc, f, err = run(*write_rz_case(tmp_path, *synth_rz(rz_gain=1.05)))
+    assert rc == 0, err
+    assert f["rz_code_errors"] == 0 and f["code_errors"] == 0
+    assert abs(f["rz_lsb_area_fvs"] - 1.05 * LSB_RZ_FVS) < 0.005 * LSB_RZ_FVS
+
+
+def test_rz_missing_unit_fails(tmp_path):
+    # code 31 and up one unit low in RZ: LSB_rz shrinks by 62/63 and word 31 reads 30.48
+    units = lambda c: c - 1 if c >= 31 else c
+    rc, f, err = run(*write_rz_case(tmp_path, *synth_rz(rz_units=units)))
+    assert rc == 0, err
+    print(f"rz_code_errors = {f['rz_code_errors']}")
+    assert f["rz_code_errors"] >= 1
+    assert f["code_errors"] == 0
+
+
+def test_later_data_phase_passes(tmp_path):
+    # The whole output 0.4 ns later: windows left at the 227.7 ps start would take a
+    # quarter of the word before into each word, and 0 after 63 would read 15 LSB.
+    rc, f, err = run(*write_rz_case(tmp_path, *synth_rz(later=0.4e-9)))
+    assert rc == 0, err
+    assert f["rz_code_errors"] == 0 and f["code_errors"] == 0
+    assert abs(f["rz_delay_ps"] - (RZ_DELAY_PS + 400)) < 2.0
+
+
+def test_rz_truncated_record_fails(tmp_path):
+    t, v, c = synth_rz()
+    keep = t < FIRST + 95 * PERIOD
+    rc, f, err = run(*write_rz_case(tmp_path, t[keep], v[keep], c[keep]))
+    assert rc != 0 and not f
+
+
+def test_rz_marks_on_an_nrz_record_fail(tmp_path):
+    t, v, c = synth_rz(modes=["nrz"] * len(RZ_WORDS))
+    rc, f, err = run(*write_rz_case(tmp_path, t, v, c))
+    print(err.strip().splitlines()[-1])
+    assert rc != 0 and not f and "not RZ" in err
+
+
+def test_rz_record_without_marks_reads_errors(tmp_path):
+    t, v, c = synth_rz()
+    rc, f, err = run(*write_rz_case(tmp_path, t, v, c, modes=["nrz"] * len(RZ_WORDS)))
+    print(f"RZ record read as NRZ: rc {rc}, {f}")
+    assert rc == 0 and f["code_errors"] >= 20
+    assert not any(k.startswith("rz_") for k in f)
+
+
+def test_rz_marks_without_holds_fail(tmp_path):
+    words = RZ_WORDS[:79] + patterns.STEP_RZ_RAMP + [0] * 4
+    modes = RZ_MODES[:79] + ["rz"] * len(patterns.STEP_RZ_RAMP) + ["nrz"] * 4
+    t, v, c = synth_rz(modes=modes, words=words)
+    rc, f, err = run(*write_rz_case(tmp_path, t, v, c, words=words, modes=modes))
+    assert rc != 0 and "no RZ run" in err
+
+
+@pytest.mark.parametrize("segment", ["nrz", "rz"])
+def test_word_errors_stay_in_their_mode(tmp_path, segment):
+    if segment == "nrz":
+        # NRZ word 30 plays 31
+        nrz = lambda j, c: (2 * (31 if j == 30 else c) - 63) * LSB / 2
+        rc, f, err = run(*write_rz_case(tmp_path, *synth_rz(nrz=nrz)))
+        assert rc == 0, err
+        assert (f["code_errors"], f["rz_code_errors"]) == (1, 0)
+    else:
+        # RZ word 95 (code 31) plays 33
+        level = lambda j, c: (2 * (33 if j == 95 else c) - 63) * LSB / 2
+        rc, f, err = run(*write_rz_case(tmp_path, *synth_rz(rz_level=level)))
+        assert rc == 0, err
+        assert (f["code_errors"], f["rz_code_errors"]) == (0, 1)
+
+
+def test_nrz_words_print_no_rz_figure(tmp_path):
+    rc, f, err = run(*write_case(tmp_path, *synth()))
+    assert rc == 0, err
+    assert set(f) == {"code_errors", "lsb_run_mv", "settle_fall_ps", "settle_rise_ps",
+                      "settle_ps"}
