@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Model bench: block benches, model parameters, model tone against transistor tone"""
 import argparse
+import ctypes
 import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -28,6 +30,9 @@ SWITCHING_COLUMNS = ("time", "clk", "g0", "g1", "g2", "g3", "g4", "g5", "g6",
                      "ixp", "iop", "ixn", "ion", "clk_div")
 MODEL_SOURCES = ("model/dac_model.sv", "rtl/dac_logic.sv", "model/tone_tb.sv")
 TONE = {"samples": 128, "bin": 31}
+SWITCHING_RUNS = (("switching_low", -SKEW), ("switching_high", SKEW))
+PARAMETER_RUNS = ("dc", "cx") + tuple(name for name, _ in SWITCHING_RUNS)
+STOP_GRACE_S = 5.0
 
 
 class BenchError(Exception):
@@ -306,22 +311,166 @@ def run(command, folder, log):
     return time.time() - start
 
 
-def spice(name, bench, base, header, netlist, outputs, values=None):
-    """Run one deck in its own folder; the paths of its OUTPUTS."""
+# --- runs side by side ---
+
+STOP_SIGNALS = {signal.SIGINT, signal.SIGTERM, signal.SIGHUP}
+
+
+def child_hook(mask):
+    """A function for a child to call before exec: it restores the signal MASK, as the bench
+    holds the stop signals while it starts a run, and has the child killed when the bench dies
+    (Linux)."""
+    prctl = None
+    if sys.platform.startswith("linux"):
+        try:
+            prctl = ctypes.CDLL(None, use_errno=True).prctl
+        except (OSError, AttributeError):
+            prctl = None
+    bench = os.getpid()
+
+    def hook():
+        signal.pthread_sigmask(signal.SIG_SETMASK, mask)
+        if prctl is not None:
+            prctl(1, signal.SIGKILL)            # PR_SET_PDEATHSIG
+            if os.getppid() != bench:
+                os._exit(1)
+    return hook
+
+
+def exit_text(code):
+    if code < 0:
+        return f"killed by {signal.Signals(-code).name}"
+    return f"exit {code}"
+
+
+def say_log_tail(name, path, lines=5):
+    try:
+        with open(path, errors="replace") as f:
+            tail = f.read().splitlines()[-lines:]
+    except OSError as e:
+        tail = [f"(log unreadable: {e.strerror})"]
+    for line in tail:
+        say(f"{name} log: {line}")
+
+
+class Runs:
+    """Commands running side by side, each in its own folder with its own log and process group.
+    Leaving the with-block ends every run still going, with its children."""
+
+    def __init__(self, grace=STOP_GRACE_S, poll=0.2):
+        self.live = {}
+        self.grace = grace
+        self.poll = poll
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.stop()
+        return False
+
+    def start(self, name, command, folder, log):
+        if name in self.live:
+            raise BenchError(f"{name} is already running")
+        os.makedirs(folder, exist_ok=True)
+        path = os.path.join(folder, log)
+
+        # Hold the stop signals until the run is listed, so that a stop cannot miss it.
+        held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        try:
+            with open(path, "w") as f:
+                p = subprocess.Popen(command, cwd=folder, stdout=f, stderr=subprocess.STDOUT,
+                                     stdin=subprocess.DEVNULL, start_new_session=True,
+                                     preexec_fn=child_hook(held))
+            self.live[name] = (p, path, time.time())
+        except OSError as e:
+            raise BenchError(f"{name}: {command[0]} did not start ({e.strerror}): see {path}")
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, held)
+        say(f"{name}: started ({command[0]}, pid {p.pid})")
+
+    def next(self):
+        """Wait for any run to end; its name and seconds. BenchError naming the run and its log
+        if it failed."""
+        if not self.live:
+            raise BenchError("no run left to wait for")
+        while True:
+            for name, (p, path, start) in self.live.items():
+                if not ended(p):
+                    continue
+                del self.live[name]
+                seconds = time.time() - start
+                finish(p)
+                if p.returncode != 0:
+                    # The log's end goes first, so that the last line names the run for signoff.
+                    say_log_tail(name, path)
+                    raise BenchError(f"{name} failed ({exit_text(p.returncode)}) after "
+                                     f"{seconds:.0f} s: see {path}")
+                return name, seconds
+            time.sleep(self.poll)
+
+    def stop(self):
+        """End every live run: SIGTERM to its process group, SIGKILL after the grace time."""
+        if not self.live:
+            return
+        held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        try:
+            for name, (p, _, _) in self.live.items():
+                say(f"{name}: stopping (pid {p.pid})")
+                signal_group(p, signal.SIGTERM)
+            deadline = time.time() + self.grace
+            while time.time() < deadline and not all(ended(p) for p, _, _ in self.live.values()):
+                time.sleep(0.05)
+            for name, (p, _, _) in self.live.items():
+                if not ended(p):
+                    say(f"{name}: still running after SIGTERM, killing it")
+                finish(p)
+            self.live.clear()
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, held)
+
+
+def ended(p):
+    """Whether a run's leader has exited, without reaping it: its process group stays reserved
+    for the SIGKILL that clears what is left of it."""
+    try:
+        return os.waitid(os.P_PID, p.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is not None
+    except ChildProcessError:
+        return True
+
+
+def finish(p):
+    """Kill whatever is left of a run's process group, then reap its leader."""
+    signal_group(p, signal.SIGKILL)
+    p.wait()
+
+
+def signal_group(p, signum):
+    try:
+        os.killpg(p.pid, signum)
+    except (ProcessLookupError, PermissionError):
+        pass
+
+
+def stop_on_signal(signum, frame):
+    raise BenchError(f"stopped by {signal.Signals(signum).name}")
+
+
+# --- the block benches ---
+
+def spice_outputs(name, base, outputs):
+    """The paths of a finished deck's OUTPUTS and its log, which must hold no error line."""
     folder = os.path.join(base, name)
-    os.makedirs(folder, exist_ok=True)
-    build_deck(bench, os.path.join(folder, f"{name}.sp"), header, netlist, values)
-    seconds = run(["ngspice", "-b", f"{name}.sp"], folder, f"{name}.log")
     with open(os.path.join(folder, f"{name}.log")) as f:
         log = f.read()
     bad = [line for line in log.splitlines() if re.match(r"^\s*(error|fatal)", line, re.I)]
     if bad:
-        raise BenchError(f"{name}: ngspice reported: {bad[0].strip()}")
+        raise BenchError(f"{name}: ngspice reported: {bad[0].strip()}: see {folder}/{name}.log")
     paths = [os.path.join(folder, o) for o in outputs]
     for p in paths:
         if not os.path.isfile(p):
-            raise BenchError(f"{name}: ngspice wrote no {os.path.basename(p)}")
-    say(f"{name}: ngspice done in {seconds:.0f} s")
+            raise BenchError(f"{name}: ngspice wrote no {os.path.basename(p)}: see "
+                             f"{folder}/{name}.log")
     return paths, log
 
 
@@ -339,21 +488,18 @@ def echoed(log, names):
     return values
 
 
-def model_tone(params_path, folder, name):
-    """Compile and run the model on the tone's words; the path of its record."""
+def model_commands(params_path, folder, name):
+    """The commands that compile the model and play the tone's words on it, and its record."""
     period, words, first_edge, t_data0, t_stop = patterns.timing(name)
     vvp = os.path.join(folder, "model.vvp")
-    run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, s) for s in MODEL_SOURCES],
-        folder, "iverilog.log")
     out = os.path.join(folder, f"model_{name}.dat")
-    seconds = run(["vvp", "-n", vvp, f"+model_params={params_path}",
-                   f"+words={os.path.join(ROOT, 'benches', name + '_words.txt')}", f"+out={out}",
-                   f"+period={period:.6e}",
-                   f"+t_reset={patterns.RST_RISE_T * period + patterns.DATA_EDGE / 2:.6e}",
-                   f"+t_data={t_data0 + patterns.DATA_EDGE / 2:.6e}", f"+t_stop={t_stop:.6e}"],
-                  folder, "model.log")
-    say(f"model tone done in {seconds:.0f} s")
-    return out
+    compile_model = ["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, s) for s in MODEL_SOURCES]
+    play = ["vvp", "-n", vvp, f"+model_params={params_path}",
+            f"+words={os.path.join(ROOT, 'benches', name + '_words.txt')}", f"+out={out}",
+            f"+period={period:.6e}",
+            f"+t_reset={patterns.RST_RISE_T * period + patterns.DATA_EDGE / 2:.6e}",
+            f"+t_data={t_data0 + patterns.DATA_EDGE / 2:.6e}", f"+t_stop={t_stop:.6e}"]
+    return compile_model, play, out
 
 
 def tone_figures(record, name):
@@ -373,35 +519,40 @@ def tone_figures(record, name):
 
 # --- the whole bench ---
 
-def characterise(base, header, netlist):
-    """Model parameters from the dc, cx and switching benches at this corner."""
-    say("dc bench")
-    (dc_dat,), _ = spice("dc", "benches/dc.sp", base, header, netlist, ["dc.dat"])
+def dc_figures(base):
+    """Lane currents, matching conductances and the fit's residual from the finished dc run."""
+    (dc_dat,), _ = spice_outputs("dc", base, ["dc.dat"])
     try:
         i_p, i_n, g_p, g_n = inl.side_currents(inl.read_record(dc_dat))
     except inl.RecordError as e:
         raise BenchError(f"dc.dat: {e}")
     cells_p, cells_n, residual = lane_currents(i_p, i_n)
     say(f"lane currents fitted within {residual * 1e9:.1f} nA")
+    return cells_p, cells_n, g_p, g_n, residual
 
-    say("cx bench")
-    _, log = spice("cx", "benches/cx.sp", base, header, netlist, [])
-    cx = echoed(log, ("cx_on_ff", "cx_off_ff", "co_cells_on_ff", "co_cells_off_ff"))
 
-    runs = []
+def cx_figures(base):
+    _, log = spice_outputs("cx", base, [])
+    return echoed(log, ("cx_on_ff", "cx_off_ff", "co_cells_on_ff", "co_cells_off_ff"))
+
+
+def switching_figures(name, base):
     period, _, first_edge, _, _ = patterns.timing("switching")
-    for name, skew in (("switching_low", -SKEW), ("switching_high", SKEW)):
-        say(f"switching bench, v(outp) - v(outn) held at {2 * skew:g} V")
-        (sw_dat,), _ = spice(name, "benches/switching.sp", base, header, netlist,
-                             ["switching.dat"], {"vskew": skew})
-        try:
-            record = wavefile.read_wrdata(sw_dat, SWITCHING_COLUMNS, 100)
-            _, words = wavefile.read_words(os.path.join(ROOT, "benches", "switching_words.txt"))
-        except wavefile.WaveError as e:
-            raise BenchError(str(e))
-        runs.append(measure_switching(record, words, period, first_edge))
-    params = combine_switching(runs[0], runs[1], 4 * SKEW)
+    (sw_dat,), _ = spice_outputs(name, base, ["switching.dat"])
+    try:
+        record = wavefile.read_wrdata(sw_dat, SWITCHING_COLUMNS, 100)
+        _, words = wavefile.read_words(os.path.join(ROOT, "benches", "switching_words.txt"))
+    except wavefile.WaveError as e:
+        raise BenchError(str(e))
+    return measure_switching(record, words, period, first_edge)
 
+
+def assemble(found):
+    """Model parameters from the finished dc, cx and switching runs, and the dc fit's residual."""
+    cells_p, cells_n, g_p, g_n, residual = found["dc"]
+    cx = found["cx"]
+    low, high = (found[name] for name, _ in SWITCHING_RUNS)
+    params = combine_switching(low, high, 4 * SKEW)
     for k in range(LANES):
         params[f"i_p{k}"] = cells_p[k]
         params[f"i_n{k}"] = cells_n[k]
@@ -411,11 +562,74 @@ def characterise(base, header, netlist):
     return params, residual
 
 
+def bench(base, header, netlist, params_only):
+    """Every ngspice run of the bench side by side, and the model's tone once its parameters are
+    in; the parameters, the dc fit's residual and the tones' figures."""
+    decks = [("dc", "benches/dc.sp", None), ("cx", "benches/cx.sp", None)]
+    decks += [(name, "benches/switching.sp", {"vskew": skew}) for name, skew in SWITCHING_RUNS]
+    if not params_only:
+        decks.append(("tone", "benches/tone.sp", None))
+
+    # write every deck before the first run starts
+    for name, deck, values in decks:
+        folder = os.path.join(base, name)
+        os.makedirs(folder, exist_ok=True)
+        build_deck(deck, os.path.join(folder, f"{name}.sp"), header, netlist, values)
+
+    params_path = os.path.join(base, "model_params.txt")
+    model_folder = os.path.join(base, "model")
+    compile_model, play, model_dat = model_commands(params_path, model_folder, "tone")
+    found, params, residual = {}, None, None
+    with Runs() as runs:
+        for name, _, _ in decks:
+            runs.start(name, ["ngspice", "-b", f"{name}.sp"], os.path.join(base, name),
+                       f"{name}.log")
+        if not params_only:
+            runs.start("iverilog", compile_model, model_folder, "iverilog.log")
+
+        while runs.live:
+            name, seconds = runs.next()
+            say(f"{name}: done in {seconds:.0f} s")
+
+            # read the finished run
+            if name == "dc":
+                found[name] = dc_figures(base)
+            elif name == "cx":
+                found[name] = cx_figures(base)
+            elif name in dict(SWITCHING_RUNS):
+                found[name] = switching_figures(name, base)
+            elif name == "tone":
+                (tone_dat,), _ = spice_outputs("tone", base, ["tone.dat"])
+                found[name] = tone_figures(tone_dat, "tone")
+            elif name == "model":
+                found[name] = tone_figures(model_dat, "tone")
+            else:
+                found[name] = None
+
+            # write the parameters once their runs are in
+            if params is None and all(run_name in found for run_name in PARAMETER_RUNS):
+                params, residual = assemble(found)
+                write_params(params_path, params)
+                say(f"parameters written to {params_path}")
+
+            # play the model once it is compiled and has its parameters
+            if params is not None and "iverilog" in found and "model" not in found \
+                    and "model" not in runs.live:
+                runs.start("model", play, model_folder, "model.log")
+
+    expected = PARAMETER_RUNS + (() if params_only else ("tone", "iverilog", "model"))
+    missing = [name for name in expected if name not in found]
+    if missing or params is None:
+        raise BenchError(f"the bench ended without {', '.join(missing) or 'its parameters'}")
+    return params, residual, found
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="The model bench (a signoff command bench).")
     ap.add_argument("--params-only", action="store_true",
                     help="write the parameter file and stop (no model or transistor tone)")
     args = ap.parse_args(argv)
+    handlers = {}
     try:
         base, header, netlist = (os.environ.get(v) for v in
                                  ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -427,20 +641,18 @@ def main(argv=None):
                 raise BenchError(f"{tool} is not installed")
         start = time.time()
 
-        params, residual = characterise(base, header, netlist)
-        params_path = os.path.join(base, "model_params.txt")
-        write_params(params_path, params)
-        say(f"parameters written to {params_path}")
+        # A signal must leave through the runs' with-block, which ends every run still going.
+        for signum in (signal.SIGTERM, signal.SIGHUP):
+            handlers[signum] = signal.signal(signum, stop_on_signal)
+
+        params, residual, found = bench(base, header, netlist, args.params_only)
         dnl = worst_dnl([params[f"i_p{k}"] for k in range(LANES)],
                         [params[f"i_n{k}"] for k in range(LANES)])
         figures = [("dnl_lsb", dnl), ("lane_fit_residual_na", residual * 1e9)]
 
         if not args.params_only:
-            say("model tone")
-            model_sfdr, model_spur = tone_figures(model_tone(params_path, base, "tone"), "tone")
-            say("transistor tone (about two minutes)")
-            (tone_dat,), _ = spice("tone", "benches/tone.sp", base, header, netlist, ["tone.dat"])
-            tone_sfdr, tone_spur = tone_figures(tone_dat, "tone")
+            model_sfdr, model_spur = found["model"]
+            tone_sfdr, tone_spur = found["tone"]
             figures = [("sfdr_gap_db", gap(model_sfdr, tone_sfdr)),
                        ("error_spur_gap_db", gap(model_spur, tone_spur))] + figures + [
                        ("model_sfdr_db", model_sfdr), ("model_error_spur_dbc", model_spur),
@@ -450,6 +662,12 @@ def main(argv=None):
     except (BenchError, OSError) as e:
         say(f"failed: {e}")
         return 1
+    except KeyboardInterrupt:
+        say("failed: stopped by SIGINT")
+        return 1
+    finally:
+        for signum, handler in handlers.items():
+            signal.signal(signum, handler)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

@@ -1,9 +1,12 @@
 """Tests of the real-number model and its bench (scripts/model_bench.py); no ngspice"""
 import math
+import os
 import pathlib
 import shutil
+import signal
 import subprocess
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -396,3 +399,199 @@ def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert mb.main([]) == 1
+
+
+# --- runs side by side ---
+
+def running(pid):
+    """Whether PID is a live process; a zombie has ended."""
+    try:
+        with open(f"/proc/{pid}/stat") as f:
+            return f.read().rsplit(")", 1)[1].split()[0] != "Z"
+    except FileNotFoundError:
+        return False
+
+
+def wait_gone(pids, seconds=5.0):
+    deadline = time.time() + seconds
+    while time.time() < deadline and any(running(pid) for pid in pids):
+        time.sleep(0.05)
+    return [pid for pid in pids if running(pid)]
+
+
+def test_runs_end_in_their_own_order(tmp_path):
+    runs = mb.Runs(poll=0.02)
+    with runs:
+        runs.start("later", ["sleep", "0.6"], str(tmp_path / "later"), "later.log")
+        runs.start("sooner", ["sh", "-c", "sleep 0.1; echo written"], str(tmp_path / "sooner"),
+                   "sooner.log")
+        first, first_s = runs.next()
+        second, second_s = runs.next()
+    print(f"{first} {first_s:.2f} s, {second} {second_s:.2f} s")
+    assert (first, second) == ("sooner", "later")
+    assert 0.1 <= first_s < 0.5 and 0.6 <= second_s < 1.5
+    assert (tmp_path / "sooner" / "sooner.log").read_text() == "written\n"
+    assert not runs.live
+    with pytest.raises(mb.BenchError, match="no run left"):
+        runs.next()
+
+
+def test_failed_run_is_named_and_stops_the_others(tmp_path, capsys):
+    runs = mb.Runs(grace=2.0, poll=0.02)
+    # slow leaves a child in its group; broken fails once that child is up
+    slow = ["sh", "-c", "sleep 60 & echo $! > child.pid; wait"]
+    broken = ["sh", "-c", "while [ ! -s ../slow/child.pid ]; do sleep 0.02; done; "
+                          "echo singular matrix; exit 3"]
+    with pytest.raises(mb.BenchError) as failure:
+        with runs:
+            runs.start("slow", slow, str(tmp_path / "slow"), "slow.log")
+            runs.start("broken", broken, str(tmp_path / "broken"), "broken.log")
+            leader = runs.live["slow"][0].pid
+            while runs.live:
+                runs.next()
+    message = str(failure.value)
+    err = capsys.readouterr().err
+    print(err + message)
+    assert message.startswith("broken failed (exit 3)")
+    assert message.endswith(str(tmp_path / "broken" / "broken.log"))
+    assert "model_bench: broken log: singular matrix" in err
+    child = int((tmp_path / "slow" / "child.pid").read_text())
+    assert wait_gone([leader, child], 1.0) == []
+    assert not runs.live
+
+
+def test_run_killed_by_a_signal_fails(tmp_path):
+    with pytest.raises(mb.BenchError, match="^killed failed \\(killed by SIGKILL\\)"):
+        with mb.Runs(poll=0.02) as runs:
+            runs.start("killed", ["sh", "-c", "kill -KILL $$"], str(tmp_path), "killed.log")
+            runs.next()
+
+
+def test_run_that_cannot_start_fails_and_stops_the_others(tmp_path):
+    with pytest.raises(mb.BenchError, match="^missing: no-such-simulator did not start") as failure:
+        with mb.Runs(grace=2.0) as runs:
+            runs.start("slow", ["sleep", "60"], str(tmp_path / "slow"), "slow.log")
+            leader = runs.live["slow"][0].pid
+            runs.start("missing", ["no-such-simulator", "-b"], str(tmp_path / "missing"),
+                       "missing.log")
+    print(failure.value)
+    assert wait_gone([leader], 1.0) == []
+
+
+def test_runs_die_with_a_killed_bench(tmp_path):
+    script = ("import os, signal, sys\n"
+              f"sys.path.insert(0, {str(ROOT / 'scripts')!r})\n"
+              "import model_bench as mb\n"
+              "runs = mb.Runs()\n"
+              f"runs.start('slow', ['sleep', '60'], {str(tmp_path)!r}, 'slow.log')\n"
+              "print(runs.live['slow'][0].pid, flush=True)\n"
+              "os.kill(os.getpid(), signal.SIGKILL)\n")
+    p = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=30)
+    assert p.returncode == -9, p.stderr
+    pid = int(p.stdout.split()[0])
+    print(f"bench killed, its run was pid {pid}")
+    assert wait_gone([pid]) == []
+
+
+# --- the bench's runs, with a stand-in for ngspice ---
+
+FAKE_NGSPICE = """#!/bin/sh
+echo "$$ $2 $PWD" >> "$FAKE_LOG"
+if [ "$2" = "$FAKE_FAIL.sp" ]; then
+    n=0
+    while [ "$(wc -l < "$FAKE_LOG")" -lt "$FAKE_RUNS" ] && [ $n -lt 200 ]; do
+        sleep 0.05; n=$((n + 1))
+    done
+    echo "fake ngspice: $FAKE_FAIL stops here"
+    exit "$FAKE_EXIT"
+fi
+exec sleep 60
+"""
+
+
+@pytest.fixture
+def fake_bench(tmp_path, monkeypatch):
+    """Signoff's environment for the bench, with an ngspice that sleeps, or fails on one deck."""
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    ngspice = bin_folder / "ngspice"
+    ngspice.write_text(FAKE_NGSPICE)
+    ngspice.chmod(0o755)
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n"
+                               for cell in ("dac_bias", "dac_core", "dac_retime", "dac_logic")))
+    run = tmp_path / "run"
+    run.mkdir()
+    log = tmp_path / "fake.log"
+    monkeypatch.setenv("PATH", f"{bin_folder}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("FAKE_LOG", str(log))
+    monkeypatch.setenv("FAKE_FAIL", "none")
+    monkeypatch.setenv("FAKE_EXIT", "0")
+    monkeypatch.setenv("FAKE_RUNS", "0")
+    return run, log
+
+
+def fake_runs(log):
+    """(pid, deck, folder) of every ngspice the bench started."""
+    rows = [line.split() for line in log.read_text().splitlines()]
+    return [(int(pid), deck, folder) for pid, deck, folder in rows]
+
+
+def test_bench_starts_every_simulation_at_once_and_stops_them_on_a_failure(
+        fake_bench, monkeypatch, capsys):
+    run, log = fake_bench
+    monkeypatch.setenv("FAKE_FAIL", "switching_high")
+    monkeypatch.setenv("FAKE_EXIT", "1")
+    monkeypatch.setenv("FAKE_RUNS", "5")
+    assert mb.main([]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    started = fake_runs(log)
+    assert sorted(deck for _, deck, _ in started) == sorted(
+        f"{name}.sp" for name in ("dc", "cx", "switching_low", "switching_high", "tone"))
+    assert all(folder == str(run / deck[:-3]) for _, deck, folder in started)
+    last = err.splitlines()[-1]
+    assert last.startswith("model_bench: failed: switching_high failed (exit 1)")
+    assert last.endswith(str(run / "switching_high" / "switching_high.log"))
+    assert "switching_high log: fake ngspice: switching_high stops here" in err
+    for name in ("dc", "cx", "switching_low", "tone"):
+        assert f"{name}: stopping" in err
+    assert wait_gone([pid for pid, _, _ in started]) == []
+    assert not (run / "model_params.txt").exists()
+
+
+def test_params_only_runs_no_tone_and_fails_on_a_missing_record(fake_bench, monkeypatch, capsys):
+    run, log = fake_bench
+    monkeypatch.setenv("FAKE_FAIL", "dc")
+    monkeypatch.setenv("FAKE_RUNS", "4")
+    assert mb.main(["--params-only"]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    started = fake_runs(log)
+    assert sorted(deck for _, deck, _ in started) == sorted(
+        f"{name}.sp" for name in ("dc", "cx", "switching_low", "switching_high"))
+    assert "failed: dc: ngspice wrote no dc.dat" in err
+    assert "iverilog" not in err
+    assert wait_gone([pid for pid, _, _ in started]) == []
+
+
+def test_bench_stopped_by_sigterm_stops_its_runs(fake_bench):
+    run, log = fake_bench
+    bench = subprocess.Popen([sys.executable, str(ROOT / "scripts/model_bench.py")],
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    deadline = time.time() + 20
+    while time.time() < deadline and (not log.exists() or len(fake_runs(log)) < 5):
+        time.sleep(0.05)
+    started = fake_runs(log)
+    bench.send_signal(signal.SIGTERM)
+    out, err = bench.communicate(timeout=30)
+    print(err)
+    assert len(started) == 5
+    assert bench.returncode == 1 and out == ""
+    assert "failed: stopped by SIGTERM" in err
+    assert wait_gone([pid for pid, _, _ in started]) == []
