@@ -15,7 +15,7 @@ Cln outn 0 0.5p
 Cdiv clk_div 0 20f
 
 * the DAC
-XDUT avdd dvdd 0 clkp clkn rst_n da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
+XDUT avdd dvdd 0 clkp clkn rst_n rz da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 db5
 + clk_div iref outp outn dac_top
 
 .save v(outp) v(outn) v(avdd) v(dvdd) i(vavdd) i(vdvdd)

@@ -5,6 +5,7 @@ import sys
 
 MODEL = "sky130_fd_pr__res_generic_po"
 KEEP_GATE = "vbp"        # the unit sources: one device a finger
+SWITCH_GATE = re.compile(r"g[0-6][pn]")
 
 
 def progress(message):
@@ -73,7 +74,7 @@ def add_heads(lines, heads, where="extracted"):
 
 def merge_fingers(lines, where="extracted"):
     """LINES with parallel MOS fingers merged and shorted dummies dropped."""
-    out, groups = [], {}
+    out, groups, names = [], {}, set()
     dropped = merged = 0
     for no, line in enumerate(lines, 1):
         words = line.split()
@@ -94,7 +95,12 @@ def merge_fingers(lines, where="extracted"):
             continue
         key = (model, geometry["l"], gate, body, tuple(sorted((drain, source))))
         if key not in groups:
-            groups[key] = {"name": words[0], "drain": drain, "source": source, "fingers": []}
+            # Name each lane's switch after its gate line (Xsw_g0p), so benches can read its current.
+            name = words[0]
+            if SWITCH_GATE.fullmatch(gate) and f"Xsw_{gate}" not in names:
+                name = f"Xsw_{gate}"
+            names.add(name)
+            groups[key] = {"name": name, "drain": drain, "source": source, "fingers": []}
             out.append(key)
         group = groups[key]
         if drain != group["drain"]:

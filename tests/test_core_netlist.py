@@ -91,7 +91,9 @@ def test_fingers_merged_and_dummies_dropped(tmp_path):
     assert "ad=3.9 " in lines["X6"] and "as=8.8 " in lines["X6"]
     assert "pd=27.58 " in lines["X6"] and "ps=62.16 " in lines["X6"]
     print("another length stays apart; a device with one net on every terminal goes")
-    assert "X11" in lines and "X9" in lines and "X10" not in lines
+    assert "X11" in lines and "X10" not in lines
+    print("a lane's switch is named after its gate line")
+    assert "X9" not in lines and lines["Xsw_g1p"].split()[1:4] == ["xp", "g1p", "c1"]
     assert "Cw0 xp vss 1.2e-15" in out.read_text()
 
 
@@ -111,3 +113,17 @@ def test_scale_suffixes_read():
     assert module.number("2.32", "t") == 2.32
     with pytest.raises(module.NetlistError):
         module.number("3.9x", "t")
+
+
+def test_switch_named_by_gate_once(tmp_path):
+    extracted = EXTRACTED.replace(
+        "X11 c1 vbc s1",
+        "X12 c1 g1p xp avdd sky130_fd_pr__pfet_01v8_lvt ad=0.87 pd=6.58 as=0.435 ps=3.29 w=3 l=0.35\n"
+        "X13 c1 g1p open avdd sky130_fd_pr__pfet_01v8_lvt ad=0.87 pd=6.58 as=0.435 ps=3.29 w=3 l=0.35\n"
+        "X11 c1 vbc s1")
+    r, out = run(tmp_path, extracted=extracted)
+    assert r.returncode == 0, r.stderr
+    lines = {l.split()[0]: l for l in out.read_text().splitlines() if l.startswith("X")}
+    print("two fingers of g1p onto xp merge into Xsw_g1p; a finger off xp keeps its own name")
+    assert "nf=2" in lines["Xsw_g1p"] and "w=6 " in lines["Xsw_g1p"]
+    assert "X13" in lines and "X12" not in lines
