@@ -44,11 +44,15 @@ Cz6 z6 vss 4f
 * Lanes 4 to 6 are sized beyond their load ratio, and lanes 5 and 6 get a stronger flip-flop,
 * because their fixed route weighs more and they slid late at the cold corners. The drivers'
 * q pfets are 1.8 of the old inverter's wp, not 2, to keep the crossing under 0.2 V at ff_hot.
+* The binary lanes' pull-ups are a quarter stronger than their load ratio gives (an eighth on
+* lane 3, whose crossing is the highest at ff_hot): their slow turn-off edges cost 3 dB of error
+* spur at ss_cold. Their z nfets are a fifth wider (a tenth on lane 3), which brings their RZ
+* widths back to t1's.
 xl0 dvdd vss ck ckb sel selb rst z0 a0 b0 g0p g0n rt_lane wm=3.34 wt=3.34 wn=15.26 wp=5.396 wzn=15.26 wzp=11.99
 xl1 dvdd vss ck ckb sel selb rst z1 a1 b1 g1p g1n rt_lane wm=3.064 wt=3.064 wn=14 wp=4.95 wzn=14 wzp=11
 xl2 dvdd vss ck ckb sel selb rst z2 a2 b2 g2p g2n rt_lane wm=3.064 wt=3.064 wn=14 wp=4.95 wzn=14 wzp=11
-xl3 dvdd vss ck ckb sel selb rst z3 a3 b3 g3p g3n rt_lane wm=1.944 wt=1.944 wn=7.8 wp=2.34 wzn=6.98 wzp=5.2
-xl4 dvdd vss ck ckb sel selb rst z4 a4 b4 g4p g4n rt_lane wm=1.479 wt=1.479 wn=5.137 wp=1.324 wzn=4.28 wzp=2.942
-xl5 dvdd vss ck ckb sel selb rst z5 a5 b5 g5p g5n rt_lane wm=1.279 wt=1.279 wn=3.547 wp=0.89 wzn=3.09 wzp=1.978
-xl6 dvdd vss ck ckb sel selb rst z6 a6 b6 g6p g6n rt_lane wm=1.202 wt=1.202 wn=2.85 wp=0.695 wzn=2.54 wzp=1.544
+xl3 dvdd vss ck ckb sel selb rst z3 a3 b3 g3p g3n rt_lane wm=1.944 wt=1.944 wn=7.8 wp=2.632 wzn=7.678 wzp=5.85
+xl4 dvdd vss ck ckb sel selb rst z4 a4 b4 g4p g4n rt_lane wm=1.435 wt=1.435 wn=5.137 wp=1.655 wzn=5.136 wzp=3.678
+xl5 dvdd vss ck ckb sel selb rst z5 a5 b5 g5p g5n rt_lane wm=1.202 wt=1.202 wn=3.547 wp=1.113 wzn=3.708 wzp=2.473
+xl6 dvdd vss ck ckb sel selb rst z6 a6 b6 g6p g6n rt_lane wm=1.13 wt=1.13 wn=2.85 wp=0.8687 wzn=3.048 wzp=1.93
 .ends dac_retime
