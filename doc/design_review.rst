@@ -2,7 +2,8 @@ Design review
 =============
 
 This table holds every finding of the design reviews: the plan's first review (R1-R14), its
-second review (S1-S3), and the review of the first whole circuit (T1-T5). For each you get the
+second review (S1-S3), the review of the first whole circuit (T1-T5), and the review of the drawn
+design and of the return-to-zero plan (U1-U2, P1-P5). For each you get the
 case that fails, how serious it is, what was done, and the test or run that shows it handled.
 Severity is *high* where a binding row would fail or a run would be void, *medium* where a budget
 or margin is eaten but no row fails, and *low* where a figure is only reported wrongly or a
@@ -183,3 +184,75 @@ named, and the crossings from ``doc/crossings.md``.
        its run.
      - doc/datasheet.md, pin table: unit bench ``vref_v`` 0.313 / 0.494 / 0.668 V (ss_cold /
        tt / ff_hot); the start-up bench's NMOS mirror reads 3.82 mA full scale at ss_cold.
+   * - U1
+     - The X cells' on switch keeps 20.5 mV of saturation margin at fs, 1.71 V, 85 C with res
+       and cap high (10.3 mV over 8 samples), against the 0.1 V the stack's budget plans.
+     - medium
+     - No change to the stack; the margin is recorded as safe. The on switch's margin is about
+       V_T,sw - V(X) plus an eighth of its overdrive (V_dsat is 0.87 of V_ov at L 0.35 um), so
+       neither its width nor its length can move it, and a raised vgl takes the same voltage
+       from the cascodes, which keep 108 mV at sf, 85 C. The switch stands on a cascode with
+       250 mV of margin there, which sets the unit's output resistance, and every static figure
+       holds: R_out 31.0 Mohm (budget 1 Mohm), INL 0.104 LSB, DNL 0.105 LSB, full scale 1.32 %
+       over 8 samples at 85 C. The reason is written in doc/crossings.md.
+     - New crossing fs_hot_rchigh in benches/char.toml: margins (``--schematic``, 8 samples),
+       unit, dc (8 samples, 85 C), step and tone there (doc/crossings.md).
+   * - U2
+     - The error fit aligned the record by the free peak of a circular cross-correlation: for
+       the 31/128 record the two largest peaks differ by about 1e-5, so a linear DAC with one
+       pole read -40 dBc (31 words off) for some pole values.
+     - medium
+     - scripts/sfdr.py aligns by the bench's known latency, searching one period after the
+       retiming edges, then fits offset, gain and the short linear response.
+     - tests/test_error_spur.py: records of a linear DAC with single poles of 20 to 100 ps on the
+       tone bench's time base each read below -65 dBc, aligned at the true word.
+   * - P1
+     - The planned RZ fault could pass every row, and the tone rows cannot see the race between
+       z and the lanes' flip-flops (the old word adds only linear ISI, which the fit absorbs).
+     - high
+     - The lane bench runs with rz raised and prints ``z_margin_ps``, held to 20 ps at every
+       corner by the own row rz_z_margin; the step pattern has RZ full-scale steps; the fits are
+       aligned by latency (U2). The planted fault tests/faults/rz_nor_from_ck.patch drives z's
+       NOR straight from ck, bypassing the replica and the margin stage, and keeps z's phase.
+       The first fault fed the margin stage from ck, which inverts z's clock and read about
+       -400 ps only through the bench's fallback branch (doc/failures.md).
+     - Lane bench: z_margin_ps 175.1 / 213.6 / 150.1 ps (tt / ss_cold / ff_hot). The fault
+       reads FAULT_MARGIN ps at ff_hot and is caught on rz_z_margin in ``signoff run``.
+   * - P2
+     - rz_function had no RZ scale, and its windows were bound to the edge: a 1.6 % error in the
+       data phase's length put codes 0 and 63 past 0.5 LSB, and the first RZ word began as an
+       NRZ transition.
+     - medium
+     - scripts/step.py reads each RZ word's area over a window from the measured data-phase
+       start, in LSB_rz from the RZ holds of 63 and 0 of the same run, and reports the word at
+       the change into RZ apart (rz_enter_word_error_lsb).
+     - tests/test_step.py: +5 % RZ gain passes, a missing unit fails, a data phase starting
+       0.4 ns late passes, a truncated record fails. Step bench: rz_code_errors 0 at tt,
+       ss_cold and ff_hot.
+   * - P3
+     - RZ linearity is set by each lane's data-phase width, which the NOR's fast fall and slow
+       rise make differ by lane; a common z delay keeps the widths.
+     - high
+     - Each lane's width (50 % points of its cell current's transfer) against t1's, times its
+       units over 16, is held to 2 ps at every corner by the own row rz_width_skew. The NOR's
+       z devices are sized apart from its q devices (doc/design.md). The lane bench prints each
+       lane's enter and leave delays. The model's part is not built yet (``rz-model`` on
+       signoff/pending).
+     - Lane bench: rz_width_skew_ps 1.04 / 1.05 / 1.03 ps (tt / ss_cold / ff_hot), and at the
+       RZ crossings in doc/crossings.md.
+   * - P4
+     - NOR drivers void the NRZ lane sizing: the series pull-up and the z nfet's drain move
+       every lane's edges and crossing.
+     - high
+     - The pull-up is two series pfets (wzp at dvdd, 2 wp at the output), wm, wt, wn and wp were
+       re-sized on the extracted gate lines, and the binary lanes' pull-ups and z nfets were
+       sized for the error spur and the RZ widths (doc/failures.md).
+     - With rz low, lane bench at every corner and the cold crossings, step and tone, before
+       and after, in doc/crossings.md: skew 1.19 ps at tt (before 2.54), crossing at most
+       0.192 V, error spur -62.16 / -63.22 / -60.11 dBc (before -59.10 / -60.50 / -56.63).
+   * - P5
+     - CI time: the RZ mode as first planned added 1000-1400 s of runs.
+     - medium
+     - rz_function runs inside the step bench's own run, the RZ fault aims at the lane bench,
+       and the model bench runs its simulations side by side.
+     - CI times on eight and two cores in the README.

@@ -11,7 +11,8 @@ and startup benches ran with the drawn core's extracted netlist, which benches/c
 ## Corners
 
 The crossings are [[corner]] entries in benches/char.toml. The ss and ff crossings take res and cap
-at the corner opposite the transistors; sf and fs keep them typical.
+at the corner opposite the transistors; sf and fs keep them typical, except fs_hot_rchigh, which
+puts the passives high where the X cells' switches have the least headroom.
 
 | Name | Process | avdd | Temperature | res, cap |
 |---|---|---|---|---|
@@ -20,6 +21,7 @@ at the corner opposite the transistors; sf and fs keep them typical.
 | ff_cold_high | ff | 1.89 V | -40 C | high |
 | ss_cold_rclow | ss | 1.71 V | -40 C | low |
 | ff_hot_rchigh | ff | 1.89 V | 85 C | high |
+| fs_hot_rchigh | fs | 1.71 V | 85 C | high |
 | sf_typ, fs_typ | sf, fs | 1.8 V | 27 C | typical |
 | sf_cold, fs_cold | sf, fs | 1.71 V | -40 C | typical |
 | sf_hot, fs_hot | sf, fs | 1.71 V | 85 C | typical |
@@ -50,6 +52,7 @@ one, run at that row's corner. The first three rows are the sign-off corners, fo
 | fs_cold | fs, 1.71 V, -40 C | 110 src | 110 | 108 | 39.9 | 151.4 | 3.29 | 0.099 | 128 | 0.128 | 0.130 | 1.61 | 340.7 | 1032 |
 | sf_hot | sf, 1.71 V, 85 C | 108 cas | 111 | 61 | 29.6 | 160.2 | 2.55 | 0.091 | 136 | 0.103 | 0.106 | 1.27 | 394.3 | 1058 |
 | fs_hot | fs, 1.71 V, 85 C | 32 sw | 136 | 160 | 27.6 | 160.0 | 2.35 | 0.137 | 128 | 0.104 | 0.105 | 1.32 | 375.6 | 1036 |
+| fs_hot_rchigh | fs, 1.71 V, 85 C, RC high | 20.5 sw | 162 | 128 | 31.0 | 152.3 | 1.45 | 0.185 | 122 | 0.104 | 0.105 | 1.32 | 370.3 | 1049 |
 
 | Column | Bench figure | Command |
 |---|---|---|
@@ -62,7 +65,9 @@ one, run at that row's corner. The first three rows are the sign-off corners, fo
 | Settling | settle_ps; code_errors was 0 at every corner | `signoff sim benches/char.toml step --corner NAME` |
 | Start-up | the latest of t_vbp_ns, t_vbc_ns, t_ifs_ns | `signoff sim benches/char.toml startup --corner NAME` |
 
-The dc figures of tt, ss_cold and ff_hot are the sign-off runs instead: signoff/dac.toml with the
+The fs_hot_rchigh row was run later, on commit 438d915, whose lanes have the NOR drivers (its
+margins, unit, dc and start-up figures do not involve the lanes). The dc figures of tt, ss_cold
+and ff_hot are the sign-off runs instead: signoff/dac.toml with the
 extracted core, 16 samples, worst of -40 and 85 C (`signoff run signoff/dac.toml`, commit 1c5e44a).
 The step bench was run at every corner, although the crossings called for it only at the worst one.
 
@@ -79,14 +84,16 @@ The tightest cases are these:
 - Settling is slowest at ss_hot_low (414.7 ps), 22 ps behind ss_cold although its passives are the
   low ones.
 - The X cells' on switch has the least margin at fs_hot, 32 mV, and 22 mV as the worst of 8 mismatch
-  samples. The low-V_T switch's V_SG, and with it the common node, is lowest there. The bias block
-  cannot move it, because the switch's gate sits at vss.
+  samples, and at fs_hot_rchigh, 20.5 mV (10.3 mV over 8 samples). The low-V_T switch's V_SG, and
+  with it the common node, is lowest there. The bias block cannot move it, because the switch's
+  gate sits at vss. Why this is safe is explained in its own section below.
 - The sources have the least margin at sf_cold (72 mV, 60 mV over 8 samples) and ss_cold_rclow
   (78 mV, 64 mV). At these corners vbc is pinned at 0.10-0.13 V by the cascodes' large V_SG, and the
   NMOS that sinks the bias current from vbc needs about 4 kT/q, so the sources' V_SD cannot rise
   further without that sink leaving saturation (21 mV left at sf_cold).
-- Lane skew is 2.54 ps at tt, inside its 3 ps target, and grows to 4.5-5.7 ps at the cold corners
-  (ss_cold, ss_cold_rclow, sf_cold, ff_cold_high). The tone at the three most skewed crossings
+- With the inverter drivers of commit 1c5e44a, lane skew is 2.54 ps at tt, inside its 3 ps target,
+  and grows to 4.5-5.7 ps at the cold corners (ss_cold, ss_cold_rclow, sf_cold, ff_cold_high). The
+  NOR drivers' figures are in their own section below (1.19 ps at tt, 4.61 ps at ff_cold_high). The tone at the three most skewed crossings
   still reads an error spur of -60.2 dBc (ff_cold_high), -59.5 (sf_cold) and -58.9 (ss_hot_low),
   with SFDR 46.03-46.04 dB (`signoff sim` of signoff/dac.toml's tone with these corners added).
 
@@ -97,6 +104,85 @@ the least source margin to 72 mV. At ss, 1.71 V, 85 C with res and cap high (the
 hot end in the dc rows) the cascodes keep 86 mV and the reference cascode 100 mV. The lanes were
 resized on the extracted core's gate lines (ip/dac_retime.sp), where the first sizes gave 7.6 ps of
 skew at tt.
+
+## The X cells' switch margin at fs_hot_rchigh
+
+At fs, 1.71 V, 85 C with res and cap high, the X cells' on switch keeps 20.5 mV of saturation
+margin (10.3 mV as the worst of 8 samples) against the 0.1 V that the stack's budget plans, with
+250 mV on the cascode below it. The margin was left as it is, because it is safe and no size
+can move it:
+
+- In strong inversion the switch's V_dsat is about 0.87 of its overdrive at L 0.35 um, so its
+  margin is V_T,sw - V(X) plus about an eighth of the overdrive. Neither W nor L moves it by more
+  than a few mV. fs gives the lvt switch its lowest V_T (0.18 V, against 0.46 V at tt) while the
+  passives high put X at its highest (0.24 V).
+- A raised switch-gate low level (vgl above vss) would take the same voltage from every cascode,
+  which keeps only 108 mV at sf_hot.
+- The switch stands on a cascode that keeps 250 mV, so the cell's output resistance does not
+  depend on it. The unit bench reads R_out 31.0 Mohm (budget 1 Mohm), and the dc bench over 8
+  samples at 85 C reads INL 0.104 LSB, DNL 0.105 LSB and a full-scale error of 1.32 %.
+- The step reads settle_ps 370.3 with no code error, and the tone an error spur of -56.98 dBc
+  (SFDR 46.03 dB), the least of any corner run but 7 dB inside the -50 dBc of the error_spur row.
+  In RZ the tone reads -63.04 dBc there.
+
+Commands: `signoff sim benches/char.toml margins --schematic --corner fs_hot_rchigh --samples 8`,
+`unit`, `dc --samples 8 --at temp=85` and `step` at fs_hot_rchigh, and the tone with the deck and
+script of signoff/dac.toml's tone bench (circuit of commit 438d915).
+
+## NOR drivers, before and after
+
+Each lane's drivers became NORs of q and z for the return-to-zero mode. With rz low, z is held
+low and the NOR acts as the inverter it replaced, but its series pull-up and the z nfet's drain
+move every edge, so the lanes were re-sized on the extracted gate lines (doc/failures.md has the
+attempts). The table gives the lane bench's NRZ figures (rz low until 29.5 ns in that bench)
+with the inverters (commit a7264f5), the first NOR sizes (461026c, sign-off corners only) and
+the sizes of commit 438d915, at the sign-off corners and the cold crossings.
+
+| Corner | Skew, ps | Worst lane delay, ps | Crossing, V | Mux hold, ps | Common node, mV |
+|---|---|---|---|---|---|
+| tt | 2.54 / 2.08 / 1.19 | 144.2 / 137.2 / 137.8 | 0.104 / 0.124 / 0.145 | 122.4 / 117.3 / 117.2 | 54.4 / 45.2 / 45.4 |
+| ss_cold | 4.50 / 2.94 / 1.71 | 180.2 / 171.6 / 172.4 | 0.091 / 0.098 / 0.100 | 148.0 / 140.6 / 140.4 | 47.0 / 44.5 / 44.7 |
+| ff_hot | 1.09 / 2.57 / 1.61 | 122.7 / 117.3 / 116.7 | 0.151 / 0.170 / 0.192 | 101.6 / 97.5 / 97.4 | 52.3 / 38.3 / 38.5 |
+| ff_cold_high | 5.66 / - / 4.61 | 112.8 / - / 106.6 | 0.109 / - / 0.142 | 96.3 / - / 91.5 | 51.7 / - / 46.1 |
+| ss_cold_rclow | 4.53 / - / 1.75 | 180.1 / - / 172.4 | 0.091 / - / 0.100 | 148.0 / - / 140.4 | 46.6 / - / 44.2 |
+| sf_cold | 4.80 / - / 2.40 | 162.9 / - / 155.9 | 0.095 / - / 0.097 | 132.6 / - / 126.0 | 42.6 / - / 44.3 |
+| fs_cold | 3.29 / - / 2.11 | 151.4 / - / 145.2 | 0.099 / - / 0.132 | 128.2 / - / 122.6 | 53.1 / - / 47.9 |
+
+The step and tone benches of signoff/dac.toml at the sign-off corners read:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_ps, inverters / first NOR / now | 342.4 / 339.0 / 333.6 | 393.2 / 395.6 / 390.0 | 308.4 / 300.2 / 294.2 |
+| cn_excursion_mv | 69.0 / 72.0 / 50.2 | 73.8 / 76.6 / 57.2 | 78.2 / 75.9 / 51.8 |
+| error_spur_dbc | -59.10 / -58.85 / -62.16 | -60.50 / -57.87 / -63.22 | -56.63 / -57.31 / -60.11 |
+
+The inverters' settle_ps are CI's on commit 907afee, whose circuits are those of a7264f5. Every
+other figure is a `signoff sim signoff/dac.toml` run of the commit named, with the extracted
+core. The first NOR sizes kept the skew, but cost 2.6 dB of error spur at ss_cold and 3 mV of
+common-node excursion. The binary lanes' stronger pull-ups win back both and more, and raise their
+crossing, which stays under 0.2 V at every corner (0.192 V at ff_hot, 0.185 V at fs_hot).
+
+## Return-to-zero mode at the crossings
+
+The lane bench raises rz at 29.5 ns and reads the z margin, each lane's data-phase width and
+the RZ words at the gates (commit 438d915, extracted core). The rows hold z_margin_ps to 20 ps
+and rz_width_skew_ps to 2 ps at the sign-off corners; the crossings below were run once.
+
+| Corner | z_margin_ps | rz_width_skew_ps | rz_lane_errors | dvdd in RZ, mW |
+|---|---|---|---|---|
+| tt | 175.1 | 1.04 | 0 | 6.67 |
+| ss_cold | 213.6 | 1.05 | 0 | 5.79 |
+| ff_hot | 150.1 | 1.03 | 0 | 7.84 |
+| fs_cold | 180.6 | 1.05 | 0 | 5.86 |
+| fs_hot | 191.8 | 1.27 | 0 | 6.28 |
+| ss_hot_low | 219.9 | 1.19 | 0 | 6.14 |
+| ff_cold_high | 133.0 | 0.79 | 0 | 7.19 |
+| ss_cold_rclow | 213.6 | 1.01 | 0 | 5.79 |
+| sf_cold | 191.4 | 1.04 | 0 | 5.73 |
+| fs_hot_rchigh | 191.8 | 1.31 | 0 | 6.28 |
+
+The z margin is least at ff_cold_high, and the widths are furthest apart at fs_hot. The step
+bench's RZ segment at both: STEP_RZX.
 
 ## Start-up
 

@@ -185,6 +185,7 @@ Everything in dac_retime runs on dvdd, and vgl is vss.
 |---|---|
 | clkp, clkn | 1 GHz pin clock, rail to rail. An edge E is clkp rising through clkn. |
 | rst_n | asynchronous reset, active low. Lanes are cleared to code 0 at once and the divider is held (clk_div low, mux on A). The release reaches the divider through two ck edges. |
+| rz | return-to-zero mode, static, rail to rail. Low: every word is held for its whole period (NRZ). High: each word drives the output for the first half of its period and every cell returns to both switches on for the second. |
 | clk_div | 500 MHz, rises a delay d after each even edge, to the pin and to the logic |
 | a0 to a6, b0 to b6 | lane words A (played at E2) and B (played at E3), from the logic |
 | gkp, gkn | switch gates of lane k (lane map in the arrays' table) |
@@ -194,8 +195,10 @@ ck = not clkn rises at each pin edge and ckb = not clkp falls at the same time. 
 rail to rail through 50 ohm, so an input of about 20 fF adds about 1 ps of RC. Each side drives its
 whole tree (seven lane flip-flops, the reset synchroniser and the divider). ckb carries about 2.5
 times the gate load of ck, because the slave gates' pfets on ckb are three times their nfets on ck.
-Its inverter is therefore the larger, and ck rising (pfet 18 um) and ckb falling (nfet 9 um) meet
-within about 3 ps at tt, 42 ps after the pin edge (lane bench, rx_delay_ps). For sizing, pfet_01v8
+Its inverter is therefore the larger. Both sides were widened by 1.5 for the z gate's replica,
+and fast clock edges shorten the flip-flops' clock-to-q as well, so ck rising (pfet 27 um) and ckb
+falling (nfet 13.5 um) meet within about 3 ps at tt, 39 ps after the pin edge (lane bench,
+rx_delay_ps). For sizing, pfet_01v8
 gives about 160 uA/um and nfet_01v8 about 450 uA/um saturated at 1.8 V, tt. The ck and ckb spines
 carry a 20 fF wire estimate each (about 150 um of metal 2 at 0.13 fF/um).
 
@@ -246,12 +249,33 @@ to the core's edge (about 60 um of metal 3).
   the rising output through a transmission gate is the slow one), and wt is the nfet width of each
   slave gate (pfet 3 times). Both scale with the load on qp and qn (about 25 fF for a 16-unit lane's
   driver input).
-- The driver (rt_drv) is an inverter skewed hard towards its nfet. The gate that turns its switch
-  on falls fast and deep, and the gate that turns its switch off rises slowly at first, so gp and gn
-  cross near vss and both switches stay on through a transition. wn is sized to the line (on a
-  16-unit line of about 105 fF, wn = 14 um reaches the crossing in about 55 ps at tt). wp sets the
-  slow rise, and with it the crossing voltage and the turn-off edge (wp/wn = 0.4 on a 16-unit line
-  gives a crossing of 0.08 V at tt, with the gate at 0.5 V about 45 ps after the crossing).
+- The driver (rt_drv) is a 2-input NOR of q and z, skewed hard towards its pull-down. With z low
+  it acts as an inverter: the gate that turns its switch on falls fast and deep, and the gate
+  that turns its switch off rises slowly at first, so gp and gn cross near vss and both switches
+  stay on through a transition. wn is the q nfet, sized to the line (on a 16-unit line of about
+  105 fF, wn = 14 um reaches the crossing in about 55 ps at tt). The pull-up is two pfets in
+  series, the z pfet (wzp) at dvdd and the q pfet (2 wp) at the output, so that the node between
+  them stays at dvdd while z is low and NRZ edges see no extra charge. The pull-up sets the slow
+  rise, and with it the crossing voltage and the turn-off edge. z high pulls both gates of the
+  lane low through the z nfet (wzn) whatever q is, which is the return-to-zero state.
+- In RZ mode a lane's data phase starts when z falls and the off gate rises through both pfets
+  (leave-zero), and ends when z rises and the z nfet pulls that gate down (enter-zero). A lane's
+  RZ charge is its current times that width, so wzp and wzn are sized apart from the q devices:
+  a wider wzp starts the data phase earlier and also holds the gate up longer against the z nfet
+  at its end, and a wider wzn ends it earlier. Both move the width much more than the NRZ edges.
+
+**Return-to-zero gate (rt_zgate).** z is one line to the 14 driver inputs, made from ck by a
+clock-gating cell. rz passes two rt_dffr flip-flops on ck (en), then a latch that is transparent
+only while z is held low, so that a change of rz never cuts a zero phase short. z must fall only
+after every lane's q has taken its new word, or the old word shows for a moment. Its clock
+therefore comes from a replica of a lane's clock-to-q path: r is precharged high while ck is low
+and falls through a slave transmission gate of lane 0's sizes as ck rises, into a copy of a
+driver's q input. One inverter (the margin stage) makes zcb, high through each data phase, and
+z = nor(zcb, enlb) drives the spine from lane 3, the middle of the seven lanes. The zcb nfet
+(36 um) ends each zero phase, so it is the wide device. The lane bench prints the margin
+(z_margin_ps), which is 149 ps or more at the sign-off corners. With rz low, enlb holds z low
+through a 4 um nfet. Note that the replica and the margin stage still toggle at 1 GHz while rz
+is low, which costs dvdd power in NRZ.
 
 **Lane sizes.** The lanes are sized so that all seven reach their gate crossing together (skew of
 3 ps or less at tt), on the drawn core's extracted gate lines and the 10 fF of route in rt_lane.

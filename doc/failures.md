@@ -1,8 +1,10 @@
 # Design failures
 
 Each failure met while building drumroll-dac: what was seen, its cause, and the fix. Newest
-blocks last within a section. Every figure here is from a schematic run (no block is drawn yet),
-made by the bench named beside it with `signoff sim` at the corner named.
+blocks last within a section. Each figure is from a run of the bench named beside it with
+`signoff sim` at the corner named. Entries from before the core was drawn come from schematic
+runs. Later ones (the layout, the model, the planted faults, the NOR drivers and the RZ mode)
+simulate the core's extracted netlist.
 
 ## Bias, cells and arrays
 
@@ -151,6 +153,26 @@ made by the bench named beside it with `signoff sim` at the corner named.
 - **A deck that included ip/dac_core.sp defined dac_cell twice** (both arrays included it), a
   fatal ngspice error because of the `.param` inside. Fix: ip/dac_core.sp includes dac_cell
   once; benches take listed cells by name.
+
+- **The NOR drivers cost 2.6 dB of NRZ error spur at ss_cold.** With the drivers first made
+  NORs, the tone read -57.87 dBc at ss_cold against -60.50 with the inverters (tt -58.85 against
+  -59.10, ff_hot -57.31 against -56.63), and the common node's excursion rose by 3 mV. With z
+  held at vss at every NOR input the tone read -58.49 dBc, so 0.6 dB came from the z gate
+  toggling while rz is low and the rest from the binary lanes' drivers. Tried at ss_cold
+  (`signoff sim signoff/dac.toml tone` on copies with the sizes changed): the binary lanes'
+  flip-flops 0.92 times (-54.28 dBc) and 1.08 times (-61.41, but 4.54 ps of skew at tt), t1
+  and t2's flip-flops 1.08 times (-54.96) and 0.92 times (-56.52), t0's 1.08 times (-57.77),
+  every q pfet 1.11 times (-58.68), the binary lanes' pull-ups 1.25 times (-63.75) and 1.5
+  times (-60.18). Cause: the binary lanes' series pull-ups turn their switches off slowly, and
+  their gates crossed at 0.05 to 0.08 V against 0.09 to 0.12 V on the thermometer lanes. Fix:
+  the binary lanes' pull-ups 1.25 times (lane 3 1.125), with lanes 4 to 6's flip-flops trimmed
+  to keep the crossings together. The stronger z pfet then widened the binary lanes' RZ data
+  phase by 8 ps (rz_width_skew 4.4 to 5.0 ps) and put lane 3's crossing at 0.208 V at ff_hot.
+  Narrowing the z pfet again met the widths but gave back the error spur (-57.0 and -58.2 dBc
+  at ss_cold). Fix: the binary lanes' z nfets 1.2 times (lane 3 1.1), which ends their zero
+  phase sooner. Result (lane and tone benches, tt / ss_cold / ff_hot): error spur -62.16 /
+  -63.22 / -60.11 dBc, skew 1.19 / 1.71 / 1.61 ps, crossing at most 0.192 V, rz_width_skew
+  1.04 / 1.05 / 1.03 ps.
 
 ## Benches and tools
 
