@@ -66,7 +66,7 @@ startup: logic extract
 
 # the crossings of doc/crossings.md, once, outside CI (about 15 minutes on 8 cores)
 # The locked dc rows run every corner at -40 and 85 C, so dc takes each group's own temperature.
-HOT_CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rchigh,sf_hot,fs_hot
+HOT_CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rchigh,sf_hot,fs_hot,fs_hot_rchigh
 COLD_CROSSINGS := ff_cold_high,ss_cold_rclow,sf_cold,fs_cold
 ROOM_CROSSINGS := sf_typ,fs_typ
 CROSSINGS := $(HOT_CROSSINGS),$(COLD_CROSSINGS),$(ROOM_CROSSINGS)

@@ -214,10 +214,11 @@ named, and the crossings from ``doc/crossings.md``.
        corner by the own row rz_z_margin; the step pattern has RZ full-scale steps; the fits are
        aligned by latency (U2). The planted fault tests/faults/rz_nor_from_ck.patch drives z's
        NOR straight from ck, bypassing the replica and the margin stage, and keeps z's phase.
-       The first fault fed the margin stage from ck, which inverts z's clock and read about
+       The first fault fed the margin stage from ck, which inverts z's clock, and read about
        -400 ps only through the bench's fallback branch (doc/failures.md).
      - Lane bench: z_margin_ps 175.1 / 213.6 / 150.1 ps (tt / ss_cold / ff_hot). The fault
-       reads FAULT_MARGIN ps at ff_hot and is caught on rz_z_margin in ``signoff run``.
+       reads +7.26 ps at ff_hot (lane bench on a patched copy) and is caught on rz_z_margin in
+       ``signoff run``.
    * - P2
      - rz_function had no RZ scale, and its windows were bound to the edge: a 1.6 % error in the
        data phase's length put codes 0 and 63 past 0.5 LSB, and the first RZ word began as an

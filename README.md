@@ -7,11 +7,14 @@ side and the bench's 100 ohm || 0.5 pF, gives 0.4 V peak-to-peak differential. T
 thermometer MSB cells t1, t2 sit on an internal node X behind the interstage resistor R_x; the
 rest of the cells sit on the output (the two-stage topology of *Design of a 6-bit
 5.4-Gsamples/s CMOS D/A Converter for DS-CDMA UWB transceivers*, Wang, Ha, Choi, section II).
-Every block is transistors on the kit's models; nothing is trimmed.
+Every block is transistors on the kit's models; nothing is trimmed. A static pin rz selects
+return-to-zero output: each word then drives the output for the first half of its period, and
+every cell returns to both switches on for the second.
 
 ```
- clkp/clkn 1 GHz ─► dac_retime: clock receiver ─► ck/ckb ─► 7 lanes: B latch · 2:1 mux · TG-FF · drivers
+ clkp/clkn 1 GHz ─► dac_retime: clock receiver ─► ck/ckb ─► 7 lanes: B latch · 2:1 mux · TG-FF · NOR(q, z) drivers
  rst_n ──────────►  two-flop sync on ck ─► ÷2 ─► clk_div 500 MHz ─► pin clk_div, logic clock, mux select
+ rz ─────────────►  z gate: two flops on ck, latch, replica of the TG-FF's clock-to-q ─► z to the 14 NORs
  da[5:0], db[5:0] ─► dac_logic (sky130_fd_sc_hd): decode t0 t1 t2, b3..b0; registers lanes A and B
                                                       │ 14 lanes                 │ 14 gate lines
  iref ◄─ 507.9 uA ─ dac_bias ─ vbp, vbc ─► dac_array1: t1, t2 (2 x 16 units) ──► xp, xn ─┐
@@ -28,30 +31,38 @@ core's extracted netlist.
 
 ## Results
 
-From CI (`bash .ci/run`) on commit 907afee, a clean clone pinned to two cores: signoff/dac.toml
-and signoff/core.toml both SIGNOFF PASS, with `rz-mode` alone on `signoff/pending`.
-*Extracted* means the drawn core's extracted netlist (Magic, capacitance only, with the poly
-contact heads; scripts/core_netlist.py) with every other block as transistors; *schematic* means
-every block as transistors with no layout. Worst over the row's corners (tt; ss_cold: ss, 1.71 V,
--40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res and cap low) and, where the row has them,
-both temperature ends and 16 fixed-seed mismatch samples.
+From CI (`bash .ci/run`) on commit CI_COMMIT, a clean clone on eight cores: signoff/core.toml
+SIGNOFF PASS, and signoff/dac.toml SIGNOFF OPEN, because one own row, error_spur_gap, misses its
+3 dB and stands on `signoff/pending` with `rz-model` and `rz-datasheet`. Every other row is met
+and every fault is caught. *Extracted* means the drawn core's extracted netlist (Magic,
+capacitance only, with the poly contact heads; scripts/core_netlist.py) with every other block
+as transistors; *schematic* means every block as transistors with no layout. Worst over the
+row's corners (tt; ss_cold: ss, 1.71 V, -40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res
+and cap low) and, where the row has them, both temperature ends and 16 fixed-seed mismatch
+samples.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | function_tt, function: step pattern, words read wrong | 0 | 0 | tt, ss_cold, ff_hot | extracted |
-| sfdr: 31/128 fs at 1 GS/s | >= 36 dB | 46.04 dB | ff_hot (tt 46.05, ss_cold 46.05) | extracted |
-| error_spur (own row): output less the fitted ideal record | <= -50 dBc | -56.6 dBc | ff_hot (tt -59.1, ss_cold -60.5) | extracted |
+| sfdr: 31/128 fs at 1 GS/s | >= 36 dB | 46.02 dB | ff_hot (tt 46.06, ss_cold 46.04) | extracted |
+| error_spur (own row): output less the fitted ideal record | <= -50 dBc | -60.1 dBc | ff_hot (tt -62.2, ss_cold -63.2) | extracted |
 | inl | <= 0.5 LSB | 0.129 LSB | ff_hot, -40 C, sample 6 | extracted |
 | dnl | <= 0.3 LSB | 0.170 LSB | ff_hot, -40 C, sample 16 | extracted |
 | core_dnl (signoff/core.toml) | <= 0.3 LSB | 0.170 LSB | tt, -40 C, sample 16 | extracted |
-| settling to 0.5 LSB from the retiming edge | <= 600 ps | 393.2 ps | ss_cold (tt 342.4, ff_hot 308.4) | extracted |
+| settling to 0.5 LSB from the retiming edge | <= 600 ps | 390.0 ps | ss_cold (tt 333.6, ff_hot 294.2) | extracted |
 | full_scale error | <= 3 % | 1.53 % | ss_cold, -40 C, sample 15 | extracted |
-| power at 1 GS/s | <= 30 mW | 11.26 mW | tt | extracted |
-| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.01 dB | tt | extracted |
+| power at 1 GS/s | <= 30 mW | 12.34 mW | tt (avdd 8.35, dvdd 3.99) | extracted |
+| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.10 dB | tt | extracted |
+| rz_function (own row): RZ words within 0.5 LSB_rz | 0 | 0 | tt, ss_cold, ff_hot | extracted |
+| rz_sfdr (own row): the tone in RZ | >= 36 dB | 46.25 dB | ff_hot (tt 46.31, ss_cold 46.48) | extracted |
+| rz_error_spur (own row): against the ideal RZ record | <= -50 dBc | -60.1 dBc | ss_cold (tt -60.2, ff_hot -60.5) | extracted |
+| rz_z_margin (own row): z against the lanes' flip-flops | >= 20 ps | 150.1 ps | ff_hot (tt 175.1, ss_cold 213.6) | extracted |
+| rz_width_skew (own row): data-phase widths against t1's | <= 2 ps | 1.05 ps | ss_cold (tt 1.04, ff_hot 1.03) | extracted |
+| rz_power (own row): power in RZ | <= 30 mW | 14.53 mW | tt (avdd 8.35, dvdd 6.19) | extracted |
 | dac_core DRC (Magic full rules, KLayout deck), LVS | 0 errors, match | 0, match | | drawn |
 | dac_core area; wiring capacitance | | 8855 um^2; 1766 fF | | drawn |
-| model_agreement: SFDR of the model against the transistors, same record | <= 2 dB | 0.03 dB | tt (model 46.02, transistors 46.05) | model; extracted |
-| error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 1.52 dB | tt (model -57.6, transistors -59.1 dBc) | model; extracted |
+| model_agreement: SFDR of the model against the transistors, same record | <= 2 dB | 0.01 dB | tt (model 46.05, transistors 46.06) | model; extracted |
+| error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 4.12 dB, missed | tt (model -58.0, transistors -62.2 dBc) | model; extracted |
 | model_dnl (own row): DNL of the model's cell currents | <= 0.3 LSB | 0.001 LSB | tt | model |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | 10,000 random pairs and every code in both slots | RTL and model |
 | logic_routed: routing and antenna violations | 0 | 0 | | routed (flow) |
@@ -59,29 +70,43 @@ both temperature ends and 16 fixed-seed mismatch samples.
 | logic_hold | >= 0 ns | +0.029 ns | fast, ff_n40C_1v95, da and db (slow +0.086 ns) | routed (flow) |
 
 The model rows compare the model with a transistor tone on the extracted core at tt, in one run
-of the `model` bench (doc/model.md).
+of the `model` bench (doc/model.md). The binary lanes' drivers were made stronger for the error
+spur (doc/failures.md), which moved the transistors' error spur from -59.1 to -62.2 dBc at tt and
+the model's only from -57.6 to -58.0 dBc. The model builds its glitches from each lane switching
+alone, and its spur comes from those glitch charges, so error_spur_gap stays on
+`signoff/pending` until the model follows the lanes' turn-off edges.
 
-The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, whose
-circuits are unchanged since) read: SFDR 46.05 /
-45.97 / 46.04 dB, error spur -60.2 / -58.7 / -58.4 dBc, settle_ps 311.1 / 360.5 / 275.4, INL
-0.128 / 0.127 / 0.129 LSB, DNL 0.126 / 0.129 / 0.127 LSB, full scale 1.55 / 1.48 / 1.64 % (tt /
-ss_cold / ff_hot). The drawing adds 16-21 fF to C_x and 20-26 fF to C_o (benches/cx.sp), which
-costs about 31 ps of settling. signoff/core.toml runs its sampled row at the typical corner only;
-the dnl row of signoff/dac.toml holds the same extracted netlist to 0.3 LSB at every corner.
+The RZ rows are the project's own, for the return-to-zero mode (doc/design.md). dvdd rises in
+RZ because every lane switches twice a period, and it rises in NRZ too (2.91 to 3.99 mW at tt
+since the RZ mode came in), because the z gate's replica and margin stage toggle at 1 GHz whether
+or not rz is high.
+
+The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, before the NOR
+drivers, not run again since) read: SFDR 46.05 / 45.97 / 46.04 dB, error spur -60.2 / -58.7 /
+-58.4 dBc, settle_ps 311.1 / 360.5 / 275.4, INL 0.128 / 0.127 / 0.129 LSB, DNL 0.126 / 0.129 /
+0.127 LSB, full scale 1.55 / 1.48 / 1.64 % (tt / ss_cold / ff_hot). The drawing adds 16-21 fF to
+C_x and 20-26 fF to C_o (benches/cx.sp), which cost about 31 ps of settling then.
+signoff/core.toml runs its sampled row at the typical corner only; the dnl row of
+signoff/dac.toml holds the same extracted netlist to 0.3 LSB at every corner.
 
 The held quantised record alone reads 46.06 dB (tests/test_sfdr.py), so the tone's SFDR is at
 the quantisation limit, and the error spur is the figure that shows the circuit's own
-linearity. The spectrum at tt is doc/tone_spectrum_tt.png (scripts/spectrum_png.py on that run's
-tt record). The corners' crossings are in doc/crossings.md, every review finding with its run in
-doc/design_review.rst.
+linearity. The spectrum at tt is doc/tone_spectrum_tt.png (scripts/spectrum_png.py on the tt
+record of commit 1c5e44a's sign-off run). The corners' crossings, the NOR drivers before and
+after, and the RZ mode at the crossings are in doc/crossings.md, every review finding with its
+run in doc/design_review.rst.
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it, pinned to two
-cores with taskset, commit 907afee) took 3081 s in all: the build and tests 1 min,
-signoff/core.toml 3 min (DRC, LVS, 32 dc runs, the layout fault), and signoff/dac.toml 47 min:
-its rows 1319 s (96 dc runs of about 8 s, three steps, three tones, tone_fast, the model bench of
-about 6.5 min, the logic bench and the flow) and its four faults 1516 s. Each circuit fault
-reruns its row over every corner, both temperature ends and 16 samples (96 dc runs), and the
-model fault reruns the whole model bench, so CI runs past the 30 minutes it aims at.
+CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it) took CI8_TIME on
+eight cores (commit CI_COMMIT) and 7022 s pinned to two cores with taskset (commit 721c621, the
+same circuits and benches, with every bench's minutes raised to 40 for the timing). On two cores
+the build took 11 s and the tests about 2 min; signoff/core.toml's rows took 296 s;
+signoff/dac.toml's rows took 3265 s (96 dc runs of 10-26 s, three steps of about 270 s, three
+tones and three RZ tones of 260-280 s, tone_fast 571 s, three lane runs of 327-349 s, the model
+bench 610 s, the logic bench 121 s and the flow 103 s) and its five faults 3332 s. Each circuit
+fault reruns its row over every corner, both temperature ends and 16 samples (96 dc runs), the
+model fault reruns the whole model bench and the RZ fault the lane bench at every corner, so CI
+runs well past the 30 minutes it aims at. Each bench's `minutes` in signoff/dac.toml is at least
+twice its slowest run there, fault reruns included.
 
 ## Two commands
 
@@ -114,7 +139,7 @@ Icarus Verilog, Python 3 with numpy, matplotlib, pytest and klayout, and the sky
 | `model/` | `dac_model.sv`, the real-number SystemVerilog model, and `tone_tb.sv`, its testbench for a words file (doc/model.md) |
 | `flow/` | the logic through the kit's stock OpenROAD flow: `run.sh` (the `flow` bench), `config.mk`, `constraint.sdc`, the flow's step hooks, `sta.tcl` (OpenSTA at one corner on the routed block), `png.py` (`make flow-png`) |
 | `rtl/` | `dac_logic.sv` and its synthesis: `synth.tcl` (Yosys, sky130_fd_sc_hd), `cdl.tcl` (OpenROAD write_cdl), `netlist.py` (the SPICE netlist benches simulate) |
-| `benches/` | ngspice decks: `tone`, `tone_fast`, `step`, `dc` (the sign-off benches), `mismatch`, `unit`, `lane`, `margins`, `startup`, `cx`, `avdd_drop`, `logic_tr` (characterisation, `benches/char.toml`, with the crossing corners), `switching` (the model's lane delays and glitches); `*_words.inc/.txt` are generated by `scripts/patterns.py`; `logic_bench.sv`, the logic's self-checking testbench in Icarus around the model |
+| `benches/` | ngspice decks: `tone`, `tone_fast`, `tone_rz`, `step`, `dc`, `lane` (the sign-off benches), `mismatch`, `unit`, `margins`, `startup`, `cx`, `avdd_drop`, `logic_tr` (characterisation, `benches/char.toml`, with the crossing corners), `switching` (the model's lane delays and glitches); `*_words.inc/.txt` are generated by `scripts/patterns.py`; `logic_bench.sv`, the logic's self-checking testbench in Icarus around the model |
 | `scripts/` | `sfdr.py` (SFDR and error spur), `inl.py`, `step.py` (measurements; `wavefile.py` reads their files), `patterns.py` (stimuli), `core_netlist.py` (the extracted core's netlist), `spectrum_png.py`, `step_png.py`, `network_png.py` (the datasheet's plots), `model_bench.py` (the `model` bench), `model_figures.py` (the model's spectra and INL histograms), `logic_bench.py` (the `logic` bench), `flow_report.py` (the `flow` bench's figures) |
 | `signoff/` | `dac.toml` (the whole DAC), `core.toml` (the drawn core, kind analog, with the layout fault), the locked limits' copies, `pending` |
 | `tests/` | unit tests of the measurements, the stimuli, the layout script's checks, the model, the logic bench and the flow's report; `cases/` holds their inputs, `faults/` the planted faults |
@@ -167,6 +192,9 @@ are unchanged since but for comments. That check was run once and is not part of
 Built: every block as transistors, the drawn and extracted core (DRC and LVS clean), the logic
 with its self-checking bench, reset test and OpenROAD flow, the real-number model with its
 agreement bench, spectra and mismatch histograms, the sign-off benches, the measurement scripts
-with tests, the four planted faults (two in circuits, one in the layout, one in the logic), CI,
-the design guide (doc/design.md) and the datasheet (doc/datasheet.md). Not built yet (on
-`signoff/pending`): the return-to-zero mode.
+with tests, the return-to-zero mode in the circuit (NOR drivers, the z gate, the rz pin, its
+benches and rows), the five planted faults (two in circuits, one in the layout, one in the logic,
+one in the RZ timing), CI, the design guide (doc/design.md) and the datasheet (doc/datasheet.md).
+On `signoff/pending`: the return-to-zero mode in the model (`rz-model`) and in the datasheet
+(`rz-datasheet`), and the model's error spur against the transistors (error_spur_gap, 4.12 dB
+against 3).

@@ -181,8 +181,10 @@ and rz_width_skew_ps to 2 ps at the sign-off corners; the crossings below were r
 | sf_cold | 191.4 | 1.04 | 0 | 5.73 |
 | fs_hot_rchigh | 191.8 | 1.31 | 0 | 6.28 |
 
-The z margin is least at ff_cold_high, and the widths are furthest apart at fs_hot. The step
-bench's RZ segment at both: STEP_RZX.
+The z margin is least at ff_cold_high, and the widths are furthest apart at fs_hot_rchigh and
+fs_hot. The step bench's RZ segment at ff_cold_high and fs_hot reads rz_code_errors 0 at both,
+with the data phase starting 292.7 and 408.2 ps after the retiming edge (rz_delay_ps), and the
+NRZ words settle in 287.0 and 361.9 ps. At fs_hot_rchigh it reads rz_code_errors 0 as well.
 
 ## Start-up
 

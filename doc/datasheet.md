@@ -87,42 +87,46 @@ clk_div rise after edge 8 (8.5 ns), so its da plays at edge 10 (10.5 ns).
 
 | corner | clk_div delay d | clock edge to gate crossing, worst lane | lane skew | gate crossing above vss | select move after the edge |
 |---|---|---|---|---|---|
-| tt | 155.4 ps | 144.2 ps | 2.54 ps | 0.104 V | 122.4 ps |
-| ss_cold | 195.3 ps | 180.1 ps | 4.50 ps | 0.091 V | 148.0 ps |
-| ff_hot | 130.0 ps | 122.7 ps | 1.09 ps | 0.151 V | 101.6 ps |
+| tt | 149.9 ps | 137.8 ps | 1.19 ps | 0.145 V | 117.2 ps |
+| ss_cold | 188.2 ps | 172.4 ps | 1.71 ps | 0.100 V | 140.4 ps |
+| ff_hot | 125.3 ps | 116.7 ps | 1.61 ps | 0.192 V | 97.4 ps |
 
-These are datasheet runs of the lane bench on the extracted core
-(`signoff sim benches/char.toml lane --corner tt,ss_cold,ff_hot`: clk_div_d_ps,
+These are runs of the lane bench on the extracted core, commit 438d915
+(`signoff sim signoff/dac.toml lane --corner tt,ss_cold,ff_hot`: clk_div_d_ps,
 lane_delay_worst_ps, skew_ps, cross_v_worst, mux_hold_ps). They repeat the figures of
 doc/crossings.md, and lane_errors was 0 and reset_lanes_zero 1 at every corner.
 
 ## Results
 
-From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` on commit 1c5e44a, except
-the model, logic and flow rows, which are from `signoff sim signoff/dac.toml model --corner tt`,
-`signoff sim signoff/dac.toml logic` and `signoff sim signoff/dac.toml flow` on commit d2a9866. The limits are the specification's, except the error spur's,
-which is the project's own row. The *datasheet runs* named in this document were made for it with
-`signoff sim` on the circuit of commit f2b36fd, which has not changed since 1c5e44a. At tt they
-repeat the sign-off run's tone, step and dc figures exactly.
+From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` in the clean-clone CI of
+commit CI_COMMIT, which has the NOR drivers of the return-to-zero mode; the logic and flow rows
+are from the same run and equal those of commit d2a9866. The limits are the specification's,
+except the error spur's, which is the project's own row. The return-to-zero mode's own figures
+are not in this datasheet yet.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | words read wrong, step pattern | 0 | 0 | 0 | 0 | extracted |
-| SFDR, 31/128 fs at 1 GS/s | >= 36 dB | 46.05 dB | 46.05 dB | 46.04 dB | extracted |
-| error spur, output less the fitted ideal record | <= -50 dBc | -59.1 dBc | -60.5 dBc | -56.6 dBc | extracted |
+| SFDR, 31/128 fs at 1 GS/s | >= 36 dB | 46.06 dB | 46.04 dB | 46.02 dB | extracted |
+| error spur, output less the fitted ideal record | <= -50 dBc | -62.2 dBc | -63.2 dBc | -60.1 dBc | extracted |
 | INL, worst of 16 samples at -40 and 85 C | <= 0.5 LSB | 0.128 LSB | 0.127 LSB | 0.129 LSB | extracted |
 | DNL, worst of 16 samples at -40 and 85 C | <= 0.3 LSB | 0.170 LSB | 0.168 LSB | 0.170 LSB | extracted |
 | full-scale error, worst of 16 samples at -40 and 85 C | <= 3 % | 1.31 % | 1.53 % | 1.29 % | extracted |
-| settling to 0.5 LSB from the retiming edge | <= 600 ps | 342.4 ps | 393.2 ps | 308.4 ps | extracted |
-| power at 1 GS/s | <= 30 mW | 11.26 mW | | | extracted |
-| SFDR at 1.25 GS/s (stretch) | >= 40 dB | 46.01 dB | | | extracted |
-| model agreement, SFDR of model and transistors, same record | <= 2 dB | 0.03 dB (model 46.02, transistors 46.05 dB) | | | model, extracted |
-| error spur of model and transistors, same record (own row) | <= 3 dB | 1.52 dB (model -57.6, transistors -59.1 dBc) | | | model, extracted |
+| settling to 0.5 LSB from the retiming edge | <= 600 ps | 333.6 ps | 390.0 ps | 294.2 ps | extracted |
+| power at 1 GS/s | <= 30 mW | 12.34 mW | | | extracted |
+| SFDR at 1.25 GS/s (stretch) | >= 40 dB | 46.10 dB | | | extracted |
+| model agreement, SFDR of model and transistors, same record | <= 2 dB | 0.01 dB (model 46.05, transistors 46.06 dB) | | | model, extracted |
+| error spur of model and transistors, same record (own row) | <= 3 dB | 4.12 dB, missed (model -58.0, transistors -62.2 dBc) | | | model, extracted |
 | model DNL from its cell currents (own row) | <= 0.3 LSB | 0.001 LSB | | | model |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | RTL and model |
 | logic routed: violations, setup and hold slack | 0, >= 0 ns | 0, 0.039 ns, 0.029 ns | | | OpenROAD flow |
 
-The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a) read:
+The model's error spur no longer follows the transistors' within 3 dB: the binary lanes' stronger
+drivers moved the transistors by 3 dB and the model by 0.4 dB. Use the model's error spur as a
+pessimistic figure until it is mended (doc/model.md).
+
+The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, with the
+inverter drivers that came before the NOR drivers) read:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
@@ -142,16 +146,17 @@ error spur is the figure that shows the circuit's own linearity.
 | supply | tt, 1 GS/s tone | source |
 |---|---|---|
 | avdd | 8.35 mW | extracted |
-| dvdd | 2.91 mW | extracted |
-| total | 11.26 mW | extracted |
+| dvdd | 3.99 mW | extracted |
+| total | 12.34 mW | extracted |
 
-From the datasheet run `signoff sim signoff/dac.toml tone --corner tt` (power_avdd_mw 8.3482,
-power_dvdd_mw 2.9093, power_mw 11.258), averaged over the record's 128 words. The same run read
-sfdr_db 46.051 and error_spur_dbc -59.104, as the sign-off run did.
+From the CI run's tone at tt (power_avdd_mw 8.348, power_dvdd_mw 3.992, power_mw 12.341),
+averaged over the record's 128 words. dvdd was 2.91 mW before the return-to-zero mode. The z
+gate's replica and margin stage toggle at 1 GHz while rz is low, which cost 0.72 mW at tt in
+a run of the RZ circuit's review (doc/design_review.rst).
 
 With every lane toggling on every clock edge, the retiming block alone draws more from dvdd than
-the tone's whole dvdd: 3.99 mW at tt, 3.52 mW at ss_cold and 4.60 mW at ff_hot (lane bench,
-dvdd_power_mw, datasheet runs, without the logic).
+the tone's whole dvdd: 5.24 mW at tt, 4.61 mW at ss_cold and 6.07 mW at ff_hot (lane bench,
+dvdd_power_mw, commit 438d915, without the logic).
 
 ### Core
 

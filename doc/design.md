@@ -273,27 +273,31 @@ and falls through a slave transmission gate of lane 0's sizes as ck rises, into 
 driver's q input. One inverter (the margin stage) makes zcb, high through each data phase, and
 z = nor(zcb, enlb) drives the spine from lane 3, the middle of the seven lanes. The zcb nfet
 (36 um) ends each zero phase, so it is the wide device. The lane bench prints the margin
-(z_margin_ps), which is 149 ps or more at the sign-off corners. With rz low, enlb holds z low
+(z_margin_ps), which is 150 ps or more at the sign-off corners. With rz low, enlb holds z low
 through a 4 um nfet. Note that the replica and the margin stage still toggle at 1 GHz while rz
 is low, which costs dvdd power in NRZ.
 
 **Lane sizes.** The lanes are sized so that all seven reach their gate crossing together (skew of
 3 ps or less at tt), on the drawn core's extracted gate lines and the 10 fF of route in rt_lane.
 Lane 0 runs on two met3 tracks to t0 (17.7 fF against 11.5 fF for lane 1). wn is sized to the
-line, wp sets the crossing (0.10 V at tt), and wm and wt carry the driver's input. The small lanes
-are sized up beyond their load ratio, because the route and the flip-flop's fixed parts weigh more
-in them. Lanes 5 and 6 take a larger wp/wn, because at a crossing of a few mV their falling edge's
-crossing slid 9 ps late at ss_cold. The lane bench on the extracted core reads a skew of 2.55 ps at
-tt, 4.53 ps at ss_cold and 1.08 ps at ff_hot.
+line, the pull-up sets the crossing, and wm and wt carry the driver's input, which the q pfet
+(2 wp) makes about a fifth heavier than the inverter's was. The small lanes are sized up beyond
+their load ratio, because the route and the flip-flop's fixed parts weigh more in them. The
+binary lanes' pull-ups are a quarter stronger than their load ratio gives (an eighth on lane 3),
+because their slow turn-off edges cost 3 dB of error spur at ss_cold, and their z nfets are a
+fifth wider (a tenth on lane 3) to bring their RZ widths back to t1's (doc/failures.md). The lane
+bench on the extracted core reads a skew of 1.19 ps at tt, 1.71 ps at ss_cold and 1.61 ps at
+ff_hot, a crossing of at most 0.192 V, and RZ widths within 1.05 ps of t1's, weighted by units
+(commit 438d915).
 
-| lane | wm, wt | wn | wp |
-|---|---|---|---|
-| 0 (t0) | 2.725 um | 15.26 um | 5.995 um |
-| 1, 2 (t1, t2) | 2.5 um | 14 um | 5.5 um |
-| 3 (b3) | 1.62 um | 7.8 um | 2.6 um |
-| 4 (b2) | 1.288 um | 5.137 um | 1.471 um |
-| 5 (b1) | 1.068 um | 3.547 um | 0.989 um |
-| 6 (b0) | 0.997 um | 2.85 um | 0.772 um |
+| lane | wm, wt | wn | wp (q pfet 2 wp) | wzn | wzp |
+|---|---|---|---|---|---|
+| 0 (t0) | 3.34 um | 15.26 um | 5.396 um | 15.26 um | 11.99 um |
+| 1, 2 (t1, t2) | 3.064 um | 14 um | 4.95 um | 14 um | 11 um |
+| 3 (b3) | 1.944 um | 7.8 um | 2.632 um | 7.678 um | 5.85 um |
+| 4 (b2) | 1.435 um | 5.137 um | 1.655 um | 5.136 um | 3.678 um |
+| 5 (b1) | 1.202 um | 3.547 um | 1.113 um | 3.708 um | 2.473 um |
+| 6 (b0) | 1.13 um | 2.85 um | 0.8687 um | 3.048 um | 1.93 um |
 
 ## Input logic (dac_logic)
 
@@ -344,13 +348,14 @@ in benches/char.toml characterise the blocks.
 |---|---|---|
 | tone | dac_top, 31/128 fs tone at 1 GS/s | sfdr_db, spur_bin, error_spur_dbc, error_spur_bin (post: scripts/sfdr.py), power_mw, power_avdd_mw, power_dvdd_mw |
 | tone_fast | the same record at 1.25 GS/s | sfdr_db, spur_bin, error_spur_dbc, error_spur_bin, power_mw |
-| step | dac_top, reset, ramp 0 to 63, then 63 to 0 to 63 with 4 ns holds | code_errors, lsb_run_mv, settle_fall_ps, settle_rise_ps, settle_ps (post: scripts/step.py), cn_excursion_mv, cascode_vsd_min_mv |
+| tone_rz | the tone's record with rz high from reset | the same figures, the error spur against the ideal RZ record (post: scripts/sfdr.py --rz) |
+| step | dac_top, reset, ramp 0 to 63, then 63 to 0 to 63 with 4 ns holds, then an RZ segment (rz raised, RZ steps 63-0-63, RZ holds of 63 and 0, a short ramp, rz lowered, NRZ holds) | code_errors, lsb_run_mv, settle_fall_ps, settle_rise_ps, settle_ps, rz_code_errors, rz_lsb_area_fvs, rz_delay_ps, rz_enter_word_error_lsb (post: scripts/step.py), cn_excursion_mv, cascode_vsd_min_mv |
 | dc | dac_bias and dac_core, 64 operating points | inl_lsb, dnl_lsb, fs_error_pct and the per-side figures (post: scripts/inl.py) |
 | cx | dac_bias and dac_core at code 63, AC at 100 MHz | cx_on_ff, cx_off_ff, co_cells_on_ff, co_cells_off_ff |
 | unit | one unit cell and a 16-unit cell on the real bias block | i_u_ua, r_out_mohm, v_c_v, v_sg_sw_v, vsd_src_v, sat_src_mv, sat_cas_mv, sat_sw_mv, sat_ref_mv, sat_rsw_mv, v_c_ref_v, vbp_v, vbc_v, vref_v, vsg_src_v, i_bias_ua, vdsat_*_v, c_gate16_on_ff, c_gate16_off_ff |
 | mismatch | 600 single pfet_01v8 devices in three sizes | mm_on, sigma_vt_*_mv, avt_*_mv_um, sigma_beta_unit_pct, abeta_*_pct_um, vt_unit_v, cell16_sigma_ratio, gm_id, sigma_iu_pct |
 | margins | dac_bias and dac_core at codes 0 and 63, schematic only | sat_margin_mv, sat_t1_mv to sat_b0_mv, sat_src_mv, sat_cas_mv, sat_sw_mv, sat_sw_x_mv, sat_ref_mv, sat_ref_src_mv, sat_ref_cas_mv, sat_sink_mv, vbp_v, vbc_v, vsd_src_v, i_bias_ua |
-| lane | dac_retime driving the real cells | laneK_delay_ps, skew_ps, lane_delay_worst_ps, lane_rise_fall_ps, laneK_cross_v, cross_v_worst, rx_delay_ps, tgff_cq_ps, q_skew_ps, drv_delay_ps, clk_div_d_ps, mux_hold_ps, mux_hold_ck_ps, dvdd_power_mw, cnode_mv, reset_lanes_zero, lane_errors |
+| lane | dac_retime driving the real cells | laneK_delay_ps, skew_ps, lane_delay_worst_ps, lane_rise_fall_ps, laneK_cross_v, cross_v_worst, rx_delay_ps, tgff_cq_ps, q_skew_ps, drv_delay_ps, clk_div_d_ps, mux_hold_ps, mux_hold_ck_ps, dvdd_power_mw, cnode_mv, reset_lanes_zero, lane_errors; with rz raised z_margin_ps, z_margin_near_ps, z_fall_ps, z_low_ps, rz_width_skew_ps, rz_width_t1_ps, laneK_width1_ps, laneK_width0_ps, laneK_leave_ps, laneK_enter_ps, rz_lane_errors, dvdd_power_rz_mw |
 | logic_tr | the synthesised logic as the kit's transistors at 500 MHz | code_errors, reset_errors, lane_transitions, tcq_max_ps, tcq_min_ps, dvdd_mw |
 | startup | dac_bias and dac_core from an avdd ramp | vbp_v, vbc_v, i_fs_ma, t_vbp_ns, t_vbc_ns, t_ifs_ns |
 | avdd_drop | dac_bias and both arrays with an avdd step between them | i_fs_ma, fs_shift_pct_per_mv, dnl32_lsb, dnl48_lsb, dnl32_shift_lsb_per_mv, dnl48_shift_lsb_per_mv |
@@ -496,15 +501,23 @@ DC and everything above fs/2, where the held waveform's images lie.
 
 With `--codes WORDS` (a words file of scripts/patterns.py, cyclic with the record's length) the
 circuit's own error is measured too. The ideal held record of the last SAMPLES codes, 2 code - 63
-at the same 32 points a period, is aligned to the output by circular cross-correlation, then fitted
-to it by least squares for offset, gain and a short linear response (taps of the aligned record
-shifted by -2 to +5 points, 1/32 of a period apart). The residual is the error.
+at the same 32 points a period, is aligned to the output within one period after the retiming
+edges (the delay of largest correlation, either sign), then fitted to it by least squares for
+offset, gain and a short linear response (taps of the aligned record shifted by -2 to +5 points,
+1/32 of a period apart). The residual is the error. The alignment never takes the free peak of
+the whole record's correlation, because for the 31/128 record its two largest peaks, 31 words
+apart, differ by about 1e-5.
 
     error_spur_dbc = 20 log10(max |E[spur]| / |X[BIN]|)
     error_spur_bin = the bin of that largest error spur
 
 The held quantised record alone reads 46.06 dB with its spur at bin 25, so the tone's SFDR sits at
 the quantisation limit and the error spur is the figure that shows the circuit's own linearity.
+
+With `--rz` the ideal record is the code over the first half of each period and zero over the
+second, and the fit also takes the previous word (a linear ISI term). The ideal RZ record reads
+46.29 dB with its spur at bin 25. A record that the other mode's ideal fits better, or words of
+the other mode, stop the script.
 
 **Step (scripts/step.py).** The input is the step bench's wrdata file (time, v(outp) - v(outn) and
 v(clkp) - v(clkn), written with wr_singlescale) and benches/step_words.txt, whose header gives the
@@ -521,6 +534,12 @@ corner while the currents do not.
   63 (0 to 63), the time from its retiming edge to the last moment the output is outside
   +-0.5 LSB_run of the hold's final value. The worst of the two is settle_ps, and each is printed
   too (settle_fall_ps, settle_rise_ps).
+- RZ words (marked rz in the words file): each RZ word is read as its area over a window of one
+  period that opens a quarter period before its data phase starts. The data-phase start
+  (rz_delay_ps) is measured on the RZ holds, and LSB_rz = (A63 - A0) / 63 comes from the areas
+  of the RZ holds of 63 and 0 in the same run (rz_lsb_area_fvs). rz_code_errors counts the RZ
+  words whose area lies more than 0.5 LSB_rz from their code. The word at which rz rises began
+  as an NRZ word, so it is reported apart (rz_enter_word_error_lsb) and not counted.
 
 **Static linearity (scripts/inl.py).** The dc record holds, for each code k = 0 to 63, the code
 (kk), the core's avdd current t, the core's vss pin current ivss, the bench loads' currents ilp and

@@ -253,3 +253,11 @@ simulate the core's extracted netlist.
   temperature ends and 16 samples, 96 runs apiece: 2404 s for both at `-j 2` on a machine that
   three other jobs shared, with a clean run of the whole spec check beside them
   (`--only faults`). Not changed: the rows are the specification's.
+- **The first RZ fault inverted z's clock instead of opening the race.** It fed the margin stage
+  from ck, which moved the zero phase into the first half period, and z_margin_ps read about
+  -400 ps only through the lane bench's branch for a z that is already low. Feeding z's gating
+  clock from ckb instead (the replica bypassed) still read +82.8 ps at ff_hot and passed. Both
+  figures are from the RZ circuit's review (V1 in doc/design_review.rst). Fix:
+  tests/faults/rz_nor_from_ck.patch drives z's NOR straight from ck, bypassing the replica and the
+  margin stage, and keeps z's phase: z_margin_ps +7.26 ps at ff_hot against the row's 20 ps
+  (`signoff sim signoff/dac.toml lane --corner ff_hot` on a patched copy of commit 438d915).

@@ -75,6 +75,15 @@ kept in one place, the task `nominal` of the model.
 The glitch charge is measured against an ideal step at the gate crossing, so it also holds the
 time the current takes to follow the gates (about 20 ps for a 16-unit cell at tt).
 
+The model's glitches come from each lane switching alone, with the outputs held. Its error spur
+is set by those glitch charges, which act as each lane's delay from its gate crossing to its
+current (20.7 to 22.5 ps on the thermometer lanes, 23 to 42 ps on the binary lanes at tt). With
+every glitch charge set to zero in the tt parameter file, the same record reads -68.4 dBc on the
+model. When the binary lanes' pull-ups were made a quarter stronger, the transistors' error spur
+moved from -59.1 to -62.2 dBc at tt and the model's from -57.6 to -58.0 dBc, so the own row
+error_spur_gap reads 4.12 dB against its 3 dB (model bench on commit 438d915) and stands on
+signoff/pending. The model's error spur is then a pessimistic figure.
+
 ## Running the model
 
 To use the model in a testbench, compile it with the logic and your own top level:
