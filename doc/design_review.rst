@@ -247,10 +247,15 @@ named, and the crossings from ``doc/crossings.md``.
      - high
      - The pull-up is two series pfets (wzp at dvdd, 2 wp at the output), wm, wt, wn and wp were
        re-sized on the extracted gate lines, and the binary lanes' pull-ups and z nfets were
-       sized for the error spur and the RZ widths (doc/failures.md).
+       sized for the error spur and the RZ widths (doc/failures.md). The new drivers' late
+       falls left the model 4.12 dB from the transistors' error spur (commit 438d915), so the
+       model bench trims each lane's rise and fall delay on a pseudo-random transistor record
+       (doc/model.md, Lane trims).
      - With rz low, lane bench at every corner and the cold crossings, step and tone, before
        and after, in doc/crossings.md: skew 1.19 ps at tt (before 2.54), crossing at most
        0.192 V, error spur -62.16 / -63.22 / -60.11 dBc (before -59.10 / -60.50 / -56.63).
+       Model bench at tt: error_spur_gap_db 1.43 (commit CI_COMMIT); tests/test_model.py
+       reads known lane delays back through the model.
    * - P5
      - CI time: the RZ mode as first planned added 1000-1400 s of runs.
      - medium

@@ -32,6 +32,12 @@ MODEL_SOURCES = ("model/dac_model.sv", "rtl/dac_logic.sv", "model/tone_tb.sv")
 TONE = {"samples": 128, "bin": 31}
 SWITCHING_RUNS = (("switching_low", -SKEW), ("switching_high", SKEW))
 PARAMETER_RUNS = ("dc", "cx") + tuple(name for name, _ in SWITCHING_RUNS)
+# The lane delays are trimmed on a pseudo-random record played by benches/tone.sp with its words
+# swapped: the tone itself is never used for the model's parameters.
+LANEFIT = {"name": "lanefit", "samples": 128,
+           "includes": {"benches/tone_words.inc": "benches/lanefit_words.inc"}}
+R_BENCH = 100.0             # benches/tone.sp's load a side, as in dac_model.sv
+TRIM_MAX = 50e-12           # a lane trim beyond this means the records do not match
 STOP_GRACE_S = 5.0
 
 
@@ -226,6 +232,97 @@ def combine_switching(low, high, span):
     return params
 
 
+# --- lane trims on a pseudo-random record ---
+
+def word_charges(t, v, first_edge, period, first, count):
+    """The record's integral over each word slot [first_edge + j period, first_edge + (j + 1)
+    period), j = FIRST .. FIRST + COUNT - 1, in volt seconds."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or np.any(np.diff(t) < 0):
+        raise BenchError("a record for the lane trims is not one rising time axis with its values")
+    if not np.all(np.isfinite(v)):
+        raise BenchError("a record for the lane trims holds a value that is not a number")
+    start, stop = first_edge + first * period, first_edge + (first + count) * period
+    if t[0] > start or t[-1] < stop - 1e-6 * period:
+        raise BenchError(f"a record for the lane trims runs {t[0]:.4g} to {t[-1]:.4g} s, "
+                         f"its slots {start:.4g} to {stop:.4g} s")
+    points = 400                                    # 2.5 ps apart at 1 GS/s
+    charges = []
+    for j in range(first, first + count):
+        ts = first_edge + j * period + (np.arange(points + 1) / points) * period
+        charges.append(float(np.trapezoid(np.interp(ts, t, v), ts)))
+    return np.array(charges)
+
+
+def lane_trims(transistor, model, codes, steps):
+    """Each lane's rise and fall delay of the transistors less the model's, from both records'
+    word charges over the same slots. CODES holds the word before the first slot, then the word
+    of each slot; STEPS each lane's step in vout (volts). The difference of the charges is fitted
+    by least squares on an offset, each lane's bit (its static level), its change (a delay alike
+    both ways) and the change's size (rise and fall apart): a rise late by d takes STEP d from its
+    slot, a late fall gives it back. (rise, fall, left): seconds, and the share of the
+    difference's RMS that the fit leaves."""
+    transistor, model = np.asarray(transistor, float), np.asarray(model, float)
+    steps = np.asarray(steps, float)
+    if transistor.shape != model.shape or len(codes) != transistor.size + 1:
+        raise BenchError(f"lane trims: {transistor.size} and {model.size} slot charges for "
+                         f"{len(codes) - 1} words")
+    if steps.shape != (LANES,) or not np.all(steps > 0):
+        raise BenchError("lane trims: every lane's step must be positive")
+    bits = np.array([lane_bits(int(c)) for c in codes], dtype=float)
+    change, level = bits[1:] - bits[:-1], bits[1:]
+    basis = np.column_stack([np.ones(len(level))] + [level[:, k] for k in range(LANES)]
+                            + [change[:, k] for k in range(LANES)]
+                            + [np.abs(change[:, k]) for k in range(LANES)])
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise BenchError("lane trims: the words do not tell every lane's rise, fall and level "
+                         "apart")
+    difference = transistor - model
+    coef, *_ = np.linalg.lstsq(basis, difference, rcond=None)
+    alike, size = coef[1 + LANES:1 + 2 * LANES], coef[1 + 2 * LANES:]
+    rise, fall = -(alike + size) / steps, (size - alike) / steps
+    spread = np.std(difference)
+    left = float(np.std(difference - basis @ coef) / spread) if spread > 0 else 0.0
+    worst = int(np.argmax(np.maximum(np.abs(rise), np.abs(fall))))
+    if max(abs(rise[worst]), abs(fall[worst])) > TRIM_MAX:
+        raise BenchError(f"lane trims: lane {worst} would move {rise[worst] * 1e12:.1f} ps on its "
+                         f"rise and {fall[worst] * 1e12:.1f} ps on its fall: the records do not "
+                         "match")
+    return rise, fall, left
+
+
+def lane_steps(params):
+    """Each lane's step in vout: its current into each side through that side's R_m || the
+    bench's load."""
+    load_p = 1.0 / (1.0 / params["r_mp"] + 1.0 / R_BENCH)
+    load_n = 1.0 / (1.0 / params["r_mn"] + 1.0 / R_BENCH)
+    return np.array([params[f"i_p{k}"] * load_p + params[f"i_n{k}"] * load_n
+                     for k in range(LANES)])
+
+
+def lanefit_charges(record):
+    """Word charges and codes of a record of the lanefit words (transistors or model)."""
+    words_path = os.path.join(ROOT, "benches", f"{LANEFIT['name']}_words.txt")
+    try:
+        t, v = sfdr.read_wave(record)
+        words = sfdr.record_codes(words_path, LANEFIT["samples"])
+    except sfdr.RecordError as e:
+        raise BenchError(f"{os.path.basename(record)}: {e}")
+    first = patterns.LEAD_IN
+    codes = [int(c) for c in words.codes[first - 1:first + LANEFIT["samples"]]]
+    charges = word_charges(t, v, words.first_edge, words.period, first, LANEFIT["samples"])
+    return charges, codes
+
+
+def trim_params(params, rise, fall):
+    """The parameters with each lane's trims added to its delays."""
+    trimmed = dict(params)
+    for k in range(LANES):
+        trimmed[f"t_rise{k}"] = params[f"t_rise{k}"] + rise[k]
+        trimmed[f"t_fall{k}"] = params[f"t_fall{k}"] + fall[k]
+    return trimmed
+
+
 # --- parameter file ---
 
 def parameter_names():
@@ -270,18 +367,20 @@ def subckt_names(path):
         return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", f.read(), re.M | re.I)}
 
 
-def build_deck(bench, out, header, netlist, values=None):
+def build_deck(bench, out, header, netlist, values=None, includes=None):
     """The bench's text after the signoff header and netlist: includes of listed cells are
-    dropped, others made absolute, the .param VALUES set, and ngspice held to one thread."""
+    dropped, others made absolute (an include named in INCLUDES swapped for its value), the
+    .param VALUES set, and ngspice held to one thread."""
     listed = subckt_names(netlist)
     values = dict(values or {})
+    includes = dict(includes or {})
     with open(os.path.join(ROOT, bench)) as f:
         lines = f.read().splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:]:
         m = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
         if m:
-            path = os.path.join(ROOT, m.group(1))
+            path = os.path.join(ROOT, includes.pop(m.group(1), m.group(1)))
             if not os.path.isfile(path):
                 raise BenchError(f"{bench}: included file {m.group(1)} is missing")
             if subckt_names(path) & listed:
@@ -297,6 +396,8 @@ def build_deck(bench, out, header, netlist, values=None):
             deck.append("set num_threads=1")
     if values:
         raise BenchError(f"{bench} has no .param {', '.join(values)}")
+    if includes:
+        raise BenchError(f"{bench} includes no {', '.join(includes)}")
     with open(out, "w") as f:
         f.write("\n".join(deck) + "\n")
 
@@ -563,29 +664,33 @@ def assemble(found):
 
 
 def bench(base, header, netlist, params_only):
-    """Every ngspice run of the bench side by side, and the model's tone once its parameters are
-    in; the parameters, the dc fit's residual and the tones' figures."""
-    decks = [("dc", "benches/dc.sp", None), ("cx", "benches/cx.sp", None)]
-    decks += [(name, "benches/switching.sp", {"vskew": skew}) for name, skew in SWITCHING_RUNS]
+    """Every ngspice run of the bench side by side; the model plays the lanefit record once its
+    parameters are in, and the tone once its lane delays are trimmed on that record. The
+    parameters, the dc fit's residual and the runs' findings."""
+    decks = [("dc", "benches/dc.sp", None, None), ("cx", "benches/cx.sp", None, None)]
+    decks += [(name, "benches/switching.sp", {"vskew": skew}, None) for name, skew in SWITCHING_RUNS]
+    decks.append((LANEFIT["name"], "benches/tone.sp", None, LANEFIT["includes"]))
     if not params_only:
-        decks.append(("tone", "benches/tone.sp", None))
+        decks.append(("tone", "benches/tone.sp", None, None))
 
     # write every deck before the first run starts
-    for name, deck, values in decks:
+    for name, deck, values, includes in decks:
         folder = os.path.join(base, name)
         os.makedirs(folder, exist_ok=True)
-        build_deck(deck, os.path.join(folder, f"{name}.sp"), header, netlist, values)
+        build_deck(deck, os.path.join(folder, f"{name}.sp"), header, netlist, values, includes)
 
+    untrimmed_path = os.path.join(base, "untrimmed_params.txt")
     params_path = os.path.join(base, "model_params.txt")
     model_folder = os.path.join(base, "model")
-    compile_model, play, model_dat = model_commands(params_path, model_folder, "tone")
-    found, params, residual = {}, None, None
+    compile_model, play_lanefit, lanefit_dat = model_commands(untrimmed_path, model_folder,
+                                                              LANEFIT["name"])
+    _, play_tone, model_dat = model_commands(params_path, model_folder, "tone")
+    found, untrimmed, params, residual = {}, None, None, None
     with Runs() as runs:
-        for name, _, _ in decks:
+        for name, _, _, _ in decks:
             runs.start(name, ["ngspice", "-b", f"{name}.sp"], os.path.join(base, name),
                        f"{name}.log")
-        if not params_only:
-            runs.start("iverilog", compile_model, model_folder, "iverilog.log")
+        runs.start("iverilog", compile_model, model_folder, "iverilog.log")
 
         while runs.live:
             name, seconds = runs.next()
@@ -598,6 +703,11 @@ def bench(base, header, netlist, params_only):
                 found[name] = cx_figures(base)
             elif name in dict(SWITCHING_RUNS):
                 found[name] = switching_figures(name, base)
+            elif name == LANEFIT["name"]:
+                (record,), _ = spice_outputs(name, base, ["tone.dat"])
+                found[name] = lanefit_charges(record)
+            elif name == "model_lanefit":
+                found[name] = lanefit_charges(lanefit_dat)
             elif name == "tone":
                 (tone_dat,), _ = spice_outputs("tone", base, ["tone.dat"])
                 found[name] = tone_figures(tone_dat, "tone")
@@ -606,18 +716,35 @@ def bench(base, header, netlist, params_only):
             else:
                 found[name] = None
 
-            # write the parameters once their runs are in
-            if params is None and all(run_name in found for run_name in PARAMETER_RUNS):
-                params, residual = assemble(found)
+            # the parameters of the block benches, once their runs are in
+            if untrimmed is None and all(run_name in found for run_name in PARAMETER_RUNS):
+                untrimmed, residual = assemble(found)
+                write_params(untrimmed_path, untrimmed)
+                say(f"parameters before the lane trims written to {untrimmed_path}")
+
+            # the model plays the lanefit record once it is compiled and has those parameters
+            if untrimmed is not None and "iverilog" in found and "model_lanefit" not in found \
+                    and "model_lanefit" not in runs.live:
+                runs.start("model_lanefit", play_lanefit, model_folder, "model_lanefit.log")
+
+            # the lane trims, once both lanefit records are in
+            if params is None and LANEFIT["name"] in found and "model_lanefit" in found:
+                transistor, codes = found[LANEFIT["name"]]
+                model, _ = found["model_lanefit"]
+                rise, fall, left = lane_trims(transistor, model, codes, lane_steps(untrimmed))
+                found["trims"] = (rise, fall, left)
+                params = trim_params(untrimmed, rise, fall)
                 write_params(params_path, params)
-                say(f"parameters written to {params_path}")
+                say(f"lane trims fitted (the fit leaves {left:.1%} of the difference); "
+                    f"parameters written to {params_path}")
 
-            # play the model once it is compiled and has its parameters
-            if params is not None and "iverilog" in found and "model" not in found \
+            # the model plays the tone once its delays are trimmed
+            if not params_only and params is not None and "model" not in found \
                     and "model" not in runs.live:
-                runs.start("model", play, model_folder, "model.log")
+                runs.start("model", play_tone, model_folder, "model.log")
 
-    expected = PARAMETER_RUNS + (() if params_only else ("tone", "iverilog", "model"))
+    expected = PARAMETER_RUNS + (LANEFIT["name"], "iverilog", "model_lanefit", "trims")
+    expected += () if params_only else ("tone", "model")
     missing = [name for name in expected if name not in found]
     if missing or params is None:
         raise BenchError(f"the bench ended without {', '.join(missing) or 'its parameters'}")
@@ -649,6 +776,10 @@ def main(argv=None):
         dnl = worst_dnl([params[f"i_p{k}"] for k in range(LANES)],
                         [params[f"i_n{k}"] for k in range(LANES)])
         figures = [("dnl_lsb", dnl), ("lane_fit_residual_na", residual * 1e9)]
+        rise, fall, left = found["trims"]
+        trims = [(f"lane_trim_rise{k}_ps", rise[k] * 1e12) for k in range(LANES)]
+        trims += [(f"lane_trim_fall{k}_ps", fall[k] * 1e12) for k in range(LANES)]
+        trims.append(("lane_trim_left", left))
 
         if not args.params_only:
             model_sfdr, model_spur = found["model"]
@@ -657,7 +788,7 @@ def main(argv=None):
                        ("error_spur_gap_db", gap(model_spur, tone_spur))] + figures + [
                        ("model_sfdr_db", model_sfdr), ("model_error_spur_dbc", model_spur),
                        ("tone_sfdr_db", tone_sfdr), ("tone_error_spur_dbc", tone_spur)]
-        figures += readable(params)
+        figures += trims + readable(params)
         figures.append(("run_s", time.time() - start))
     except (BenchError, OSError) as e:
         say(f"failed: {e}")

@@ -16,7 +16,10 @@ FIRST_CAPTURE_EDGE = 8    # the pin edge whose clk_div rise captures the first c
 LEAD_IN = 16              # tone: words played before the 128-word record
 # largest time step of each bench's .tran: the edges set the step wherever anything moves
 TMAX = {"tone": 20e-12, "tone_fast": 20e-12, "tone_rz": 20e-12, "step": 10e-12,
-        "switching": 5e-12}
+        "switching": 5e-12, "lanefit": 20e-12}
+
+# the model bench's pseudo-random record (lane delays fitted on it, never on the tone)
+LANEFIT_SEED = 20261222   # seed of the 31-bit LCG that draws its codes
 
 # rz synchroniser
 # rz is taken into the clock domain by two flip-flops on the retiming clock. A bench changes the
@@ -58,11 +61,28 @@ def switching_words():
     return words
 
 
+def lanefit_record(n=128, seed=LANEFIT_SEED):
+    """N codes 0..63 from the LCG x <- (1103515245 x + 12345) mod 2^31, each code the bits 16..21
+    of x: every lane rises and falls many times, in every mix with the others."""
+    x, rec = seed % 2**31, []
+    for _ in range(n):
+        x = (1103515245 * x + 12345) % 2**31
+        rec.append((x >> 16) & 63)
+    return rec
+
+
+def cyclic(rec):
+    """A record played cyclically: a lead-in of its last words, the record, the latency."""
+    return [rec[(i - LEAD_IN) % len(rec)] for i in range(LEAD_IN + len(rec) + 4)]
+
+
+def lanefit_words():
+    return cyclic(lanefit_record())
+
+
 def tone_words():
     """The record played cyclically: a lead-in of its last words, the record, the latency."""
-    rec = tone_record()
-    words = [rec[(i - LEAD_IN) % len(rec)] for i in range(LEAD_IN + len(rec) + 4)]
-    return words
+    return cyclic(tone_record())
 
 
 BENCHES = {
@@ -73,6 +93,7 @@ BENCHES = {
     "tone": (1e-9, tone_words, LEAD_IN + 128, "low"),
     "tone_fast": (0.8e-9, tone_words, LEAD_IN + 128, "low"),
     "tone_rz": (1e-9, tone_words, LEAD_IN + 128, "high"),
+    "lanefit": (1e-9, lanefit_words, LEAD_IN + 128, "low"),
 }
 
 

@@ -47,7 +47,7 @@ def model(tmp_path_factory):
     return vvp
 
 
-def play(vvp, folder, words, params_text=None, t_stop=None):
+def play(vvp, folder, words, params_text=None, t_stop=None, extra=(), t_sample=1e-11):
     """Run the model on WORDS with the tone's timing; (process, output file)."""
     print(f"model run: {len(words)} words")
     words_file = folder / "words.txt"
@@ -55,10 +55,11 @@ def play(vvp, folder, words, params_text=None, t_stop=None):
     out = folder / "out.dat"
     args = ["vvp", "-n", str(vvp), f"+words={words_file}", f"+out={out}", "+period=1e-9",
             "+t_reset=2.25e-9", "+t_data=7.05e-9",
-            f"+t_stop={t_stop if t_stop else 10.5e-9 + len(words) * 1e-9:.6e}", "+t_sample=1e-11"]
+            f"+t_stop={t_stop if t_stop else 10.5e-9 + len(words) * 1e-9:.6e}", f"+t_sample={t_sample:g}"]
     if params_text is not None:
         (folder / "params.txt").write_text(params_text)
         args.append(f"+model_params={folder / 'params.txt'}")
+    args += list(extra)
     return subprocess.run(args, capture_output=True, text=True), out
 
 
@@ -329,11 +330,17 @@ def test_switching_measurement_fails_on_a_dead_lane():
 
 # --- decks and parameter files ---
 
-def test_deck_drops_listed_cells_and_holds_one_thread(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt dac_bias avdd vss iref vbp vbc vgl\n.ends\n")
-    header = tmp_path / "header.spice"
+def deck_inputs(folder, cell):
+    """A signoff header and a netlist listing CELL, in FOLDER."""
+    netlist = folder / "cells.spice"
+    netlist.write_text(f".subckt {cell} a\n.ends\n")
+    header = folder / "header.spice"
     header.write_text("* tt\n")
+    return header, netlist
+
+
+def test_deck_drops_listed_cells_and_holds_one_thread(tmp_path):
+    header, netlist = deck_inputs(tmp_path, "dac_bias")
     out = tmp_path / "dc.sp"
     mb.build_deck("benches/dc.sp", str(out), str(header), str(netlist))
     text = out.read_text().splitlines()
@@ -346,15 +353,25 @@ def test_deck_drops_listed_cells_and_holds_one_thread(tmp_path):
 
 
 def test_deck_sets_a_bench_parameter(tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt dac_logic a\n.ends\n")
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n")
+    header, netlist = deck_inputs(tmp_path, "dac_logic")
     out = tmp_path / "switching.sp"
     mb.build_deck("benches/switching.sp", str(out), str(header), str(netlist), {"vskew": -0.1})
     assert ".param vhold=0.1 vskew=-0.1 vrx=0.01" in out.read_text().splitlines()
     with pytest.raises(mb.BenchError, match="vtilt"):
         mb.build_deck("benches/switching.sp", str(out), str(header), str(netlist), {"vtilt": 1})
+
+
+def test_deck_swaps_a_named_include(tmp_path):
+    header, netlist = deck_inputs(tmp_path, "dac_logic")
+    out = tmp_path / "lanefit.sp"
+    mb.build_deck("benches/tone.sp", str(out), str(header), str(netlist), None,
+                  mb.LANEFIT["includes"])
+    text = out.read_text().splitlines()
+    assert f".include {ROOT / 'benches/lanefit_words.inc'}" in text
+    assert not any("tone_words.inc" in line for line in text)
+    with pytest.raises(mb.BenchError, match="includes no benches/other.inc"):
+        mb.build_deck("benches/tone.sp", str(out), str(header), str(netlist), None,
+                      {"benches/other.inc": "benches/lanefit_words.inc"})
 
 
 def test_switching_runs_combine_into_means_and_slopes():
@@ -547,36 +564,37 @@ def test_bench_starts_every_simulation_at_once_and_stops_them_on_a_failure(
     run, log = fake_bench
     monkeypatch.setenv("FAKE_FAIL", "switching_high")
     monkeypatch.setenv("FAKE_EXIT", "1")
-    monkeypatch.setenv("FAKE_RUNS", "5")
+    monkeypatch.setenv("FAKE_RUNS", "6")
     assert mb.main([]) == 1
     err = capsys.readouterr().err
     print(err)
     started = fake_runs(log)
     assert sorted(deck for _, deck, _ in started) == sorted(
-        f"{name}.sp" for name in ("dc", "cx", "switching_low", "switching_high", "tone"))
+        f"{name}.sp" for name in ("dc", "cx", "switching_low", "switching_high", "lanefit", "tone"))
     assert all(folder == str(run / deck[:-3]) for _, deck, folder in started)
     last = err.splitlines()[-1]
     assert last.startswith("model_bench: failed: switching_high failed (exit 1)")
     assert last.endswith(str(run / "switching_high" / "switching_high.log"))
     assert "switching_high log: fake ngspice: switching_high stops here" in err
-    for name in ("dc", "cx", "switching_low", "tone"):
+    for name in ("dc", "cx", "switching_low", "lanefit", "tone"):
         assert f"{name}: stopping" in err
     assert wait_gone([pid for pid, _, _ in started]) == []
     assert not (run / "model_params.txt").exists()
 
 
 def test_params_only_runs_no_tone_and_fails_on_a_missing_record(fake_bench, monkeypatch, capsys):
+    # the lane trims are parameters: their transistor record runs without the tone
     run, log = fake_bench
     monkeypatch.setenv("FAKE_FAIL", "dc")
-    monkeypatch.setenv("FAKE_RUNS", "4")
+    monkeypatch.setenv("FAKE_RUNS", "5")
     assert mb.main(["--params-only"]) == 1
     err = capsys.readouterr().err
     print(err)
     started = fake_runs(log)
     assert sorted(deck for _, deck, _ in started) == sorted(
-        f"{name}.sp" for name in ("dc", "cx", "switching_low", "switching_high"))
+        f"{name}.sp" for name in ("dc", "cx", "switching_low", "switching_high", "lanefit"))
     assert "failed: dc: ngspice wrote no dc.dat" in err
-    assert "iverilog" not in err
+    assert "model_bench: tone: started" not in err
     assert wait_gone([pid for pid, _, _ in started]) == []
 
 
@@ -585,13 +603,131 @@ def test_bench_stopped_by_sigterm_stops_its_runs(fake_bench):
     bench = subprocess.Popen([sys.executable, str(ROOT / "scripts/model_bench.py")],
                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     deadline = time.time() + 20
-    while time.time() < deadline and (not log.exists() or len(fake_runs(log)) < 5):
+    while time.time() < deadline and (not log.exists() or len(fake_runs(log)) < 6):
         time.sleep(0.05)
     started = fake_runs(log)
     bench.send_signal(signal.SIGTERM)
     out, err = bench.communicate(timeout=30)
     print(err)
-    assert len(started) == 5
+    assert len(started) == 6
     assert bench.returncode == 1 and out == ""
     assert "failed: stopped by SIGTERM" in err
     assert wait_gone([pid for pid, _, _ in started]) == []
+
+
+# --- lane trims on the pseudo-random record ---
+
+def lanefit_codes():
+    rec = patterns.lanefit_record()
+    return [rec[-1]] + rec
+
+
+def slot_charges(codes, steps, rise, fall, offset=0.0):
+    """Word charges of an ideal DAC whose lanes rise late by RISE and fall late by FALL."""
+    bits = np.array([mb.lane_bits(c) for c in codes], dtype=float)
+    charges = []
+    for j in range(1, len(codes)):
+        q = offset
+        for k in range(mb.LANES):
+            q += steps[k] * bits[j, k] * 1e-9
+            if bits[j, k] > bits[j - 1, k]:
+                q -= steps[k] * rise[k]
+            elif bits[j, k] < bits[j - 1, k]:
+                q += steps[k] * fall[k]
+        charges.append(q)
+    return np.array(charges)
+
+
+# unequal per lane and per direction, so that a swapped lane, edge or sign shows
+TRIM_RISE = np.array([1.0, 2.0, -0.5, 4.0, 0.3, 6.0, -7.0]) * 1e-12
+TRIM_FALL = np.array([-3.0, 0.5, 2.0, -1.0, 8.0, 3.0, 12.0]) * 1e-12
+
+
+def test_lane_trims_recover_known_delays():
+    codes = lanefit_codes()
+    steps = mb.lane_steps(known_params())
+    late = slot_charges(codes, steps, TRIM_RISE, TRIM_FALL, offset=0.3e-12)
+    ideal = slot_charges(codes, steps, np.zeros(7), np.zeros(7))
+    rise, fall, left = mb.lane_trims(late, ideal, codes, steps)
+    assert rise == pytest.approx(TRIM_RISE, abs=1e-16)
+    assert fall == pytest.approx(TRIM_FALL, abs=1e-16)
+    assert left < 1e-6
+    # in the other order every trim changes sign
+    rise, fall, _ = mb.lane_trims(ideal, late, codes, steps)
+    assert rise == pytest.approx(-TRIM_RISE, abs=1e-16)
+    assert fall == pytest.approx(-TRIM_FALL, abs=1e-16)
+
+
+def test_lane_trims_scale_with_the_lane_steps():
+    # the same charges read against steps twice as large are half the delays
+    codes = lanefit_codes()
+    steps = mb.lane_steps(known_params())
+    late = slot_charges(codes, steps, TRIM_RISE, TRIM_FALL)
+    ideal = slot_charges(codes, steps, np.zeros(7), np.zeros(7))
+    rise, fall, _ = mb.lane_trims(late, ideal, codes, 2 * steps)
+    assert rise == pytest.approx(TRIM_RISE / 2, abs=1e-16)
+    assert fall == pytest.approx(TRIM_FALL / 2, abs=1e-16)
+
+
+def test_lane_trims_fail_on_words_that_leave_a_lane_still():
+    codes = [c & ~1 for c in lanefit_codes()]                      # b0 never moves
+    steps = mb.lane_steps(known_params())
+    q = slot_charges(codes, steps, np.zeros(7), np.zeros(7))
+    with pytest.raises(mb.BenchError, match="apart"):
+        mb.lane_trims(q, q, codes, steps)
+
+
+def test_lane_trims_fail_on_unequal_records_or_a_trim_past_the_bound():
+    codes = lanefit_codes()
+    steps = mb.lane_steps(known_params())
+    q = slot_charges(codes, steps, np.zeros(7), np.zeros(7))
+    with pytest.raises(mb.BenchError, match="slot charges"):
+        mb.lane_trims(q[:-1], q, codes, steps)
+    with pytest.raises(mb.BenchError, match="slot charges"):
+        mb.lane_trims(q[:-1], q[:-1], codes, steps)
+    far = slot_charges(codes, steps, np.array([0, 0, 0, 60e-12, 0, 0, 0]), np.zeros(7))
+    with pytest.raises(mb.BenchError, match="lane 3"):
+        mb.lane_trims(far, q, codes, steps)
+
+
+def test_word_charges_of_a_known_record():
+    t = np.linspace(0, 20e-9, 20001)
+    v = 0.1 + 0.05 * t / 1e-9                                     # 0.1 V, rising 50 mV a ns
+    q = mb.word_charges(t, v, 10.5e-9, 1e-9, 2, 3)
+    expected = [0.1 * 1e-9 + 0.05 * (10.5 + j + 0.5) * 1e-9 for j in (2, 3, 4)]
+    assert q == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("damage, match", [
+    (lambda t, v: (t[t < 14e-9], v[t < 14e-9]), "its slots"),
+    (lambda t, v: (t, np.where(t > 12e-9, np.nan, v)), "not a number"),
+    (lambda t, v: (t[::-1], v), "rising time axis"),
+])
+def test_word_charges_fail_on_a_damaged_record(damage, match):
+    t = np.linspace(0, 20e-9, 2001)
+    t, v = damage(t, 0.1 + 0 * t)
+    with pytest.raises(mb.BenchError, match=match):
+        mb.word_charges(t, v, 10.5e-9, 1e-9, 2, 3)
+
+
+def test_model_delays_are_read_back_from_the_lanefit_record(model, tmp_path):
+    """The model's own lanefit record with its delays moved by known, unequal amounts: the trims
+    read the moves back through the output network (1 ps network step and points, as the bench
+    reads its model records at 1 ps)."""
+    params = known_params()
+    words = patterns.lanefit_words()
+    records = []
+    for name, rise, fall in (("base", np.zeros(7), np.zeros(7)), ("late", TRIM_RISE, TRIM_FALL)):
+        folder = tmp_path / name
+        folder.mkdir()
+        moved = mb.trim_params(params, rise, fall)
+        p, out = play(model, folder, words, params_text(moved), extra=["+model_step_ps=1"],
+                      t_sample=1e-12)
+        assert p.returncode == 0, p.stdout + p.stderr
+        t, v = np.loadtxt(out, unpack=True)
+        records.append(mb.word_charges(t, v, 10.5e-9, 1e-9, patterns.LEAD_IN, 128))
+    codes = [int(c) for c in words[patterns.LEAD_IN - 1:patterns.LEAD_IN + 128]]
+    rise, fall, left = mb.lane_trims(records[1], records[0], codes, mb.lane_steps(params))
+    print("rise", np.round(rise * 1e12, 3), "fall", np.round(fall * 1e12, 3), "left", left)
+    assert rise == pytest.approx(TRIM_RISE, abs=0.05e-12)
+    assert fall == pytest.approx(TRIM_FALL, abs=0.05e-12)

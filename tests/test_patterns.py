@@ -38,6 +38,29 @@ def test_tone_is_cyclic_over_the_last_128_words():
     assert abs(t_stop - (first_edge + stop * period + 0.5 * period)) < 1e-15
 
 
+def test_lanefit_record_follows_its_generator():
+    # x1 = (1103515245 x0 + 12345) mod 2^31 from x0 = 20261222 is 556000423; bits 16..21 are 35
+    assert (1103515245 * 20261222 + 12345) % 2**31 == 556000423
+    assert (556000423 >> 16) & 63 == 35
+    rec = patterns.lanefit_record()
+    assert len(rec) == 128 and rec[:3] == [35, 29, 15]
+    assert all(0 <= c <= 63 for c in rec)
+
+
+def test_lanefit_moves_every_lane_both_ways_and_is_cyclic():
+    rec = patterns.lanefit_record()
+    lanes = [[(c >> 4 & 1) | (c >> 5 & 1), c >> 5 & 1, (c >> 5 & 1) & (c >> 4 & 1),
+              c >> 3 & 1, c >> 2 & 1, c >> 1 & 1, c & 1] for c in rec]
+    for k in range(7):
+        rises = sum(1 for i in range(128) if lanes[i - 1][k] == 0 and lanes[i][k] == 1)
+        falls = sum(1 for i in range(128) if lanes[i - 1][k] == 1 and lanes[i][k] == 0)
+        assert rises >= 20 and falls >= 20, k
+    _, words, _, _, _ = patterns.timing("lanefit")
+    for j in range(patterns.LEAD_IN - 1, patterns.LEAD_IN + 129):
+        assert words[j] == rec[(j - patterns.LEAD_IN) % 128]
+    assert patterns.word_modes("lanefit") == ["nrz"] * len(words)
+
+
 def test_step_words():
     w = patterns.step_words()
     assert w[:64] == list(range(64))

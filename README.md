@@ -32,9 +32,8 @@ core's extracted netlist.
 ## Results
 
 From CI (`bash .ci/run`) on commit CI_COMMIT, a clean clone on eight cores: signoff/core.toml
-SIGNOFF PASS, and signoff/dac.toml SIGNOFF OPEN, because one own row, error_spur_gap, misses its
-3 dB and stands on `signoff/pending` with `rz-model` and `rz-datasheet`. Every other row is met
-and every fault is caught. *Extracted* means the drawn core's extracted netlist (Magic,
+and signoff/dac.toml SIGNOFF PASS, every row met and every fault caught, with `rz-model` and
+`rz-datasheet` on `signoff/pending` as parts not built yet. *Extracted* means the drawn core's extracted netlist (Magic,
 capacitance only, with the poly contact heads; scripts/core_netlist.py) with every other block
 as transistors; *schematic* means every block as transistors with no layout. Worst over the
 row's corners (tt; ss_cold: ss, 1.71 V, -40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res
@@ -62,7 +61,7 @@ samples.
 | dac_core DRC (Magic full rules, KLayout deck), LVS | 0 errors, match | 0, match | | drawn |
 | dac_core area; wiring capacitance | | 8855 um^2; 1766 fF | | drawn |
 | model_agreement: SFDR of the model against the transistors, same record | <= 2 dB | 0.01 dB | tt (model 46.05, transistors 46.06) | model; extracted |
-| error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 4.12 dB, missed | tt (model -58.0, transistors -62.2 dBc) | model; extracted |
+| error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 1.43 dB | tt (model -60.7, transistors -62.2 dBc) | model; extracted |
 | model_dnl (own row): DNL of the model's cell currents | <= 0.3 LSB | 0.001 LSB | tt | model |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | 10,000 random pairs and every code in both slots | RTL and model |
 | logic_routed: routing and antenna violations | 0 | 0 | | routed (flow) |
@@ -72,9 +71,10 @@ samples.
 The model rows compare the model with a transistor tone on the extracted core at tt, in one run
 of the `model` bench (doc/model.md). The binary lanes' drivers were made stronger for the error
 spur (doc/failures.md), which moved the transistors' error spur from -59.1 to -62.2 dBc at tt and
-the model's only from -57.6 to -58.0 dBc. The model builds its glitches from each lane switching
-alone, and its spur comes from those glitch charges, so error_spur_gap stays on
-`signoff/pending` until the model follows the lanes' turn-off edges.
+the model's only from -57.6 to -58.0 dBc (gap 4.12 dB, commit 438d915): the switching bench,
+with its outputs held and one lane switching, made the lanes' falls too early. The bench now
+trims each lane's rise and fall delay on a 128-word pseudo-random transistor record with the
+tone's load, never on the tone, and the model reads -60.7 dBc.
 
 The RZ rows are the project's own, for the return-to-zero mode (doc/design.md). dvdd rises in
 RZ because every lane switches twice a period, and it rises in NRZ too (2.91 to 3.99 mW at tt
@@ -196,5 +196,4 @@ with tests, the return-to-zero mode in the circuit (NOR drivers, the z gate, the
 benches and rows), the five planted faults (two in circuits, one in the layout, one in the logic,
 one in the RZ timing), CI, the design guide (doc/design.md) and the datasheet (doc/datasheet.md).
 On `signoff/pending`: the return-to-zero mode in the model (`rz-model`) and in the datasheet
-(`rz-datasheet`), and the model's error spur against the transistors (error_spur_gap, 4.12 dB
-against 3).
+(`rz-datasheet`).

@@ -116,14 +116,14 @@ are not in this datasheet yet.
 | power at 1 GS/s | <= 30 mW | 12.34 mW | | | extracted |
 | SFDR at 1.25 GS/s (stretch) | >= 40 dB | 46.10 dB | | | extracted |
 | model agreement, SFDR of model and transistors, same record | <= 2 dB | 0.01 dB (model 46.05, transistors 46.06 dB) | | | model, extracted |
-| error spur of model and transistors, same record (own row) | <= 3 dB | 4.12 dB, missed (model -58.0, transistors -62.2 dBc) | | | model, extracted |
+| error spur of model and transistors, same record (own row) | <= 3 dB | 1.43 dB (model -60.7, transistors -62.2 dBc) | | | model, extracted |
 | model DNL from its cell currents (own row) | <= 0.3 LSB | 0.001 LSB | | | model |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | RTL and model |
 | logic routed: violations, setup and hold slack | 0, >= 0 ns | 0, 0.039 ns, 0.029 ns | | | OpenROAD flow |
 
-The model's error spur no longer follows the transistors' within 3 dB: the binary lanes' stronger
-drivers moved the transistors by 3 dB and the model by 0.4 dB. Use the model's error spur as a
-pessimistic figure until it is mended (doc/model.md).
+The model's lane delays are trimmed on a pseudo-random transistor record with the tone's load
+(doc/model.md), and its error spur reads 1.5 dB above the transistors' at tt, on the
+pessimistic side.
 
 The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, with the
 inverter drivers that came before the NOR drivers) read:

@@ -216,6 +216,21 @@ simulate the core's extracted netlist.
   output level at that moment, a third-order error. Fix: the switching bench runs at both held
   differences, and the model takes each glitch charge as q + dq (v(p) - v(n)) at the crossing:
   bin 35 at -57.6 dBc, bin 62 at -60.4 (transistors -59.1, -62.1).
+- **The model's error spur stood 4 dB above the transistors' after the NOR drivers were
+  re-sized** (error_spur_gap 4.12 dB against its 3 dB: model -58.03, transistors -62.15 dBc,
+  model bench at tt, commit 438d915). The binary lanes' stronger pull-ups had moved the
+  transistors' error spur by 3 dB and the model's by 0.4 dB. Cause, from runs outside CI on that
+  run's parameters: the model's spur is set by each lane's rise against its fall (with the two
+  made equal in every lane it reads -67.2 dBc; without the charges' slopes on the drains'
+  difference it still reads -57.9), and the switching bench, with its outputs held and one lane
+  switching, makes the falls too early. Against the transistors' steps of the same single-lane
+  words with the tone's load, the model's rises of t0 to b2 match within 0.11 ps, the
+  transistors' falls come 0.5 to 2.2 ps later, and b1 and b0 run 4 to 9 ps late both ways;
+  moving the model's delays by those figures read -59.7 dBc. Fix (first attempt): the model bench
+  trims each lane's delays on a 128-word pseudo-random transistor record with the tone's load,
+  never on the tone (doc/model.md, Lane trims): gap 1.43 dB, model -60.73 dBc (model bench at tt,
+  commit CI_COMMIT). A 256-word record of another seed, fitted outside the project, gave
+  -60.34 dBc, and its first 128 words alone -60.23.
 - **Every lane switched the wrong way in the first model tone** (error spur -19 dBc). Cause: the
   share of a step after a crossing was written `bit_old + (bit_new - bit_old) * share` with
   1-bit operands, and `bit_new - bit_old` wraps to 1 where it should be -1. Fix: the share is

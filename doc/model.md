@@ -75,14 +75,37 @@ kept in one place, the task `nominal` of the model.
 The glitch charge is measured against an ideal step at the gate crossing, so it also holds the
 time the current takes to follow the gates (about 20 ps for a 16-unit cell at tt).
 
-The model's glitches come from each lane switching alone, with the outputs held. Its error spur
-is set by those glitch charges, which act as each lane's delay from its gate crossing to its
-current (20.7 to 22.5 ps on the thermometer lanes, 23 to 42 ps on the binary lanes at tt). With
-every glitch charge set to zero in the tt parameter file, the same record reads -68.4 dBc on the
-model. When the binary lanes' pull-ups were made a quarter stronger, the transistors' error spur
-moved from -59.1 to -62.2 dBc at tt and the model's from -57.6 to -58.0 dBc, so the own row
-error_spur_gap reads 4.12 dB against its 3 dB (model bench on commit 438d915) and stands on
-signoff/pending. The model's error spur is then a pessimistic figure.
+### Lane trims
+
+The switching bench holds the outputs and switches one lane at a time. Against the whole DAC
+with the bench's load, its delays are short on the falls: lane by lane, the model's steps
+against the transistors' steps of the same single-lane words with the tone's load (a run
+outside CI, tt) match within 0.11 ps on the rises of lanes t0 to b2, while the transistors' falls
+come 0.5 to 2.2 ps later than the model's, and b1 and b0 run 4 to 9 ps late both ways (the
+transistors' b0 fall leaves a tail of about 0.15 mV over most of the slot). The model's error spur is set by each lane's rise
+against its fall: with the two made equal in each lane the tt record reads -67.2 dBc on the
+model, against -58.0 dBc as measured.
+
+So the bench trims each lane's delays on a second transistor record: `benches/tone.sp` playing
+`benches/lanefit_words.inc`, 128 pseudo-random codes (scripts/patterns.py, a fixed-seed LCG,
+every lane rising and falling 22 to 35 times in every mix with the others), with the same load,
+never the tone. The model plays the same record with the parameters above, and each word slot's
+charge (the integral of vout over the slot, from its retiming edge) of the transistors less the
+model's is fitted by least squares:
+
+    dQ_j = c + sum_k [ a_k b_k,j + (b_k,j - b_k,j-1) u_k + |b_k,j - b_k,j-1| w_k ]
+
+with b_k,j lane k's bit in slot j. A rise late by d takes S_k d from its slot and a late fall
+gives it back, S_k being the lane's step in vout (its currents through R_m || 100 ohm on each
+side), so the trims are
+
+    trim_rise_k = -(u_k + w_k) / S_k        trim_fall_k = (w_k - u_k) / S_k
+
+and they are added to `t_risek` and `t_fallk`. The a_k take up any static difference. The bench
+stops if the words do not tell every lane's rise, fall and level apart, or if a trim passes 50
+ps. It prints each trim (`lane_trim_rise0_ps` ...) and `lane_trim_left`, the share of the
+difference's RMS that the fit leaves. The trims then hold the effects of several lanes switching
+together, averaged over the record, as well as the load.
 
 ## Running the model
 
@@ -94,15 +117,16 @@ To use the model in a testbench, compile it with the logic and your own top leve
 `model/tone_tb.sv` is the testbench that plays a words file of `scripts/patterns.py` with the
 transistor benches' timing and writes `vout` as a two-column record for `scripts/sfdr.py`.
 
-The `model` bench of `signoff/dac.toml` measures the parameters and compares the model with the
-transistors:
+The `model` bench of `signoff/dac.toml` measures the parameters, trims the lane delays and
+compares the model with the transistors:
 
     signoff sim signoff/dac.toml model --corner tt --out build/sim-model
 
 It runs the dc, cx and switching benches (`benches/dc.sp`, `benches/cx.sp`,
-`benches/switching.sp`) on the signoff header and netlist, writes `model_params.txt`, plays the
-tone record of `benches/tone.sp` on the model and on the transistors (the whole dac_top), and
-prints `sfdr_gap_db`, `error_spur_gap_db` and `dnl_lsb`, the figures of both tones and every
+`benches/switching.sp`) on the signoff header and netlist and writes `untrimmed_params.txt`;
+plays the lanefit record on the transistors and the model and writes `model_params.txt` with the
+lane trims; plays the tone record of `benches/tone.sp` on the model and on the transistors (the
+whole dac_top); and prints `sfdr_gap_db`, `error_spur_gap_db` and `dnl_lsb`, the figures of both tones and every
 parameter. The switching bench holds the four output nodes with sources that read the cells'
 currents, steps each lane alone up and down on words A and B, and runs at v(outp) - v(outn) =
 -0.2 and 0.2 V.
@@ -129,6 +153,10 @@ where it says so, from the transistors with the extracted core.
 | `error_spur_gap_db` (limit 3 dB) | 1.52 dB: model -57.59 dBc, transistors -59.10 dBc, both at bin 35 | same run | 1eb4db0 |
 | `dnl_lsb` (limit 0.3 LSB) | 0.001 LSB | same run | 1eb4db0 |
 | run time of the model bench | 413 s; 560 s beside another model job on two cores | same bench, two runs | 02966be, 1eb4db0 |
+| `error_spur_gap_db` after the NOR drivers (failure) | 4.12 dB: model -58.03 dBc, transistors -62.15 dBc | `signoff sim signoff/dac.toml model --corner tt` | 438d915 |
+| `error_spur_gap_db` with the lane trims | 1.43 dB: model -60.73 dBc, transistors -62.16 dBc; `sfdr_gap_db` 0.03 dB | same command | CI_COMMIT |
+| lane trims at tt, t0 t1 t2 b3 b2 b1 b0 | rise 4.28 4.19 4.11 3.93 2.96 3.89 1.05 ps; fall 4.92 4.91 4.76 4.89 6.37 6.87 8.47 ps; the fit leaves 6.3 % of the difference | same run | CI_COMMIT |
+| run time of the model bench with the lanefit record | 310 s on eight cores (switching 218 s, lanefit and tone 260 s, each model record 46 s) | same run | CI_COMMIT |
 | first model bench, one held level (failure) | error spur gap 1.10 dB, but the model's largest error spur at bin 62 (-60.2 dBc) with bin 35 at -64.6 dBc | `signoff sim signoff/dac.toml model --corner tt` | dba8864 |
 | 1024-sample tone, tt | SFDR 51.68 dB, error spur -58.0 dBc | `make spectra` | 1eb4db0 |
 | 1024-sample tone, ss_cold | SFDR 51.67 dB, error spur -57.1 dBc | `make spectra` | 1eb4db0 |
@@ -174,12 +202,17 @@ The model takes the drains' difference at the crossing, before the output has mo
 picoseconds while the output already moves towards its new level, so the model overstates the
 dependence a little and errs on the pessimistic side.
 
+These figures are from commit 1eb4db0, with the inverter drivers. Since the NOR drivers came in,
+each lane's rise against its fall sets the model's spur (Lane trims, above).
+
 ## What the model leaves out
 
 The model has no noise, no clock jitter and no supply or bias ripple of its own (the ripple a
 transition puts on vbp and vbc is inside that transition's measured charge). The cells' output
 resistance and the X drop enter only through the dc fit, whose residual is 39 nA at tt. A
-transition's charge is measured with one lane switching, so effects of several lanes switching
-together, such as a later clock edge, are missing. With every lane switching at once, the lane
+transition's charge is measured with one lane switching; the effects of several lanes switching
+together, such as a later clock edge, enter only through the lane trims, as one average delay a
+lane and direction over the pseudo-random record. With every lane switching at once, the lane
 bench's crossings (`signoff sim benches/char.toml lane --corner tt`) differ from the switching
-bench's by -0.1 to 0.6 ps.
+bench's by -0.1 to 0.6 ps. The 1024-sample spectra and the histograms above were made before the
+lane trims (commit 1eb4db0) and have not been made again.
