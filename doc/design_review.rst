@@ -254,7 +254,7 @@ named, and the crossings from ``doc/crossings.md``.
      - With rz low, lane bench at every corner and the cold crossings, step and tone, before
        and after, in doc/crossings.md: skew 1.19 ps at tt (before 2.54), crossing at most
        0.192 V, error spur -62.16 / -63.22 / -60.11 dBc (before -59.10 / -60.50 / -56.63).
-       Model bench at tt: error_spur_gap_db 1.43 (commit CI_COMMIT); tests/test_model.py
+       Model bench at tt: error_spur_gap_db 1.43 (commit f9ed0de); tests/test_model.py
        reads known lane delays back through the model.
    * - P5
      - CI time: the RZ mode as first planned added 1000-1400 s of runs.

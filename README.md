@@ -31,7 +31,7 @@ core's extracted netlist.
 
 ## Results
 
-From CI (`bash .ci/run`) on commit CI_COMMIT, a clean clone on eight cores: signoff/core.toml
+From CI (`bash .ci/run`) on commit f9ed0de, a clean clone on eight cores: signoff/core.toml
 and signoff/dac.toml SIGNOFF PASS, every row met and every fault caught, with `rz-model` and
 `rz-datasheet` on `signoff/pending` as parts not built yet. *Extracted* means the drawn core's extracted netlist (Magic,
 capacitance only, with the poly contact heads; scripts/core_netlist.py) with every other block
@@ -96,17 +96,22 @@ record of commit 1c5e44a's sign-off run). The corners' crossings, the NOR driver
 after, and the RZ mode at the crossings are in doc/crossings.md, every review finding with its
 run in doc/design_review.rst.
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it) took CI8_TIME on
-eight cores (commit CI_COMMIT) and 7022 s pinned to two cores with taskset (commit 721c621, the
-same circuits and benches, with every bench's minutes raised to 40 for the timing). On two cores
-the build took 11 s and the tests about 2 min; signoff/core.toml's rows took 296 s;
-signoff/dac.toml's rows took 3265 s (96 dc runs of 10-26 s, three steps of about 270 s, three
-tones and three RZ tones of 260-280 s, tone_fast 571 s, three lane runs of 327-349 s, the model
-bench 610 s, the logic bench 121 s and the flow 103 s) and its five faults 3332 s. Each circuit
+CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it) took 4136 s on
+eight cores (commit f9ed0de: the tests 161 s, signoff/core.toml's rows 142 s, signoff/dac.toml's
+rows 1357 s and its five faults 2446 s, no row 'not measured'). Two runs of commit f96a9ff (the same circuits, benches and
+model bench, with every bench's minutes raised to 40 for the timing) were made side by side, one
+pinned to two cores with taskset and one to the other six. On two cores the whole run took
+7948 s: the build 8 s, the tests 132 s, signoff/core.toml's rows 416 s, signoff/dac.toml's rows
+3546 s (96 dc runs of 10-166 s, three steps of 302-350 s, three tones of 313-336 s and three RZ
+tones of 245-266 s, tone_fast 549 s, three lane runs of 295-314 s, the model bench 615 s, the
+logic bench 118 s and the flow 83 s) and its five faults 3826 s. The six-core run took 4377 s
+and stopped the logic bench at its minutes of 5 then: signoff starts as many runs as the machine
+has cores and the model bench six processes more, so on six cores each run had more beside it,
+and the logic bench, the flow and the RZ tone ran up to twice as long as on two. Each circuit
 fault reruns its row over every corner, both temperature ends and 16 samples (96 dc runs), the
 model fault reruns the whole model bench and the RZ fault the lane bench at every corner, so CI
 runs well past the 30 minutes it aims at. Each bench's `minutes` in signoff/dac.toml is at least
-twice its slowest run there, fault reruns included.
+twice its slowest run in either of the two, fault reruns included.
 
 ## Two commands
 

@@ -99,7 +99,7 @@ doc/crossings.md, and lane_errors was 0 and reset_lanes_zero 1 at every corner.
 ## Results
 
 From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` in the clean-clone CI of
-commit CI_COMMIT, which has the NOR drivers of the return-to-zero mode; the logic and flow rows
+commit f9ed0de, which has the NOR drivers of the return-to-zero mode; the logic and flow rows
 are from the same run and equal those of commit d2a9866. The limits are the specification's,
 except the error spur's, which is the project's own row. The return-to-zero mode's own figures
 are not in this datasheet yet.
@@ -122,7 +122,7 @@ are not in this datasheet yet.
 | logic routed: violations, setup and hold slack | 0, >= 0 ns | 0, 0.039 ns, 0.029 ns | | | OpenROAD flow |
 
 The model's lane delays are trimmed on a pseudo-random transistor record with the tone's load
-(doc/model.md), and its error spur reads 1.5 dB above the transistors' at tt, on the
+(doc/model.md), and its error spur reads 1.4 dB above the transistors' at tt (CI of f9ed0de), on the
 pessimistic side.
 
 The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, with the

@@ -229,7 +229,7 @@ simulate the core's extracted netlist.
   moving the model's delays by those figures read -59.7 dBc. Fix (first attempt): the model bench
   trims each lane's delays on a 128-word pseudo-random transistor record with the tone's load,
   never on the tone (doc/model.md, Lane trims): gap 1.43 dB, model -60.73 dBc (model bench at tt,
-  commit CI_COMMIT). A 256-word record of another seed, fitted outside the project, gave
+  commit f9ed0de). A 256-word record of another seed, fitted outside the project, gave
   -60.34 dBc, and its first 128 words alone -60.23.
 - **Every lane switched the wrong way in the first model tone** (error spur -19 dBc). Cause: the
   share of a step after a crossing was written `bit_old + (bit_new - bit_old) * share` with

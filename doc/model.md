@@ -154,9 +154,9 @@ where it says so, from the transistors with the extracted core.
 | `dnl_lsb` (limit 0.3 LSB) | 0.001 LSB | same run | 1eb4db0 |
 | run time of the model bench | 413 s; 560 s beside another model job on two cores | same bench, two runs | 02966be, 1eb4db0 |
 | `error_spur_gap_db` after the NOR drivers (failure) | 4.12 dB: model -58.03 dBc, transistors -62.15 dBc | `signoff sim signoff/dac.toml model --corner tt` | 438d915 |
-| `error_spur_gap_db` with the lane trims | 1.43 dB: model -60.73 dBc, transistors -62.16 dBc; `sfdr_gap_db` 0.03 dB | same command | CI_COMMIT |
-| lane trims at tt, t0 t1 t2 b3 b2 b1 b0 | rise 4.28 4.19 4.11 3.93 2.96 3.89 1.05 ps; fall 4.92 4.91 4.76 4.89 6.37 6.87 8.47 ps; the fit leaves 6.3 % of the difference | same run | CI_COMMIT |
-| run time of the model bench with the lanefit record | 310 s on eight cores (switching 218 s, lanefit and tone 260 s, each model record 46 s) | same run | CI_COMMIT |
+| `error_spur_gap_db` with the lane trims | 1.43 dB: model -60.73 dBc, transistors -62.15 dBc; `sfdr_gap_db` 0.03 dB | the model bench in CI | f9ed0de |
+| lane trims at tt, t0 t1 t2 b3 b2 b1 b0 | rise 4.28 4.19 4.11 3.93 2.96 3.89 1.05 ps; fall 4.92 4.91 4.76 4.89 6.37 6.87 8.47 ps; the fit leaves 6.3 % of the difference | same run | f9ed0de |
+| run time of the model bench with the lanefit record | 310 s alone on eight cores (switching 218 s, lanefit and tone 260 s, each model record 46 s); 615 s in `.ci/run` pinned to two cores | `signoff sim signoff/dac.toml model --corner tt`; `.ci/run` | f96a9ff |
 | first model bench, one held level (failure) | error spur gap 1.10 dB, but the model's largest error spur at bin 62 (-60.2 dBc) with bin 35 at -64.6 dBc | `signoff sim signoff/dac.toml model --corner tt` | dba8864 |
 | 1024-sample tone, tt | SFDR 51.68 dB, error spur -58.0 dBc | `make spectra` | 1eb4db0 |
 | 1024-sample tone, ss_cold | SFDR 51.67 dB, error spur -57.1 dBc | `make spectra` | 1eb4db0 |
