@@ -96,22 +96,23 @@ record of commit 1c5e44a's sign-off run). The corners' crossings, the NOR driver
 after, and the RZ mode at the crossings are in doc/crossings.md, every review finding with its
 run in doc/design_review.rst.
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it) took 4136 s on
-eight cores (commit f9ed0de: the tests 161 s, signoff/core.toml's rows 142 s, signoff/dac.toml's
-rows 1357 s and its five faults 2446 s, no row 'not measured'). Two runs of commit f96a9ff (the same circuits, benches and
-model bench, with every bench's minutes raised to 40 for the timing) were made side by side, one
-pinned to two cores with taskset and one to the other six. On two cores the whole run took
-7948 s: the build 8 s, the tests 132 s, signoff/core.toml's rows 416 s, signoff/dac.toml's rows
-3546 s (96 dc runs of 10-166 s, three steps of 302-350 s, three tones of 313-336 s and three RZ
-tones of 245-266 s, tone_fast 549 s, three lane runs of 295-314 s, the model bench 615 s, the
-logic bench 118 s and the flow 83 s) and its five faults 3826 s. The six-core run took 4377 s
-and stopped the logic bench at its minutes of 5 then: signoff starts as many runs as the machine
-has cores and the model bench six processes more, so on six cores each run had more beside it,
-and the logic bench, the flow and the RZ tone ran up to twice as long as on two. Each circuit
-fault reruns its row over every corner, both temperature ends and 16 samples (96 dc runs), the
-model fault reruns the whole model bench and the RZ fault the lane bench at every corner, so CI
-runs well past the 30 minutes it aims at. Each bench's `minutes` in signoff/dac.toml is at least
-twice its slowest run in either of the two, fault reruns included.
+CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it) took 4136 s on eight
+cores (commit f9ed0de: the tests 161 s, signoff/core.toml's rows 142 s, signoff/dac.toml's rows 1357
+s and its five faults 2446 s, no row 'not measured'). Two runs of commit f96a9ff (the same circuits,
+benches and model bench) were made side by side: one pinned to two cores with taskset, with every
+bench's minutes raised to 40 for the timing, and one pinned to the other six with the minutes then
+committed. On two cores the whole run took 7948 s: the build 8 s, the tests 132 s,
+signoff/core.toml's rows 416 s, signoff/dac.toml's rows 3546 s (96 dc runs of 10-166 s, three steps
+of 302-350 s, three tones of 313-336 s and three RZ tones of 245-266 s, tone_fast 549 s, three lane
+runs of 295-314 s, the model bench 615 s, the logic bench 118 s and the flow 83 s) and its five
+faults 3826 s. The six-core run took 4377 s and read SIGNOFF FAIL, because it stopped the logic
+bench at its minutes of 5 (so the logic rows went unmeasured and the logic fault could catch
+nothing): signoff starts as many runs as the machine has cores and the model bench six processes
+more, so on six cores each run had more beside it, and the logic bench, the flow and the RZ tone ran
+up to twice as long as on two. Each circuit fault reruns its row over every corner, both temperature
+ends and 16 samples (96 dc runs), the model fault reruns the whole model bench and the RZ fault the
+lane bench at every corner, so CI runs well past the 30 minutes it aims at. Each bench's `minutes`
+in signoff/dac.toml is at least twice its slowest run in either of the two, fault reruns included.
 
 ## Two commands
 

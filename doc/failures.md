@@ -204,6 +204,15 @@ simulate the core's extracted netlist.
   101.75 x 87.03 um (8855 um^2, the area row's figure). Fix: README and the datasheet use the
   GDS's bounding box.
 
+- **The logic bench ran out of its 5 minutes in a six-core CI run** (commit f96a9ff, pinned to
+  six cores beside a two-core run): it had played 9000 of its 10,064 pairs, logic_bench and
+  logic_reset went unmeasured, and the logic fault could catch nothing (SIGNOFF FAIL). Cause:
+  signoff starts as many runs as the machine has cores, and the model bench, now with its
+  lanefit record, runs six ngspice processes of its own, so each run has more beside it than in
+  the two-core run the minutes came from (logic 118 s there, 288 s on six cores; the flow 83 and
+  237 s, the RZ tone 266 and 511 s). Fix: every bench's minutes cover twice its slowest run in
+  either run (f9ed0de); the eight-core CI of f9ed0de measured every row.
+
 ## Model
 
 - **The model's first tone read the right error spur level for the wrong reason.** With the
