@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 TONE_DIR := build/signoff/dac.sim.tone/spec/tone/tt
 
-.PHONY: all deps logic layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings plots step-png network-png spectra inl-histogram logic-bench flow flow-png clean
+.PHONY: all deps logic layout layout-png extract test check tone mismatch unit lane logic-tr cx avdd-drop margins startup crossings plots step-png network-png rz-spectra-png spectra inl-histogram logic-bench flow flow-png clean
 
 all: logic extract
 
@@ -129,6 +129,16 @@ network-png: deps logic extract
 	$(SIGNOFF) sim -j 1 benches/char.toml cx --corner tt --out $(CX_RUN)
 	$(PYTHON) scripts/network_png.py $(CX_RUN)/spec/cx/tt/run.log --out doc/network_tt.png \
 	  --title "Output network from its transfer functions (numpy), C_x and C_o of the extracted core at tt (cx bench) with the bench's 0.5 pF"
+
+# The NRZ and RZ tones run in one call: signoff sim empties its --out folder first.
+SPECTRA_RUN ?= build/sim-doc-tone
+TONE_RZ_NRZ := $(SPECTRA_RUN)/spec/tone/tt/tone.dat
+TONE_RZ_RZ := $(SPECTRA_RUN)/spec/tone_rz/tt/tone_rz.dat
+rz-spectra-png: deps logic extract
+	$(SIGNOFF) sim -j 2 signoff/dac.toml tone tone_rz --corner tt --out $(SPECTRA_RUN)
+	$(PYTHON) scripts/rz_spectra_png.py $(TONE_RZ_NRZ) $(TONE_RZ_RZ) --period 1e-9 --samples 128 --bin 31 \
+	  --out doc/spectra_nrz_rz_tt.png \
+	  --title "NRZ and RZ tones to 2 fs, extracted core, tt (signoff sim signoff/dac.toml tone tone_rz)"
 
 clean:
 	rm -rf build

@@ -7,8 +7,11 @@ switching: every lane's gate crossing and its cell's current transfer, one lane 
 * the cells give it, and at time 0 (reset: every cell on n) the current out of xp gives R_x.
 * The model adds the output network's own response. scripts/model_bench.py runs it at vskew
 * = -0.1 and 0.1 V, because the transfer's charge moves with the drains' difference.
+* The words end with rz raised: every lane enters and leaves zero each period, and each lane's two
+* switch currents (extracted core: Xsw_GATE, scripts/core_netlist.py) give its own transfers.
 * The record, switching.dat: time, v(clkp) - v(clkn), the seven gate differences v(gkp) - v(gkn),
-* the currents into the held nodes xp, outp, xn, outn, and v(clk_div).
+* the currents into the held nodes xp, outp, xn, outn, v(clk_div), and the switch currents of
+* lanes 0 to 6, p then n.
 .include benches/switching_words.inc
 
 Vavdd avdd 0 {vdd}
@@ -34,10 +37,32 @@ von outn 0 {vhold - vskew}
 
 .save v(clkp) v(clkn) v(g0p) v(g0n) v(g1p) v(g1n) v(g2p) v(g2n) v(g3p) v(g3n) v(g4p) v(g4n)
 + v(g5p) v(g5n) v(g6p) v(g6n) i(vxp) i(vop) i(vxn) i(von) v(clk_div)
++ @m.xcore.xsw_g0p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xsw_g0n.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcore.xsw_g1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xsw_g1n.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcore.xsw_g2p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xsw_g2n.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcore.xsw_g3p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xsw_g3n.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcore.xsw_g4p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xsw_g4n.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcore.xsw_g5p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xsw_g5n.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xcore.xsw_g6p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xsw_g6n.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set wr_singlescale
 run
-wrdata switching.dat v(clkp)-v(clkn) v(g0p)-v(g0n) v(g1p)-v(g1n) v(g2p)-v(g2n) v(g3p)-v(g3n) v(g4p)-v(g4n) v(g5p)-v(g5n) v(g6p)-v(g6n) i(vxp) i(vop) i(vxn) i(von) v(clk_div)
+* the switch currents by short names
+let s0p = @m.xcore.xsw_g0p.msky130_fd_pr__pfet_01v8_lvt[id]
+let s0n = @m.xcore.xsw_g0n.msky130_fd_pr__pfet_01v8_lvt[id]
+let s1p = @m.xcore.xsw_g1p.msky130_fd_pr__pfet_01v8_lvt[id]
+let s1n = @m.xcore.xsw_g1n.msky130_fd_pr__pfet_01v8_lvt[id]
+let s2p = @m.xcore.xsw_g2p.msky130_fd_pr__pfet_01v8_lvt[id]
+let s2n = @m.xcore.xsw_g2n.msky130_fd_pr__pfet_01v8_lvt[id]
+let s3p = @m.xcore.xsw_g3p.msky130_fd_pr__pfet_01v8_lvt[id]
+let s3n = @m.xcore.xsw_g3n.msky130_fd_pr__pfet_01v8_lvt[id]
+let s4p = @m.xcore.xsw_g4p.msky130_fd_pr__pfet_01v8_lvt[id]
+let s4n = @m.xcore.xsw_g4n.msky130_fd_pr__pfet_01v8_lvt[id]
+let s5p = @m.xcore.xsw_g5p.msky130_fd_pr__pfet_01v8_lvt[id]
+let s5n = @m.xcore.xsw_g5n.msky130_fd_pr__pfet_01v8_lvt[id]
+let s6p = @m.xcore.xsw_g6p.msky130_fd_pr__pfet_01v8_lvt[id]
+let s6n = @m.xcore.xsw_g6n.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata switching.dat v(clkp)-v(clkn) v(g0p)-v(g0n) v(g1p)-v(g1n) v(g2p)-v(g2n) v(g3p)-v(g3n) v(g4p)-v(g4n) v(g5p)-v(g5n) v(g6p)-v(g6n) i(vxp) i(vop) i(vxn) i(von) v(clk_div) s0p s0n s1p s1n s2p s2n s3p s3n s4p s4n s5p s5n s6p s6n
 .endc
 .end

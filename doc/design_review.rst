@@ -237,10 +237,21 @@ named, and the crossings from ``doc/crossings.md``.
      - Each lane's width (50 % points of its cell current's transfer) against t1's, times its
        units over 16, is held to 2 ps at every corner by the own row rz_width_skew. The NOR's
        z devices are sized apart from its q devices (doc/design.md). The lane bench prints each
-       lane's enter and leave delays. The model's part is not built yet (``rz-model`` on
-       signoff/pending).
+       lane's enter and leave delays. The model carries each lane's enter and leave delays into
+       and out of each bit, their slopes with the drains' difference, the zero state's split
+       and its slope, and the mean A/B difference of its width, all from the switching bench
+       with rz raised (doc/model.md, RZ transfers); the model bench plays the RZ tone on the
+       model and the transistors, held by the own row rz_model_gap (3 dB at tt). The model's
+       largest RZ error spur is bin 62, as large as the transistors' bin 62; the transistors'
+       largest is bin 33 (fs/2 - f0), a gain alternation between words A and B of 0.13 %, which
+       the model carries at 0.08 % and reads 6.4 dB lower.
      - Lane bench: rz_width_skew_ps 1.04 / 1.05 / 1.03 ps (tt / ss_cold / ff_hot), and at the
-       RZ crossings in doc/crossings.md.
+       RZ crossings in doc/crossings.md. tests/test_model.py and tests/test_error_spur.py: t0's
+       data phase 5 ps short reads -56.2 dBc on the model (equal widths -74.1 dBc) and
+       -57.3 dBc through ``sfdr.py --rz`` on a single-pole record, 10 ps short 5.4 dB more.
+       Model bench at tt (``signoff sim signoff/dac.toml model --corner tt``, and the row
+       rz_model_gap in CI): rz_error_spur_gap_db 1.65 dB, model -61.86 dBc (bin 62), transistors
+       -60.22 dBc (bin 33, bin 62 -61.5 dBc).
    * - P4
      - NOR drivers void the NRZ lane sizing: the series pull-up and the z nfet's drain move
        every lane's edges and crossing.

@@ -2,20 +2,21 @@
 `timescale 1ps/1fs
 
 module tone_tb;
-  real   period, t_reset, t_data, t_stop, t_sample;
+  real   period, t_reset, t_data, t_stop, t_sample, t_rz_rise, t_rz_fall;
   string words_file, out_file;
   int    codes[$];
   int    fd;
 
   logic       clk;
   logic       rst_n;
+  logic       rz;
   logic [5:0] da, db;
   wire  [6:0] a, b;
   wire        clk_div;
   real        vout;
 
   dac_logic logic_block (.clk(clk_div), .rst_n(rst_n), .da(da), .db(db), .a(a), .b(b));
-  dac_model model (.clk(clk), .rst_n(rst_n), .a(a), .b(b), .clk_div(clk_div), .vout(vout));
+  dac_model model (.clk(clk), .rst_n(rst_n), .rz(rz), .a(a), .b(b), .clk_div(clk_div), .vout(vout));
 
   // Read the timing (seconds) and the words
   task automatic setup();
@@ -28,6 +29,10 @@ module tone_tb;
     if (!$value$plusargs("t_data=%f", t_data)) $fatal(1, "tone_tb: no +t_data=SECONDS");
     if (!$value$plusargs("t_stop=%f", t_stop)) $fatal(1, "tone_tb: no +t_stop=SECONDS");
     if (!$value$plusargs("t_sample=%f", t_sample)) t_sample = 1e-12;
+    if (!$value$plusargs("rz_rise=%f", t_rz_rise)) t_rz_rise = -1.0;
+    if (!$value$plusargs("rz_fall=%f", t_rz_fall)) t_rz_fall = -1.0;
+    if (t_rz_fall >= 0.0 && !(t_rz_rise >= 0.0 && t_rz_fall > t_rz_rise))
+      $fatal(1, "tone_tb: rz_fall %g needs an earlier rz_rise", t_rz_fall);
     in = $fopen(words_file, "r");
     if (in == 0) $fatal(1, "tone_tb: cannot open %s", words_file);
     while ($fgets(line, in)) begin
@@ -50,6 +55,20 @@ module tone_tb;
       #(period * 0.5e12);
       clk = 1'b0;
       #(period * 0.5e12);
+    end
+  end
+
+  // Raise the rz pin at rz_rise and lower it at rz_fall, where given (seconds)
+  initial begin
+    rz = 1'b0;
+    #0.001;
+    if (t_rz_rise >= 0.0) begin
+      if (t_rz_rise * 1e12 > $realtime) #(t_rz_rise * 1e12 - $realtime);
+      rz = 1'b1;
+      if (t_rz_fall >= 0.0) begin
+        #(t_rz_fall * 1e12 - $realtime);
+        rz = 1'b0;
+      end
     end
   end
 

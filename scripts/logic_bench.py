@@ -10,8 +10,9 @@ import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURES = ("bench_failures", "reset_unknowns")
-# The bench reads settled codes 0.9 ns after each edge, so the model's output network takes 25 ps
-# steps in place of its 0.5 ps (backward Euler: a 34 ps pole leaves under 1e-8 of a step by then).
+# The bench reads settled NRZ codes 0.9 ns after each edge, so the model's output network takes
+# 25 ps steps in place of its 0.5 ps (backward Euler: a 34 ps pole leaves under 1e-8 of a step by
+# then). The bench's RZ part reads half a period sooner and sets 10 ps steps itself.
 MODEL_STEP_PS = 25
 
 

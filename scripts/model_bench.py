@@ -27,7 +27,8 @@ I_U = 4e-3 / 63
 RX_OFFSET = 0.01            # switching.sp holds xp and xn this far above outp and outn
 SKEW = 0.1                  # switching.sp runs at v(outp) - v(outn) = -2 SKEW and 2 SKEW
 SWITCHING_COLUMNS = ("time", "clk", "g0", "g1", "g2", "g3", "g4", "g5", "g6",
-                     "ixp", "iop", "ixn", "ion", "clk_div")
+                     "ixp", "iop", "ixn", "ion", "clk_div") + tuple(
+                     f"s{k}{side}" for k in range(7) for side in "pn")
 MODEL_SOURCES = ("model/dac_model.sv", "rtl/dac_logic.sv", "model/tone_tb.sv")
 TONE = {"samples": 128, "bin": 31}
 SWITCHING_RUNS = (("switching_low", -SKEW), ("switching_high", SKEW))
@@ -36,6 +37,13 @@ PARAMETER_RUNS = ("dc", "cx") + tuple(name for name, _ in SWITCHING_RUNS)
 # swapped: the tone itself is never used for the model's parameters.
 LANEFIT = {"name": "lanefit", "samples": 128,
            "includes": {"benches/tone_words.inc": "benches/lanefit_words.inc"}}
+RZ_KEYS = ("t_leave_p", "t_leave_n", "t_enter_p", "t_enter_n", "z_share_p", "z_share_n",
+           "dz_share_p", "dz_share_n", "dt_leave_p", "dt_leave_n", "dt_enter_p", "dt_enter_n",
+           "t_ab")
+# RZ levels, in periods after the pin edge: the zero state before the leave transfer begins (after
+# the edge's own kick), and the data phase before the enter transfer begins
+RZ_ZERO = (0.12, 0.2)
+RZ_DATA = (0.6, 0.75)
 R_BENCH = 100.0             # benches/tone.sp's load a side, as in dac_model.sv
 TRIM_MAX = 50e-12           # a lane trim beyond this means the records do not match
 STOP_GRACE_S = 5.0
@@ -119,25 +127,33 @@ def crossing(t, x, t0, t1, falling):
     return ts[j] + (0 - xs[j]) * (ts[j + 1] - ts[j]) / (xs[j + 1] - xs[j])
 
 
+def window(t, x, t0, t1):
+    """The points of x in [t0, t1], with both ends interpolated onto the window's edges."""
+    m = (t > t0) & (t < t1)
+    if np.count_nonzero(m) < 1 or t0 < t[0] or t1 > t[-1]:
+        raise BenchError(f"no points between {t0:.4g} and {t1:.4g} s")
+    ts = np.concatenate(([t0], t[m], [t1]))
+    return ts, np.interp(ts, t, x)
+
+
 def window_mean(t, x, t0, t1):
-    m = (t >= t0) & (t <= t1)
-    if np.count_nonzero(m) < 2:
-        raise BenchError(f"no points to average between {t0:.4g} and {t1:.4g} s")
-    return float(np.trapezoid(x[m], t[m]) / (t[m][-1] - t[m][0]))
+    ts, xs = window(t, x, t0, t1)
+    return float(np.trapezoid(xs, ts) / (t1 - t0))
 
 
 def window_integral(t, x, t0, t1):
-    m = (t >= t0) & (t <= t1)
-    if np.count_nonzero(m) < 2:
-        raise BenchError(f"no points to integrate between {t0:.4g} and {t1:.4g} s")
-    return float(np.trapezoid(x[m], t[m]))
+    ts, xs = window(t, x, t0, t1)
+    return float(np.trapezoid(xs, ts))
 
 
-def single_lane_events(words):
-    """(word index, lane, rising) for every word whose lanes differ from the word before in
-    exactly one lane."""
+def single_lane_events(words, modes=None):
+    """(word index, lane, rising) for every NRZ word, after an NRZ word, whose lanes differ from
+    the word before in exactly one lane."""
     events = []
+    modes = modes or ["nrz"] * len(words)
     for n in range(1, len(words)):
+        if modes[n] != "nrz" or modes[n - 1] != "nrz":
+            continue
         before, after = lane_bits(words[n - 1]), lane_bits(words[n])
         changed = [k for k in range(LANES) if before[k] != after[k]]
         if len(changed) == 1:
@@ -165,9 +181,9 @@ def glitch_time(t, error, t_edge, t_cross, period):
     return float(np.trapezoid((t[m] - t_cross) * np.abs(error[m]), t[m]) / weight)
 
 
-def measure_switching(record, words, period, first_edge):
+def measure_switching(record, words, period, first_edge, modes=None):
     """Per-lane delays, glitch charges and decay times, R_x and the clk_div delay from the
-    switching bench's record (an array with the columns of SWITCHING_COLUMNS)."""
+    switching bench's NRZ words (RECORD: an array with the columns of SWITCHING_COLUMNS)."""
     col = {name: record[:, i] for i, name in enumerate(SWITCHING_COLUMNS)}
     t = col["time"]
     side_p = col["ixp"] + col["iop"]
@@ -185,7 +201,7 @@ def measure_switching(record, words, period, first_edge):
     clk_div_delay = crossing(t, col["clk_div"] - half, t_e8, t_e8 + period, False) - t_e8
 
     found = {}
-    for n, k, rising in single_lane_events(words):
+    for n, k, rising in single_lane_events(words, modes):
         nominal = first_edge + n * period
         t_edge = crossing(t, col["clk"], nominal - 0.3 * period, nominal + 0.3 * period, False)
         # a lane bit 1 pulls gp low: its gate difference falls
@@ -222,6 +238,81 @@ def measure_switching(record, words, period, first_edge):
     return params
 
 
+# --- return-to-zero transfers ---
+
+def step_time(t, x, t0, t1, before, after):
+    """Time of the ideal step from BEFORE to AFTER that carries the charge of x over [t0, t1]."""
+    if not abs(after - before) > 0:
+        raise BenchError(f"no step between {t0:.4g} and {t1:.4g} s")
+    area = window_integral(t, x, t0, t1)
+    return (after * t1 - before * t0 - area) / (after - before)
+
+
+def measure_rz(record, words, modes, period, first_edge):
+    """Each lane's leave-zero and enter-zero delays into and out of each bit (the ideal steps that
+    carry its switches' differential charge, from the pin clock's rise and fall), and the zero
+    state's share of each switch's on current, from the RZ words of the switching record, and
+    each lane's data phase on a word B less that on a word A, the mean of its two bits. The
+    zero level is read early in the slot, before the leave transfer, and the data level late in
+    the data phase, before the enter transfer; the two transfers' windows meet at the zero level's
+    start, so that the steps carry the whole period's charge."""
+    col = {name: record[:, i] for i, name in enumerate(SWITCHING_COLUMNS)}
+    t = col["time"]
+    found = {}
+    for n in range(1, len(words)):
+        if modes[n] != "rz" or modes[n - 1] not in ("rz", "enter_rz"):
+            continue
+        nominal = first_edge + n * period
+        if nominal + (1 + RZ_ZERO[1]) * period > t[-1]:
+            raise BenchError(f"the switching record ends before RZ word {n}'s zero phase")
+        rise = crossing(t, col["clk"], nominal - 0.3 * period, nominal + 0.3 * period, False)
+        fall = crossing(t, col["clk"], rise + 0.2 * period, rise + 0.8 * period, True)
+        rise_next = crossing(t, col["clk"], fall + 0.2 * period, fall + 0.8 * period, False)
+        bits = lane_bits(words[n])
+        for k in range(LANES):
+            i_p, i_n = np.abs(col[f"s{k}p"]), np.abs(col[f"s{k}n"])
+            d = i_p - i_n
+            zero = window_mean(t, d, *(rise + x * period for x in RZ_ZERO))
+            data = window_mean(t, d, *(rise + x * period for x in RZ_DATA))
+            zero_next = window_mean(t, d, *(rise_next + x * period for x in RZ_ZERO))
+            expected = UNITS[k] * I_U
+            if not 0.5 < (data if bits[k] else -data) / expected < 1.5:
+                raise BenchError(f"RZ word {n}: lane {k}'s switches differ by {data * 1e6:.1f} uA "
+                                 f"in its data phase, expected about "
+                                 f"{(1 if bits[k] else -1) * expected * 1e6:.1f}")
+            start, turn = rise + RZ_ZERO[0] * period, rise + RZ_DATA[1] * period
+            leave = step_time(t, d, start, turn, zero, data) - rise
+            enter = step_time(t, d, turn, rise_next + RZ_ZERO[0] * period, data, zero_next) - fall
+            on = window_mean(t, i_p if bits[k] else i_n, *(rise + x * period for x in RZ_DATA))
+            share_p = window_mean(t, i_p, *(rise_next + x * period for x in RZ_ZERO))
+            share_n = window_mean(t, i_n, *(rise_next + x * period for x in RZ_ZERO))
+            found.setdefault((k, bits[k], n % 2), []).append((leave, enter, on, share_p, share_n))
+
+    # Average words A and B alike, then each switch's zero current against its on current
+    # The A/B difference's part that changes sign with the bit would alternate every lane's offset
+    # with the word slot; the tone does not show it (doc/model.md), so only the mean is kept.
+    params = {}
+    for k in range(LANES):
+        on, zero_p, zero_n, ab = {}, [], [], []
+        for bit, side in ((1, "p"), (0, "n")):
+            slots = []
+            for slot in (0, 1):
+                if (k, bit, slot) not in found:
+                    raise BenchError(f"the RZ words hold lane {k} at {bit} on no word {'AB'[slot]}")
+                slots.append(np.mean(np.array(found[(k, bit, slot)]), axis=0))
+            mean = np.mean(slots, axis=0)
+            params[f"t_leave_{side}{k}"] = mean[0]
+            params[f"t_enter_{side}{k}"] = mean[1]
+            ab.append((slots[1][1] - slots[1][0]) - (slots[0][1] - slots[0][0]))
+            on[side] = mean[2]
+            zero_p.append(mean[3])
+            zero_n.append(mean[4])
+        params[f"t_ab{k}"] = float(np.mean(ab))
+        params[f"z_share_p{k}"] = float(np.mean(zero_p)) / on["p"]
+        params[f"z_share_n{k}"] = float(np.mean(zero_n)) / on["n"]
+    return params
+
+
 def combine_switching(low, high, span):
     """One set of switching parameters from runs at two drain differences SPAN volts apart:
     means, and each glitch charge's slope against the difference."""
@@ -229,6 +320,12 @@ def combine_switching(low, high, span):
     for k in range(LANES):
         for key in ("rise_p", "rise_n", "fall_p", "fall_n"):
             params[f"dq_{key}{k}"] = (high[f"q_{key}{k}"] - low[f"q_{key}{k}"]) / span
+        for side in "pn":
+            params[f"dz_share_{side}{k}"] = (high[f"z_share_{side}{k}"]
+                                             - low[f"z_share_{side}{k}"]) / span
+            for key in ("leave", "enter"):
+                params[f"dt_{key}_{side}{k}"] = (high[f"t_{key}_{side}{k}"]
+                                                 - low[f"t_{key}_{side}{k}"]) / span
     return params
 
 
@@ -329,7 +426,7 @@ def parameter_names():
     """The model's parameter names, in the order dac_model.sv declares them."""
     names = []
     for key in ("i_p", "i_n", "t_rise", "t_fall", "q_rise_p", "q_rise_n", "q_fall_p", "q_fall_n",
-                "dq_rise_p", "dq_rise_n", "dq_fall_p", "dq_fall_n", "t_glitch"):
+                "dq_rise_p", "dq_rise_n", "dq_fall_p", "dq_fall_n", "t_glitch") + RZ_KEYS:
         names += [f"{key}{k}" for k in range(LANES)]
     return names + ["clk_div_delay", "r_x", "r_mp", "r_mn", "c_x_on", "c_x_off", "c_o_on", "c_o_off"]
 
@@ -350,12 +447,13 @@ def write_params(path, params):
 def readable(params):
     """The parameters in the units the datasheet uses, as (name, value) pairs."""
     scale = {"i_": ("ua", 1e6), "t_": ("ps", 1e12), "q_": ("fc", 1e15), "dq_": ("fc_per_v", 1e15),
-             "c_": ("ff", 1e15), "r_": ("ohm", 1.0), "clk": ("ps", 1e12)}
+             "c_": ("ff", 1e15), "r_": ("ohm", 1.0), "clk": ("ps", 1e12), "z_": ("", 1.0),
+             "dz_": ("per_v", 1.0), "dt_": ("ps_per_v", 1e12)}
     out = []
     for name in parameter_names():
         for prefix, (unit, factor) in scale.items():
             if name.startswith(prefix):
-                out.append((f"{name}_{unit}", params[name] * factor))
+                out.append((f"{name}_{unit}" if unit else name, params[name] * factor))
                 break
     return out
 
@@ -600,22 +698,30 @@ def model_commands(params_path, folder, name):
             f"+period={period:.6e}",
             f"+t_reset={patterns.RST_RISE_T * period + patterns.DATA_EDGE / 2:.6e}",
             f"+t_data={t_data0 + patterns.DATA_EDGE / 2:.6e}", f"+t_stop={t_stop:.6e}"]
+    rz = patterns.BENCHES[name][3]
+    if rz == "high":
+        play.append("+rz_rise=0")
+    elif rz != "low":
+        rise, fall = patterns.rz_edges(name)
+        play.append(f"+rz_rise={rise + patterns.DATA_EDGE / 2:.6e}")
+        if fall is not None:
+            play.append(f"+rz_fall={fall + patterns.DATA_EDGE / 2:.6e}")
     return compile_model, play, out
 
 
-def tone_figures(record, name):
-    """sfdr_db and error_spur_dbc of a tone record."""
+def tone_figures(record, name, rz=False):
+    """sfdr_db, error_spur_dbc and the error spur's bin of a tone record, NRZ or RZ."""
     period, *_ = patterns.timing(name)
     words = os.path.join(ROOT, "benches", f"{name}_words.txt")
     try:
         t, v = sfdr.read_wave(record)
         y = sfdr.resample(t, v, period, TONE["samples"])
         db, _ = sfdr.sfdr(sfdr.spectrum(y, TONE["samples"]), TONE["bin"])
-        err, _ = sfdr.error_spur(y, sfdr.record_codes(words, TONE["samples"]),
-                                 TONE["samples"], TONE["bin"])
+        err, spur_bin = sfdr.error_spur(y, sfdr.record_codes(words, TONE["samples"]),
+                                        TONE["samples"], TONE["bin"], rz=rz)
     except sfdr.RecordError as e:
         raise BenchError(f"{os.path.basename(record)}: {e}")
-    return db, err
+    return db, err, spur_bin
 
 
 # --- the whole bench ---
@@ -642,10 +748,12 @@ def switching_figures(name, base):
     (sw_dat,), _ = spice_outputs(name, base, ["switching.dat"])
     try:
         record = wavefile.read_wrdata(sw_dat, SWITCHING_COLUMNS, 100)
-        _, words = wavefile.read_words(os.path.join(ROOT, "benches", "switching_words.txt"))
+        meta, words = wavefile.read_words(os.path.join(ROOT, "benches", "switching_words.txt"))
     except wavefile.WaveError as e:
         raise BenchError(str(e))
-    return measure_switching(record, words, period, first_edge)
+    params = measure_switching(record, words, period, first_edge, meta["modes"])
+    params.update(measure_rz(record, words, meta["modes"], period, first_edge))
+    return params
 
 
 def assemble(found):
@@ -672,6 +780,7 @@ def bench(base, header, netlist, params_only):
     decks.append((LANEFIT["name"], "benches/tone.sp", None, LANEFIT["includes"]))
     if not params_only:
         decks.append(("tone", "benches/tone.sp", None, None))
+        decks.append(("tone_rz", "benches/tone_rz.sp", None, None))
 
     # write every deck before the first run starts
     for name, deck, values, includes in decks:
@@ -685,6 +794,7 @@ def bench(base, header, netlist, params_only):
     compile_model, play_lanefit, lanefit_dat = model_commands(untrimmed_path, model_folder,
                                                               LANEFIT["name"])
     _, play_tone, model_dat = model_commands(params_path, model_folder, "tone")
+    _, play_tone_rz, model_rz_dat = model_commands(params_path, model_folder, "tone_rz")
     found, untrimmed, params, residual = {}, None, None, None
     with Runs() as runs:
         for name, _, _, _ in decks:
@@ -713,6 +823,11 @@ def bench(base, header, netlist, params_only):
                 found[name] = tone_figures(tone_dat, "tone")
             elif name == "model":
                 found[name] = tone_figures(model_dat, "tone")
+            elif name == "tone_rz":
+                (tone_rz_dat,), _ = spice_outputs("tone_rz", base, ["tone_rz.dat"])
+                found[name] = tone_figures(tone_rz_dat, "tone_rz", rz=True)
+            elif name == "model_rz":
+                found[name] = tone_figures(model_rz_dat, "tone_rz", rz=True)
             else:
                 found[name] = None
 
@@ -738,13 +853,14 @@ def bench(base, header, netlist, params_only):
                 say(f"lane trims fitted (the fit leaves {left:.1%} of the difference); "
                     f"parameters written to {params_path}")
 
-            # the model plays the tone once its delays are trimmed
+            # the model plays both tones once its delays are trimmed
             if not params_only and params is not None and "model" not in found \
                     and "model" not in runs.live:
                 runs.start("model", play_tone, model_folder, "model.log")
+                runs.start("model_rz", play_tone_rz, model_folder, "model_rz.log")
 
     expected = PARAMETER_RUNS + (LANEFIT["name"], "iverilog", "model_lanefit", "trims")
-    expected += () if params_only else ("tone", "model")
+    expected += () if params_only else ("tone", "model", "tone_rz", "model_rz")
     missing = [name for name in expected if name not in found]
     if missing or params is None:
         raise BenchError(f"the bench ended without {', '.join(missing) or 'its parameters'}")
@@ -782,12 +898,22 @@ def main(argv=None):
         trims.append(("lane_trim_left", left))
 
         if not args.params_only:
-            model_sfdr, model_spur = found["model"]
-            tone_sfdr, tone_spur = found["tone"]
+            model_sfdr, model_spur, model_bin = found["model"]
+            tone_sfdr, tone_spur, tone_bin = found["tone"]
+            model_rz_sfdr, model_rz_spur, model_rz_bin = found["model_rz"]
+            tone_rz_sfdr, tone_rz_spur, tone_rz_bin = found["tone_rz"]
             figures = [("sfdr_gap_db", gap(model_sfdr, tone_sfdr)),
-                       ("error_spur_gap_db", gap(model_spur, tone_spur))] + figures + [
+                       ("error_spur_gap_db", gap(model_spur, tone_spur)),
+                       ("rz_sfdr_gap_db", gap(model_rz_sfdr, tone_rz_sfdr)),
+                       ("rz_error_spur_gap_db", gap(model_rz_spur, tone_rz_spur))] + figures + [
                        ("model_sfdr_db", model_sfdr), ("model_error_spur_dbc", model_spur),
-                       ("tone_sfdr_db", tone_sfdr), ("tone_error_spur_dbc", tone_spur)]
+                       ("tone_sfdr_db", tone_sfdr), ("tone_error_spur_dbc", tone_spur),
+                       ("model_rz_sfdr_db", model_rz_sfdr),
+                       ("model_rz_error_spur_dbc", model_rz_spur),
+                       ("tone_rz_sfdr_db", tone_rz_sfdr), ("tone_rz_error_spur_dbc", tone_rz_spur),
+                       ("model_error_spur_bin", model_bin), ("tone_error_spur_bin", tone_bin),
+                       ("model_rz_error_spur_bin", model_rz_bin),
+                       ("tone_rz_error_spur_bin", tone_rz_bin)]
         figures += trims + readable(params)
         figures.append(("run_s", time.time() - start))
     except (BenchError, OSError) as e:

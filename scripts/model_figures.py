@@ -4,6 +4,7 @@ import argparse
 import glob
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -53,9 +54,9 @@ def read_params(path):
 
 # --- 1024-sample spectra ---
 
-def long_words(folder):
-    """A words file of the 1024-sample tone, played as the tone bench plays its record; its
-    timing (period, t_data, t_stop)."""
+def long_words(folder, rz=False):
+    """A words file of the 1024-sample tone, played as the tone bench plays its record (in RZ
+    mode from reset where RZ); its timing (period, t_data, t_stop)."""
     record = patterns.tone_record(LONG["samples"], LONG["cycles"])
     lead = patterns.LEAD_IN
     words = [record[(i - lead) % len(record)] for i in range(lead + len(record) + 4)]
@@ -63,33 +64,43 @@ def long_words(folder):
     first_edge = patterns.edge(patterns.FIRST_CAPTURE_EDGE + 2, period)
     t_data = patterns.edge(patterns.FIRST_CAPTURE_EDGE - 2, period) + 0.5 * period
     t_stop = first_edge + (lead + len(record)) * period + 0.5 * period
-    path = os.path.join(folder, "long_words.txt")
+    path = os.path.join(folder, "long_rz_words.txt" if rz else "long_words.txt")
+    mark = " rz" if rz else ""
     with open(path, "w") as f:
         f.write(f"# 1024-sample tone, {LONG['cycles']} cycles\n# period {period:.6e}\n"
                 f"# first_edge {first_edge:.6e}\n")
-        f.write("\n".join(str(w) for w in words) + "\n")
+        f.write("\n".join(f"{w}{mark}" for w in words) + "\n")
     return path, period, t_data, t_stop
 
 
-def long_tone(vvp, params_path, folder, corner):
-    """The model's 1024-sample tone at one corner: (sfdr_db, error_spur_dbc, spectrum in dBc)."""
-    words, period, t_data, t_stop = long_words(folder)
-    out = os.path.join(folder, f"long_{corner}.dat")
-    say(f"{corner}: model, {LONG['samples']} samples")
-    mb.run(["vvp", "-n", vvp, f"+model_params={params_path}", f"+words={words}", f"+out={out}",
-            f"+period={period:.6e}",
-            f"+t_reset={patterns.RST_RISE_T * period + patterns.DATA_EDGE / 2:.6e}",
-            f"+t_data={t_data + patterns.DATA_EDGE / 2:.6e}", f"+t_stop={t_stop:.6e}"],
-           folder, f"long_{corner}.log")
+def long_play(vvp, params_path, folder, corner, rz):
+    """Start the model's 1024-sample tone at one corner; the run and its record."""
+    words, period, t_data, t_stop = long_words(folder, rz)
+    name = f"long_{'rz_' if rz else ''}{corner}"
+    out = os.path.join(folder, f"{name}.dat")
+    say(f"{corner}: model, {LONG['samples']} samples, {'RZ' if rz else 'NRZ'}")
+    command = ["vvp", "-n", vvp, f"+model_params={params_path}", f"+words={words}", f"+out={out}",
+               f"+period={period:.6e}",
+               f"+t_reset={patterns.RST_RISE_T * period + patterns.DATA_EDGE / 2:.6e}",
+               f"+t_data={t_data + patterns.DATA_EDGE / 2:.6e}", f"+t_stop={t_stop:.6e}"]
+    if rz:
+        command.append("+rz_rise=0")
+    log = open(os.path.join(folder, f"{name}.log"), "w")
+    return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), out
+
+
+def long_figures(out, folder, corner, rz):
+    """(sfdr_db, error_spur_dbc, spectrum in dBc) of a finished 1024-sample record."""
+    words, period, _, _ = long_words(folder, rz)
     n, tone_bin = LONG["samples"], LONG["cycles"]
     try:
         t, v = sfdr.read_wave(out)
         y = sfdr.resample(t, v, period, n)
         mag = sfdr.spectrum(y, n)
         db, _ = sfdr.sfdr(mag, tone_bin)
-        err, _ = sfdr.error_spur(y, sfdr.record_codes(words, n), n, tone_bin)
+        err, _ = sfdr.error_spur(y, sfdr.record_codes(words, n), n, tone_bin, rz=rz)
     except sfdr.RecordError as e:
-        raise FigureError(f"{corner}: {e}")
+        raise FigureError(f"{corner}, {'RZ' if rz else 'NRZ'}: {e}")
     return db, err, 20 * np.log10(np.maximum(mag, 1e-30) / mag[tone_bin])
 
 
@@ -111,18 +122,33 @@ def spectra(args):
         read_params(path)
         corners.append((corner, os.path.abspath(path)))
 
-    fig, axes = plt.subplots(len(corners), 1, figsize=(6.4, 1.6 + 1.3 * len(corners)),
+    # Play every corner in both modes side by side, one thread each
+    runs = {(corner, rz): long_play(vvp, path, work, corner, rz)
+            for corner, path in corners for rz in (False, True)}
+    failed = []
+    for (corner, rz), (p, _) in runs.items():
+        if p.wait() != 0:
+            failed.append(f"{corner} {'RZ' if rz else 'NRZ'} (exit {p.returncode})")
+    if failed:
+        raise FigureError(f"model runs failed: {', '.join(failed)}; see the logs in {work}")
+
+    fig, axes = plt.subplots(len(corners), 2, figsize=(7.6, 1.6 + 1.3 * len(corners)),
                              sharex=True, squeeze=False)
-    for ax, (corner, path) in zip(axes[:, 0], corners):
-        db, err, spectrum = long_tone(vvp, path, work, corner)
-        print(f"{corner}_sfdr_db = {db:.3f}")
-        print(f"{corner}_error_spur_dbc = {err:.3f}")
-        bins = np.arange(1, len(spectrum))
-        ax.vlines(bins, -120, spectrum[1:], linewidth=0.5)
-        ax.set_ylim(-100, 5)
-        ax.set_ylabel("dBc")
-        ax.set_title(f"{corner}: SFDR {db:.1f} dB, error spur {err:.1f} dBc", fontsize=9)
-    axes[-1, 0].set_xlabel(f"bin of {LONG['samples']} (tone at bin {LONG['cycles']}, 1 GS/s)")
+    for row, (corner, _) in enumerate(corners):
+        for column, rz in enumerate((False, True)):
+            db, err, spectrum = long_figures(runs[(corner, rz)][1], work, corner, rz)
+            mode = "rz_" if rz else ""
+            print(f"{corner}_{mode}sfdr_db = {db:.3f}")
+            print(f"{corner}_{mode}error_spur_dbc = {err:.3f}")
+            ax = axes[row, column]
+            bins = np.arange(1, len(spectrum))
+            ax.vlines(bins, -120, spectrum[1:], linewidth=0.5)
+            ax.set_ylim(-100, 5)
+            ax.set_ylabel("dBc")
+            ax.set_title(f"{corner}, {'RZ' if rz else 'NRZ'}: SFDR {db:.1f} dB, "
+                         f"error spur {err:.1f} dBc", fontsize=8)
+    for column in (0, 1):
+        axes[-1, column].set_xlabel(f"bin of {LONG['samples']} (tone at {LONG['cycles']})")
     fig.tight_layout()
     fig.savefig(args.png, dpi=80)
     say(f"wrote {args.png}")

@@ -35,6 +35,11 @@ STEP_RZ_RISE = 77         # retiming edges j of the rz pin's rise and fall
 STEP_RZ_FALL = 100
 STEP_RZ_RAMP = [0, 15, 16, 23, 31, 32, 40, 47, 48, 63]    # over the carries 15/16, 31/32, 47/48
 
+# the switching bench's RZ segment: rz rises at this retiming edge and stays high
+SWITCHING_RZ_RISE = 44
+# every lane at 1 and at 0 on a word A and on a word B, each after a 1 and after a 0
+SWITCHING_RZ_WORDS = [63, 0, 0, 63, 63, 63, 0, 0] * 2
+
 
 def tone_record(n=128, cycles=31):
     """code[n] = floor(31.5 + 31.5 sin(2 pi 31 n / 128) + 0.5), n = 0..127."""
@@ -54,11 +59,13 @@ def step_words():
 
 def switching_words():
     """Each lane alone (t0, t1, t2, b3, b2, b1, b0) steps up and down twice from its base code,
-    once on a word A and once on a word B each way."""
+    once on a word A and once on a word B each way (NRZ). Then rz rises: a word of 0, the
+    enter_rz word, and the RZ words."""
     words = [0, 0]
     for base, step in ((0, 16), (16, 16), (32, 16), (0, 8), (0, 4), (0, 2), (0, 1)):
         words += [base, base + step, base, base, base + step, base]
-    return words
+    words += [0] * (SWITCHING_RZ_RISE + ENTER_AFTER_RISE + 1 - len(words))
+    return words + SWITCHING_RZ_WORDS
 
 
 def lanefit_record(n=128, seed=LANEFIT_SEED):
@@ -87,9 +94,10 @@ def tone_words():
 
 BENCHES = {
     # name: (period, words, words after the first counted one at which the run stops,
-    #        rz pin: "low", "high" from t = 0, or the retiming edges j of its rise and fall)
+    #        rz pin: "low", "high" from t = 0, or the retiming edges j of its rise and fall, a
+    #        fall of None holding it high to the end)
     "step": (1e-9, step_words, None, (STEP_RZ_RISE, STEP_RZ_FALL)),
-    "switching": (1e-9, switching_words, None, "low"),
+    "switching": (1e-9, switching_words, None, (SWITCHING_RZ_RISE, None)),
     "tone": (1e-9, tone_words, LEAD_IN + 128, "low"),
     "tone_fast": (0.8e-9, tone_words, LEAD_IN + 128, "low"),
     "tone_rz": (1e-9, tone_words, LEAD_IN + 128, "high"),
@@ -117,11 +125,11 @@ def timing(name):
 
 
 def rz_edges(name):
-    """Times at which a switched rz pin starts to rise and to fall."""
+    """Times at which a switched rz pin starts to rise and to fall (None: it stays high)."""
     period, _, first_edge, _, _ = timing(name)
     rise, fall = BENCHES[name][3]
     return (first_edge + (rise - RZ_PIN_LEAD) * period,
-            first_edge + (fall - RZ_PIN_LEAD) * period)
+            None if fall is None else first_edge + (fall - RZ_PIN_LEAD) * period)
 
 
 def word_modes(name):
@@ -133,7 +141,7 @@ def word_modes(name):
     if rz == "high":
         return ["rz"] * len(words)
     enter = rz[0] + ENTER_AFTER_RISE
-    last = rz[1] + LAST_AFTER_FALL
+    last = len(words) if rz[1] is None else rz[1] + LAST_AFTER_FALL
     return ["enter_rz" if j == enter else "rz" if enter < j <= last else "nrz"
             for j in range(len(words))]
 
@@ -194,6 +202,11 @@ def render(name):
     elif rz == "high":
         lines.append("* rz held high from t = 0: every word RZ")
         lines.append("Vrz nrz 0 {vdd}")
+    elif rz[1] is None:
+        rise, _ = rz_edges(name)
+        lines.append(f"* rz rises at {rise * 1e9:g} ns (word {rz[0] + ENTER_AFTER_RISE} enters RZ) "
+                     "and stays high")
+        lines.append(f"Vrz nrz 0 PWL(0 0 {rise:.4e} 0 {rise + DATA_EDGE:.4e} {{vdd}})")
     else:
         rise, fall = rz_edges(name)
         lines.append(f"* rz rises at {rise * 1e9:g} ns (word {rz[0] + ENTER_AFTER_RISE} enters RZ) "

@@ -342,3 +342,29 @@ def test_words_of_the_other_mode_fail(tmp_path, words, flag):
     r = run_bench(tmp_path, t, v, words, *flag)
     assert r.returncode != 0 and r.stdout == ""
     assert "but the fit is" in r.stderr
+
+
+def rz_lane_short(path, tau, lane_units, short, delay=TRUE_DELAY, points=32):
+    """(t, v) of bench_record's linear RZ DAC with one thermometer lane's data phase SHORT
+    seconds shorter: t0 (lane_units 16) is on from code 16 up."""
+    period, first_edge, t_stop, codes = read_words(path)
+    t, v = bench_record(path, tau, rz=True, delay=delay, points=points)
+    sign = np.where(codes >= lane_units, 1.0, -1.0) * lane_units
+    ends = first_edge + np.arange(len(codes)) * period + delay + period / 2
+    times = np.column_stack([ends - short, ends]).ravel()
+    steps = np.column_stack([-sign, sign]).ravel()
+    age = np.maximum(t[:, None] - times[None, :], 0.0)
+    return t, v + LSB * (((1.0 - np.exp(-age / tau)) * (age > 0)) @ steps)
+
+
+def test_rz_width_error_on_t0_reads_about_minus_57_dbc(tmp_path):
+    # A lane's charge error is its current times its width error: 5 ps on t0 is about -57 dBc.
+    # The fit reads point samples 31.25 ps apart, so the figure moves with where the short end
+    # falls between them: -53.6 to -61.0 dBc for delays of 150 to 190 ps and poles of 25 to 50 ps.
+    reads = {}
+    for short in (5e-12, 10e-12):
+        t, v = rz_lane_short(TONE_RZ_WORDS, 35e-12, 16, short, delay=190e-12, points=256)
+        reads[short], _ = figures(run_bench(tmp_path, t, v, TONE_RZ_WORDS, "--rz"))
+        print(f"t0 {short * 1e12:.0f} ps short: {reads[short]:.2f} dBc")
+    assert abs(reads[5e-12] + 57.0) < 1.0
+    assert 4.5 < reads[10e-12] - reads[5e-12] < 6.5

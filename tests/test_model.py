@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench as mb  # noqa: E402
 import patterns  # noqa: E402
+import sfdr  # noqa: E402
 
 I_U = 4e-3 / 63
 
@@ -31,6 +32,16 @@ def known_params():
                      "dq_rise_p", "dq_rise_n", "dq_fall_p", "dq_fall_n"):
             params[f"{name}{k}"] = 0.0
         params[f"t_glitch{k}"] = 20e-12
+        params[f"t_leave_p{k}"] = (300 + 3 * k) * 1e-12
+        params[f"t_leave_n{k}"] = (305 - 2 * k) * 1e-12
+        params[f"t_enter_p{k}"] = (320 - 4 * k) * 1e-12
+        params[f"t_enter_n{k}"] = (310 + k) * 1e-12
+        params[f"z_share_p{k}"] = 0.5
+        params[f"z_share_n{k}"] = 0.5
+        params[f"dz_share_p{k}"] = 0.0
+        params[f"dz_share_n{k}"] = 0.0
+        for key in ("dt_leave_p", "dt_leave_n", "dt_enter_p", "dt_enter_n", "t_ab"):
+            params[f"{key}{k}"] = 0.0
     params.update(clk_div_delay=150e-12, r_x=10.0, r_mp=90.0, r_mn=110.0, c_x_on=86e-15,
                   c_x_off=46e-15, c_o_on=89e-15, c_o_off=52e-15)
     return params
@@ -167,6 +178,114 @@ def test_glitch_charge_moves_with_the_drains_difference(model, tmp_path):
     assert area == pytest.approx(50.0 * (q_p - q_n), rel=0.02)
 
 
+# --- return-to-zero ---
+
+def rz_slot_area(params, code, word_b):
+    """The integral of vout over one settled RZ word of CODE, a word B or A: each lane's data
+    phase at its bit's level, its width moved by its delays' slopes at the settled drain
+    difference and by the A/B difference, its zero phase at its split, through each side's load
+    (R_m || the bench's 100 ohm)."""
+    r_lp = 1 / (1 / params["r_mp"] + 1 / 100.0)
+    r_ln = 1 / (1 / params["r_mn"] + 1 / 100.0)
+    bits = mb.lane_bits(code)
+    side_current = [params[f"i_p{k}"] if b else -params[f"i_n{k}"] for k, b in enumerate(bits)]
+    v_out = sum(c * (r_lp if c > 0 else r_ln) for c in side_current)
+    v_x = v_out + params["r_x"] * (side_current[1] + side_current[2])
+    area = 0.0
+    for k, bit in enumerate(bits):
+        side = "p" if bit else "n"
+        drains = v_x if k in (1, 2) else v_out
+        width = (0.5e-9 + params[f"t_enter_{side}{k}"] - params[f"t_leave_{side}{k}"]
+                 + (params[f"dt_enter_{side}{k}"] - params[f"dt_leave_{side}{k}"]) * drains
+                 + (0.5 if word_b else -0.5) * params[f"t_ab{k}"])
+        data = params[f"i_p{k}"] * r_lp if bit else -params[f"i_n{k}"] * r_ln
+        zero = (params[f"z_share_p{k}"] * params[f"i_p{k}"] * r_lp
+                - params[f"z_share_n{k}"] * params[f"i_n{k}"] * r_ln)
+        area += data * width + zero * (1e-9 - width)
+    return area
+
+
+@pytest.mark.parametrize("code", [63, 0, 42])
+def test_rz_word_area_follows_each_lanes_width(model, tmp_path, code):
+    # fixed node capacitances keep the network linear, so a settled word's area is exact
+    params = known_params()
+    params.update(c_x_on=60e-15, c_x_off=60e-15, c_o_on=70e-15, c_o_off=70e-15,
+                  z_share_p3=0.56, z_share_n3=0.47, t_ab0=3e-12, t_ab2=-2e-12,
+                  t_ab4=4e-12, dt_leave_p0=8e-12, dt_enter_p0=-5e-12, dt_leave_n0=3e-12,
+                  dt_enter_n2=6e-12, dt_enter_p1=-7e-12, dt_leave_n5=20e-12)
+    p, out = play(model, tmp_path, [code] * 12, params_text(params), extra=["+rz_rise=0"],
+                  t_sample=1e-12)
+    assert p.returncode == 0, p.stdout + p.stderr
+    t, v = np.loadtxt(out, unpack=True)
+    for word in (10, 11):
+        start = 10.5e-9 + word * 1e-9
+        m = (t >= start) & (t <= start + 1e-9)
+        got = np.trapezoid(v[m], t[m])
+        want = rz_slot_area(params, code, word % 2 == 1)
+        print(f"code {code}, word {'AB'[word % 2]}: area {got:.6e} V s, equation {want:.6e} V s")
+        assert got == pytest.approx(want, rel=2e-3, abs=2e-15)
+
+
+def test_rz_pin_takes_two_edges_and_never_cuts_a_zero_phase(model, tmp_path):
+    # rz rises half a period before edge 14 and falls half a period before edge 20: word 15 is
+    # the enter_rz word, word 20 the last RZ word
+    params = known_params()
+    for k in range(mb.LANES):
+        for key in ("t_leave_p", "t_leave_n", "t_enter_p", "t_enter_n"):
+            params[f"{key}{k}"] = 150e-12
+    edge = lambda j: 10.5e-9 + j * 1e-9                                    # noqa: E731
+    p, out = play(model, tmp_path, [63] * 26, params_text(params),
+                  extra=[f"+rz_rise={edge(14) - 0.5e-9:.6e}", f"+rz_fall={edge(20) - 0.5e-9:.6e}"],
+                  t_sample=1e-12)
+    assert p.returncode == 0, p.stdout + p.stderr
+    t, v = np.loadtxt(out, unpack=True)
+    full = expected_vout(params, 63)
+    zero = sum(0.5 * params[f"i_p{k}"] / (1 / params["r_mp"] + 0.01)
+               - 0.5 * params[f"i_n{k}"] / (1 / params["r_mn"] + 0.01) for k in range(mb.LANES))
+    for j, late in ((13, full), (14, full), (15, zero), (16, zero), (20, zero), (21, full)):
+        got = np.interp(edge(j) + 0.95e-9, t, v)
+        print(f"word {j}, late in its period: {got:.5f} V, expected {late:.5f} V")
+        assert got == pytest.approx(late, abs=1e-4)
+    for j in (15, 16, 20, 21):
+        got = np.interp(edge(j) + 0.45e-9, t, v)
+        assert got == pytest.approx(full, abs=1e-3), f"word {j}'s data phase"
+
+
+def rz_tone_spur(model, folder, params):
+    """The RZ error spur of the model playing the RZ tone with PARAMS (2 ps network steps)."""
+    period, _, _, t_data0, t_stop = patterns.timing("tone_rz")
+    words = ROOT / "benches" / "tone_rz_words.txt"
+    (folder / "params.txt").write_text(params_text(params))
+    out = folder / "rz.dat"
+    args = ["vvp", "-n", str(model), f"+words={words}", f"+out={out}", f"+period={period:.6e}",
+            f"+t_reset={patterns.RST_RISE_T * period + patterns.DATA_EDGE / 2:.6e}",
+            f"+t_data={t_data0 + patterns.DATA_EDGE / 2:.6e}", f"+t_stop={t_stop:.6e}",
+            f"+model_params={folder / 'params.txt'}", "+rz_rise=0", "+model_step_ps=2",
+            "+t_sample=2e-12"]
+    print("model run: the RZ tone")
+    p = subprocess.run(args, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    t, v = sfdr.read_wave(out)
+    y = sfdr.resample(t, v, period, 128)
+    dbc, _ = sfdr.error_spur(y, sfdr.record_codes(words, 128), 128, 31, rz=True)
+    return dbc
+
+
+def test_rz_width_error_on_t0_reads_about_minus_57_dbc(model, tmp_path):
+    params = known_params()
+    for k in range(mb.LANES):
+        params[f"i_p{k}"] = params[f"i_n{k}"] = mb.UNITS[k] * I_U
+        for key in ("t_leave_p", "t_leave_n", "t_enter_p", "t_enter_n"):
+            params[f"{key}{k}"] = 300e-12
+    params.update(r_mp=100.0, r_mn=100.0)
+    equal = rz_tone_spur(model, tmp_path, params)
+    params.update(t_enter_p0=295e-12, t_enter_n0=295e-12)
+    short = rz_tone_spur(model, tmp_path, params)
+    print(f"equal widths {equal:.2f} dBc, t0 5 ps short {short:.2f} dBc")
+    assert equal < -65
+    assert -59.5 < short < -54.5
+
+
 def test_written_parameters_are_read_back(model, tmp_path):
     path = tmp_path / "p.txt"
     mb.write_params(path, known_params())
@@ -234,8 +353,9 @@ def test_lane_bits_decode():
 
 # --- switching record ---
 
-def synthetic_switching(truth, words, period=1e-9, first_edge=10.5e-9, step=1e-12):
-    """A switching.dat array with known crossings, glitches, R_x and clk_div delay."""
+def synthetic_switching(truth, words, period=1e-9, first_edge=10.5e-9, step=1e-12, modes=None):
+    """A switching.dat array with known crossings, glitches, R_x, clk_div delay and RZ
+    transfers."""
     t = np.arange(0, first_edge + len(words) * period + 0.3 * period, step)
     clk = np.sin(2 * np.pi * (t / period - 0.5))               # rises through 0 at (n + 0.5) T
     gates = np.ones((t.size, mb.LANES))
@@ -277,8 +397,50 @@ def synthetic_switching(truth, words, period=1e-9, first_edge=10.5e-9, step=1e-1
     ion = 0.5 * side_n - 1e-3
     edge8 = patterns.edge(patterns.FIRST_CAPTURE_EDGE, period)
     clk_div = 1.8 * np.clip((t - edge8 - truth["clk_div_delay"]) / 20e-12 + 0.5, 0, 1)
+    switches = switch_currents(truth, words, modes, t, period, first_edge)
     cols = [t, clk] + [gates[:, k] for k in range(mb.LANES)] + [ixp, iop, ixn, ion, clk_div]
-    return np.column_stack(cols)
+    return np.column_stack(cols + switches)
+
+
+def switch_currents(truth, words, modes, t, period, first_edge):
+    """Each lane's p and n switch currents (negative, as a pfet's drain current reads): steps at
+    the NRZ crossings, then in RZ words an exponential leave-zero transfer and a ramped
+    enter-zero one, each with its charge centred at the lane's delay."""
+    modes = modes or ["nrz"] * len(words)
+    slots = np.floor((t - first_edge) / period + 1e-9).astype(int)
+    columns = []
+    for k in range(mb.LANES):
+        current = mb.UNITS[k] * I_U
+        level = np.full(t.size, float(mb.lane_bits(words[0])[k]))
+        for n in range(1, len(words)):
+            before, after = mb.lane_bits(words[n - 1])[k], mb.lane_bits(words[n])[k]
+            if before != after and modes[n] == "nrz":
+                name = "rise" if after else "fall"
+                level[t >= first_edge + n * period + truth[f"t_{name}{k}"]] = after
+        i_p, i_n = current * level, current * (1 - level)
+        share_p, share_n = truth[f"z_share_p{k}"], truth[f"z_share_n{k}"]
+        for n in range(1, len(words)):
+            if modes[n] == "nrz":
+                continue
+            bit = mb.lane_bits(words[n])[k]
+            side = "p" if bit else "n"
+            rise = first_edge + n * period
+            slot = slots == n
+            data = np.ones(t.size)
+            if modes[n - 1] != "nrz":
+                tau = 25e-12
+                start = rise + truth[f"t_leave_{side}{k}"] - tau
+                data = 1 - np.exp(-np.maximum(t - start, 0) / tau)
+            enter = (rise + 0.5 * period + truth[f"t_enter_{side}{k}"]
+                     + (0.5 if n % 2 else -0.5) * truth[f"ab_{side}{k}"])
+            data = np.minimum(data, np.clip((enter - t) / 20e-12 + 0.5, 0, 1))
+            i_p[slot] = current * (share_p + data[slot] * (bit - share_p))
+            i_n[slot] = current * (share_n + data[slot] * (1 - bit - share_n))
+        if modes[-1] != "nrz":
+            i_p[slots >= len(words)] = current * share_p
+            i_n[slots >= len(words)] = current * share_n
+        columns += [-i_p, -i_n]
+    return columns
 
 
 def switching_truth():
@@ -291,15 +453,31 @@ def switching_truth():
         truth[f"q_fall_p{k}"] = 1.1e-15 * mb.UNITS[k]
         truth[f"q_fall_n{k}"] = -0.8e-15 * mb.UNITS[k]
         truth[f"t_glitch{k}"] = (15 + 5 * k) * 1e-12
+        truth[f"t_leave_p{k}"] = (330 + 2 * k) * 1e-12
+        truth[f"t_leave_n{k}"] = (336 - 1.5 * k) * 1e-12
+        truth[f"t_enter_p{k}"] = (350 + 0.5 * k) * 1e-12
+        truth[f"t_enter_n{k}"] = (355 - 3 * k) * 1e-12
+        truth[f"ab_p{k}"] = (1.0 + 0.2 * k) * 1e-12          # B less A, each bit
+        truth[f"ab_n{k}"] = -0.8e-12
+        truth[f"z_share_p{k}"] = 0.5 + 0.01 * k
+        truth[f"z_share_n{k}"] = 0.5 - 0.02 * k
     return truth
+
+
+def switching_record():
+    """The switching words and modes, and their synthetic record."""
+    _, words, first_edge, _, _ = patterns.timing("switching")
+    modes = patterns.word_modes("switching")
+    return words, modes, synthetic_switching(switching_truth(), words, modes=modes)
 
 
 def test_switching_measurement_recovers_known_values():
     truth = switching_truth()
-    words = patterns.switching_words()
-    record = synthetic_switching(truth, words)
-    got = mb.measure_switching(record, words, 1e-9, 10.5e-9)
+    words, modes, record = switching_record()
+    got = mb.measure_switching(record, words, 1e-9, 10.5e-9, modes)
     for name, value in truth.items():
+        if name.startswith(("t_leave", "t_enter", "z_share", "ab_")):
+            continue
         if name.startswith("t_glitch"):
             assert got[name] == pytest.approx(value, rel=0.1), name
         elif name.startswith("q_"):
@@ -308,6 +486,41 @@ def test_switching_measurement_recovers_known_values():
             assert got[name] == pytest.approx(value, abs=0.05e-12), name
         else:
             assert got[name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_rz_measurement_recovers_known_delays_and_shares():
+    truth = switching_truth()
+    words, modes, record = switching_record()
+    got = mb.measure_rz(record, words, modes, 1e-9, 10.5e-9)
+    for k in range(mb.LANES):
+        print(f"lane {k}: leave {got[f't_leave_p{k}'] * 1e12:.2f} / {got[f't_leave_n{k}'] * 1e12:.2f} ps,"
+              f" enter {got[f't_enter_p{k}'] * 1e12:.2f} / {got[f't_enter_n{k}'] * 1e12:.2f} ps")
+    for name, value in truth.items():
+        if name.startswith(("t_leave", "t_enter")):
+            assert got[name] == pytest.approx(value, abs=0.1e-12), name
+        elif name.startswith("z_share"):
+            assert got[name] == pytest.approx(value, abs=1e-3), name
+    for k in range(mb.LANES):
+        mean = (truth[f"ab_p{k}"] + truth[f"ab_n{k}"]) / 2
+        assert got[f"t_ab{k}"] == pytest.approx(mean, abs=0.1e-12), f"t_ab{k}"
+
+
+def test_rz_measurement_needs_rz_words():
+    truth = switching_truth()
+    words, modes, record = switching_record()
+    with pytest.raises(mb.BenchError, match="RZ words hold lane"):
+        mb.measure_rz(record, words, ["nrz"] * len(words), 1e-9, 10.5e-9)
+
+
+def test_rz_measurement_fails_on_a_lane_stuck_in_zero():
+    truth = switching_truth()
+    words, modes, record = switching_record()
+    for side in "pn":
+        idx = mb.SWITCHING_COLUMNS.index(f"s3{side}")
+        start = np.searchsorted(record[:, 0], 10.5e-9 + 45.6e-9)
+        record[start:, idx] = -0.5 * mb.UNITS[3] * I_U
+    with pytest.raises(mb.BenchError, match="lane 3"):
+        mb.measure_rz(record, words, modes, 1e-9, 10.5e-9)
 
 
 def test_switching_measurement_fails_without_a_lane_step():
@@ -381,11 +594,28 @@ def test_switching_runs_combine_into_means_and_slopes():
         for key in ("rise_p", "rise_n", "fall_p", "fall_n"):
             low[f"q_{key}{k}"] = -2e-15 * (k + 1)
             high[f"q_{key}{k}"] = 6e-15 * (k + 1)
+        low[f"z_share_p{k}"], high[f"z_share_p{k}"] = 0.48, 0.52
+        low[f"z_share_n{k}"], high[f"z_share_n{k}"] = 0.53, 0.47
+        low[f"t_leave_p{k}"], high[f"t_leave_p{k}"] = 338e-12, 342e-12
+        low[f"t_leave_n{k}"], high[f"t_leave_n{k}"] = 340e-12, 336e-12
+        low[f"t_enter_p{k}"], high[f"t_enter_p{k}"] = 357e-12, 355e-12
+        low[f"t_enter_n{k}"], high[f"t_enter_n{k}"] = 350e-12, 350e-12
+        low[f"t_ab{k}"], high[f"t_ab{k}"] = 1e-12, 2e-12
     got = mb.combine_switching(low, high, 0.4)
     assert got["q_rise_p3"] == pytest.approx(2 * 4e-15)
     assert got["dq_fall_n3"] == pytest.approx(8e-15 * 4 / 0.4)
+    assert got["z_share_p2"] == pytest.approx(0.5)
+    assert got["dz_share_p2"] == pytest.approx(0.1)
+    assert got["dz_share_n2"] == pytest.approx(-0.15)
+    assert got["t_leave_p2"] == pytest.approx(340e-12)
+    assert got["dt_leave_p2"] == pytest.approx(10e-12)
+    assert got["dt_leave_n2"] == pytest.approx(-10e-12)
+    assert got["dt_enter_p2"] == pytest.approx(-5e-12)
+    assert got["dt_enter_n2"] == pytest.approx(0.0)
+    assert got["t_ab2"] == pytest.approx(1.5e-12)
     swapped = mb.combine_switching(high, low, 0.4)
     assert swapped["dq_fall_n3"] == pytest.approx(-got["dq_fall_n3"])
+    assert swapped["dz_share_n2"] == pytest.approx(0.15)
 
 
 def test_parameter_file_needs_every_finite_parameter(tmp_path):
@@ -564,19 +794,20 @@ def test_bench_starts_every_simulation_at_once_and_stops_them_on_a_failure(
     run, log = fake_bench
     monkeypatch.setenv("FAKE_FAIL", "switching_high")
     monkeypatch.setenv("FAKE_EXIT", "1")
-    monkeypatch.setenv("FAKE_RUNS", "6")
+    monkeypatch.setenv("FAKE_RUNS", "7")
     assert mb.main([]) == 1
     err = capsys.readouterr().err
     print(err)
     started = fake_runs(log)
     assert sorted(deck for _, deck, _ in started) == sorted(
-        f"{name}.sp" for name in ("dc", "cx", "switching_low", "switching_high", "lanefit", "tone"))
+        f"{name}.sp" for name in ("dc", "cx", "switching_low", "switching_high", "lanefit", "tone",
+                                  "tone_rz"))
     assert all(folder == str(run / deck[:-3]) for _, deck, folder in started)
     last = err.splitlines()[-1]
     assert last.startswith("model_bench: failed: switching_high failed (exit 1)")
     assert last.endswith(str(run / "switching_high" / "switching_high.log"))
     assert "switching_high log: fake ngspice: switching_high stops here" in err
-    for name in ("dc", "cx", "switching_low", "lanefit", "tone"):
+    for name in ("dc", "cx", "switching_low", "lanefit", "tone", "tone_rz"):
         assert f"{name}: stopping" in err
     assert wait_gone([pid for pid, _, _ in started]) == []
     assert not (run / "model_params.txt").exists()
@@ -603,13 +834,13 @@ def test_bench_stopped_by_sigterm_stops_its_runs(fake_bench):
     bench = subprocess.Popen([sys.executable, str(ROOT / "scripts/model_bench.py")],
                              stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     deadline = time.time() + 20
-    while time.time() < deadline and (not log.exists() or len(fake_runs(log)) < 6):
+    while time.time() < deadline and (not log.exists() or len(fake_runs(log)) < 7):
         time.sleep(0.05)
     started = fake_runs(log)
     bench.send_signal(signal.SIGTERM)
     out, err = bench.communicate(timeout=30)
     print(err)
-    assert len(started) == 6
+    assert len(started) == 7
     assert bench.returncode == 1 and out == ""
     assert "failed: stopped by SIGTERM" in err
     assert wait_gone([pid for pid, _, _ in started]) == []
@@ -731,3 +962,38 @@ def test_model_delays_are_read_back_from_the_lanefit_record(model, tmp_path):
     print("rise", np.round(rise * 1e12, 3), "fall", np.round(fall * 1e12, 3), "left", left)
     assert rise == pytest.approx(TRIM_RISE, abs=0.05e-12)
     assert fall == pytest.approx(TRIM_FALL, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("name", ["tone", "tone_rz", "switching", "step"])
+def test_model_plays_the_rz_pin_as_the_bench_drives_it(tmp_path, name):
+    _, play_args, _ = mb.model_commands("p.txt", str(tmp_path), name)
+    rz = {a.split("=")[0]: float(a.split("=")[1]) for a in play_args if a.startswith("+rz_")}
+    mode = patterns.BENCHES[name][3]
+    if mode == "low":
+        assert rz == {}
+    elif mode == "high":
+        assert rz == {"+rz_rise": 0.0}
+    else:
+        rise, fall = patterns.rz_edges(name)
+        assert rz["+rz_rise"] == pytest.approx(rise + patterns.DATA_EDGE / 2)
+        if fall is None:
+            assert "+rz_fall" not in rz
+        else:
+            assert rz["+rz_fall"] == pytest.approx(fall + patterns.DATA_EDGE / 2)
+
+
+def test_rz_fall_without_an_earlier_rise_fails(model, tmp_path):
+    p, _ = play(model, tmp_path, [0, 0], extra=["+rz_fall=20e-9"])
+    assert p.returncode != 0 and "rz_fall" in p.stdout + p.stderr
+    p, _ = play(model, tmp_path, [0, 0], extra=["+rz_rise=30e-9", "+rz_fall=20e-9"])
+    assert p.returncode != 0 and "rz_fall" in p.stdout + p.stderr
+
+
+def test_a_delay_over_half_a_period_stops_the_model(model, tmp_path):
+    params = known_params()
+    params.update(t_enter_p0=620e-12)
+    p, _ = play(model, tmp_path, [63] * 8, params_text(params), extra=["+rz_rise=0"])
+    assert p.returncode != 0 and "still switching" in p.stdout + p.stderr
+    params = known_params()
+    p, _ = play(model, tmp_path, [63] * 8, params_text(params), extra=["+rz_rise=0"])
+    assert p.returncode == 0, p.stdout + p.stderr

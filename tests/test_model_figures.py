@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "tests"))
 import model_bench as mb  # noqa: E402
 import model_figures as mf  # noqa: E402
 import patterns  # noqa: E402
+import sfdr  # noqa: E402
 from test_model import I_U, known_params  # noqa: E402
 
 
@@ -85,3 +86,12 @@ def test_transistor_records_must_be_readable(tmp_path):
         mf.transistor_samples([str(bad)])
     good = mf.transistor_samples([str(ROOT / "tests/cases/inl_bench_tt.dat")])
     assert good.shape == (1, 2) and np.all(good >= 0)
+
+
+def test_long_rz_words_are_rz_words(tmp_path):
+    path, _, _, _ = mf.long_words(str(tmp_path), rz=True)
+    words = sfdr.record_codes(path, 1024)
+    assert set(words.modes) == {"rz"}
+    nrz, _, _, _ = mf.long_words(str(tmp_path))
+    assert list(sfdr.record_codes(nrz, 1024).codes) == list(words.codes)
+    assert set(sfdr.record_codes(nrz, 1024).modes) == {"nrz"}

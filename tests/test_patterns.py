@@ -100,7 +100,7 @@ def _rz_source(inc):
     return source[0]
 
 
-@pytest.mark.parametrize("name, level", [("tone", "0"), ("tone_fast", "0"), ("switching", "0"),
+@pytest.mark.parametrize("name, level", [("tone", "0"), ("tone_fast", "0"), ("lanefit", "0"),
                                          ("tone_rz", "{vdd}")])
 def test_rz_pin_held(name, level):
     inc, txt = patterns.render(name)
@@ -120,6 +120,21 @@ def test_step_rz_pin_edges():
     lines = [l for l in txt.splitlines() if not l.startswith("#")]
     assert lines[77:80] == ["63", "63 enter_rz", "63 rz"]
     assert lines[100:102] == ["63 rz", "0"]
+
+
+def test_switching_rz_words_follow_its_nrz_words():
+    inc, txt = patterns.render("switching")
+    got = _rz_source(inc).split("PWL(")[1].rstrip(")").split()
+    times, levels = [float(x) for x in got[0::2]], got[1::2]
+    assert levels == ["0", "0", "{vdd}"]
+    assert times == pytest.approx([0, 54e-9, 54.1e-9], abs=1e-13)
+    _, words, _, _, _ = patterns.timing("switching")
+    modes = patterns.word_modes("switching")
+    assert modes[:45] == ["nrz"] * 45 and modes[45] == "enter_rz"
+    assert modes[46:] == ["rz"] * 16 and words[46:] == patterns.SWITCHING_RZ_WORDS
+    # every lane at each bit on a word A and a word B, after each bit
+    seen = {(words[n], n % 2, words[n - 1]) for n in range(46, len(words))}
+    assert seen == {(c, slot, before) for c in (0, 63) for slot in (0, 1) for before in (0, 63)}
 
 
 def test_tone_rz_plays_the_tone():

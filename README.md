@@ -63,6 +63,7 @@ samples.
 | model_agreement: SFDR of the model against the transistors, same record | <= 2 dB | 0.01 dB | tt (model 46.05, transistors 46.06) | model; extracted |
 | error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 1.43 dB | tt (model -60.7, transistors -62.2 dBc) | model; extracted |
 | model_dnl (own row): DNL of the model's cell currents | <= 0.3 LSB | 0.001 LSB | tt | model |
+| rz_model_gap (own row): RZ error spur of the model against the transistors | <= 3 dB | 1.65 dB | tt (model -61.9, transistors -60.2 dBc) | model; extracted |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | 10,000 random pairs and every code in both slots | RTL and model |
 | logic_routed: routing and antenna violations | 0 | 0 | | routed (flow) |
 | logic_setup | >= 0 ns | +0.039 ns | slow, ss_n40C_1v60, da to t0 (fast +0.671 ns) | routed (flow) |
@@ -158,7 +159,8 @@ the extracted core's gate lines: delays, skew, crossing), `make cx` (C_x and C_o
 (bias start-up from an avdd ramp), `make crossings` (all of these at the crossing corners),
 `make logic-tr` (the synthesised logic as transistors; `CORNER=ff_hot` etc.). `make plots` reruns the
 step and cx benches at tt and redraws the datasheet's doc/step_tt.png and doc/network_tt.png.
-The model's longer records: `make spectra` (1024-sample spectra at tt, ss_cold and ff_hot) and
+The model's longer records: `make spectra` (1024-sample NRZ and RZ spectra at tt, ss_cold and
+ff_hot) and
 `make inl-histogram` (INL and DNL over 2000 mismatch draws), results in doc/model.md.
 
 ## Logic
@@ -168,12 +170,16 @@ The logic (rtl/dac_logic.sv) has two benches of its own in signoff/dac.toml.
 `make logic-bench` runs benches/logic_bench.sv in Icarus with the RTL and the model
 (model/dac_model.sv). The testbench plays every code in both word slots, 10,000 random word pairs
 from a fixed seed and a reset in mid-run, and reads each word at vout 0.9 ns after its retiming
-edge, where it must lie within a quarter LSB of its code (the model's nominal 6.35 mV LSB). Its
-reset test holds rst_n low with the clock stopped and then running, and counts the outputs left
-unknown (a, b, clk_div, and vout as NaN). The bench prints `bench_failures` and `reset_unknowns`.
-The model's output network steps at 25 ps there (its own 0.5 ps would take 45 minutes), and a
-whole run takes about 80 s; the tests (tests/test_logic_bench.py) run it short with
-`--random-pairs`.
+edge, where it must lie within a quarter LSB of its code (the model's nominal 6.35 mV LSB). Then
+it raises rz and plays every code in both slots again with 1,000 random pairs and a reset in
+mid-run with rz high, reading each RZ word in its data phase (0.655 ns) against its code and in
+its zero phase (0.975 ns) against 0 V, and at last raises and lowers rz 15 times between clock
+edges, checking every word after each change in the mode that the rz pin's two-flip-flop latency
+gives it. Its reset test holds rst_n low with the clock stopped and then running, and counts the
+outputs left unknown (a, b, clk_div, and vout as NaN). The bench prints `bench_failures` and
+`reset_unknowns`. The model's output network steps at 25 ps in NRZ and 10 ps in RZ (its own 0.5
+ps would take 45 minutes for the NRZ part alone), and a whole run takes about 4 minutes; the
+tests (tests/test_logic_bench.py) run it short with `--random-pairs`.
 
 `make flow` runs flow/run.sh, which takes the RTL through the kit's stock OpenROAD flow (sky130hd)
 in build/flow and then times the routed block with OpenSTA, one corner at a time. It prints
@@ -199,7 +205,6 @@ Built: every block as transistors, the drawn and extracted core (DRC and LVS cle
 with its self-checking bench, reset test and OpenROAD flow, the real-number model with its
 agreement bench, spectra and mismatch histograms, the sign-off benches, the measurement scripts
 with tests, the return-to-zero mode in the circuit (NOR drivers, the z gate, the rz pin, its
-benches and rows), the five planted faults (two in circuits, one in the layout, one in the logic,
-one in the RZ timing), CI, the design guide (doc/design.md) and the datasheet (doc/datasheet.md).
-On `signoff/pending`: the return-to-zero mode in the model (`rz-model`) and in the datasheet
-(`rz-datasheet`).
+benches and rows), in the model, the logic bench and the datasheet, the five planted faults (two
+in circuits, one in the layout, one in the logic, one in the RZ timing), CI, the design guide
+(doc/design.md) and the datasheet (doc/datasheet.md). `signoff/pending` holds nothing.

@@ -32,6 +32,7 @@ Every figure below is labelled by what was simulated.
 | vss | ground | both | 0 V, the return of the matching resistors and of both supplies |
 | clkp, clkn | input | dvdd | 1 GHz differential clock, rail to rail (0 to dvdd). A clock edge E is clkp rising through clkn. See the clock input below. |
 | rst_n | input | dvdd | asynchronous reset, active low, rail to rail |
+| rz | input | dvdd | return-to-zero mode, static, rail to rail: 0 is NRZ, 1 is RZ. See the return-to-zero mode below. |
 | da[5:0] | input | dvdd | first word of each pair, offset binary (code 0 to 63), rail to rail |
 | db[5:0] | input | dvdd | second word of each pair, offset binary, rail to rail |
 | clk_div | output | dvdd | 500 MHz clock for your word register, rail to rail, low in reset. The benches load it with 20 fF. |
@@ -101,8 +102,8 @@ doc/crossings.md, and lane_errors was 0 and reset_lanes_zero 1 at every corner.
 From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` in the clean-clone CI of
 commit f9ed0de, which has the NOR drivers of the return-to-zero mode; the logic and flow rows
 are from the same run and equal those of commit d2a9866. The limits are the specification's,
-except the error spur's, which is the project's own row. The return-to-zero mode's own figures
-are not in this datasheet yet.
+except the error spur's, which is the project's own row. The return-to-zero mode's figures are in
+its own section below.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -173,6 +174,75 @@ The size is the bounding box of build/layout/dac_core.gds as `make extract` draw
 capacitances are from the datasheet run `signoff sim benches/char.toml cx --corner tt`. The retiming
 block, the bias block and the logic are not drawn yet and have no area.
 
+## Return-to-zero mode
+
+With rz high, each word drives the output for the first half of its period after its retiming
+edge, and the output returns to differential zero for the second half. In the zero state both
+switches of every cell are on, so each side takes half of each cell's current, v(outp) - v(outn)
+is zero for every code, and the common mode and the avdd current stay as in NRZ. Every cell leaves
+and re-enters zero in every period, whatever the codes, so the transition error does not depend
+on the previous word. The low-frequency signal is halved and the envelope becomes sinc(f T/2),
+with its first null at 2 fs, so the images above fs/2 are stronger than in NRZ. An ultra-wideband
+transmitter can use those images. The data path is the same in both modes, because z enters
+each lane's driver as the second input of its NOR. With rz low the z gate's replica and margin
+stage still toggle, which costs dvdd power in NRZ (Power by supply, above).
+
+**Changing rz.** rz is taken into the clock domain by two flip-flops on the clock's rising edges,
+then enables the z gate only while z is low, so a change never cuts a zero phase short. If rz
+rises half a period before clock edge j, word j + 1 is the first word with a zero phase (it
+starts as an NRZ word and returns to zero in its second half), and every word from j + 2 on is
+RZ. If rz falls half a period before edge j, word j is the last RZ word and word j + 1 is NRZ. A
+reset clears the two flip-flops, so the first words after rst_n rises are NRZ until rz has passed
+them again. rz can change at any time, and no word is lost or played twice.
+
+**Full scale in RZ.** A word's output is its area over the period, not a level. LSB_rz is the area
+of one code step, from the step bench's RZ holds of 63 and 0 in the same run, and RZ full scale
+is 63 LSB_rz. Against the NRZ step's area (LSB_run over one period), the RZ gain is the data
+phase's share of the period. It is set by the clock's high time and the drivers' enter and leave
+times, and it sets the gain, not the linearity.
+
+| figure | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|
+| LSB_rz, area of one code step | 3239 fV s | 3339 fV s | 3221 fV s | extracted |
+| LSB_run x 1 ns, NRZ | 6349 fV s | 6498 fV s | 6214 fV s | extracted |
+| RZ gain, LSB_rz / (LSB_run x 1 ns) | 0.510 | 0.514 | 0.518 | extracted |
+| RZ full scale, 63 LSB_rz | 204.1 pV s | 210.3 pV s | 202.9 pV s | extracted |
+| t1's data-phase width (lane bench) | 530.4 ps | 537.9 ps | 535.4 ps | extracted |
+| z margin over the latest flip-flop | 175.1 ps | 213.6 ps | 150.1 ps | extracted |
+| worst lane's width against t1's, times units/16 | 1.04 ps | 1.05 ps | 1.03 ps | extracted |
+
+The step bench gives the areas (rz_lsb_area_fvs, lsb_run_mv) and the lane bench the widths, the
+margin and the skew (rz_width_t1_ps, z_margin_ps, rz_width_skew_ps), in the clean-clone CI of
+commit f9ed0de. The lane bench's widths are taken between the 50 % points of each cell's current
+transfer, so they are longer than the share of the period that the areas give.
+
+### RZ results
+
+| figure | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| RZ words read wrong, step pattern (rz_function) | 0 | 0 | 0 | 0 | extracted |
+| SFDR in RZ, 31/128 fs at 1 GS/s (rz_sfdr) | >= 36 dB | 46.31 dB | 46.48 dB | 46.25 dB | extracted |
+| error spur against the ideal RZ record (rz_error_spur) | <= -50 dBc | -60.2 dBc | -60.1 dBc | -60.5 dBc | extracted |
+| z margin (rz_z_margin) | >= 20 ps | 175.1 ps | 213.6 ps | 150.1 ps | extracted |
+| width skew (rz_width_skew) | <= 2 ps | 1.04 ps | 1.05 ps | 1.03 ps | extracted |
+| power in RZ (rz_power) | <= 30 mW | 14.53 mW | | | extracted |
+| error spur of the model against the transistors in RZ (rz_model_gap) | <= 3 dB | 1.65 dB (model -61.9, transistors -60.2 dBc) | | | model, extracted |
+
+All rows are the project's own. The ideal RZ record reads 46.29 dB, so the RZ SFDR is at the
+quantisation limit as in NRZ, and the error spur shows the circuit's own errors.
+
+### Power in both modes
+
+| supply | NRZ tt | RZ tt | NRZ ss_cold | RZ ss_cold | NRZ ff_hot | RZ ff_hot |
+|---|---|---|---|---|---|---|
+| avdd | 8.35 mW | 8.35 mW | 7.90 mW | 7.91 mW | 8.79 mW | 8.79 mW |
+| dvdd | 3.99 mW | 6.19 mW | 3.50 mW | 5.34 mW | 4.65 mW | 7.29 mW |
+| total | 12.34 mW | 14.53 mW | 11.40 mW | 13.25 mW | 13.44 mW | 16.08 mW |
+
+From the tone and the RZ tone of the same CI run (power_avdd_mw, power_dvdd_mw, power_mw,
+averaged over the record's 128 words). avdd does not move with the mode, because the zero state
+keeps each cell's current. dvdd rises in RZ because every lane's driver switches twice a period.
+
 ## Curves
 
 ### Full-scale step
@@ -214,6 +284,20 @@ about R_x C_x (0.86 ps).
 
 The 31/128 fs tone at 1 GS/s at tt on the extracted core (the tt record of
 `signoff run signoff/dac.toml`, commit 1c5e44a). `make tone` redraws it from a fresh run.
+
+### NRZ and RZ spectra to 2 fs
+
+![NRZ and RZ spectra from 0 to 2 fs at tt, extracted core](spectra_nrz_rz_tt.png)
+
+The tone's NRZ and RZ records at tt on the extracted core (the tt records of the clean-clone CI
+of commit f9ed0de, whose circuits and tone benches are unchanged since), each resampled at 32
+points a period, with their envelopes sinc(f T) and sinc(f T/2)/2 drawn through the NRZ tone's
+level by scripts/rz_spectra_png.py. The NRZ envelope has its null at fs, the RZ envelope at 2 fs.
+The RZ tone reads -5.20 dB against the NRZ tone (-5.38 dB for the ideal records). The first
+image, at fs - f0, reads -9.95 dBc in NRZ and -7.30 dBc in RZ, and the image at fs + f0 -14.50
+and -12.13 dBc, so RZ gives up 5.2 dB at f0 and gains 2.4 to 2.7 dB in the first images. Above
+fs both fall a little under their envelopes, by the output network's poles. `make rz-spectra-png`
+redraws the plot from a fresh run of both tones.
 
 ### The model
 

@@ -1,10 +1,11 @@
 # The real-number model
 
 `model/dac_model.sv` is a real-number SystemVerilog model of drumroll-dac for Icarus Verilog
-(`iverilog -g2012`). It carries the retiming of dac_retime (reset synchroniser, divider and the
-two-word serializer) and the analog path: the seven cells' currents into each side, each
-lane's delay from its retiming edge to its gate crossing, each cell's switching glitch, and the
-two-pole output network of R_x, C_x, C_o and the load. Its parameters are measured on the
+(`iverilog -g2012`). It carries the retiming of dac_retime (reset synchroniser, divider, the
+two-word serializer and the return-to-zero gate) and the analog path: the seven cells' currents
+into each side, each lane's delay from its retiming edge to its gate crossing, each cell's
+switching glitch, each lane's entry into and exit from the zero state, and the two-pole output
+network of R_x, C_x, C_o and the load. Its parameters are measured on the
 transistors with the extracted core at the corner in question by `scripts/model_bench.py`. With
 no parameter file it runs on nominal design values, so that a logic testbench can use it alone.
 
@@ -14,6 +15,7 @@ no parameter file it runs on nominal design values, so that a logic testbench ca
 |---|---|---|
 | `clk` | in | pin clock, 1 GHz; each rising edge is a pin edge E |
 | `rst_n` | in | asynchronous reset, active low |
+| `rz` | in | return-to-zero mode, static, taken in on `clk` |
 | `a[6:0]` | in | lane word played first, from `rtl/dac_logic.sv` |
 | `b[6:0]` | in | lane word played second |
 | `clk_div` | out | 500 MHz, clocks `rtl/dac_logic.sv` |
@@ -29,6 +31,12 @@ every pin edge once the synchroniser has set, and `clk_div` follows it after `cl
 it rises that long after each even edge E0. The logic launches a pair on that rise. Lane B is
 held by a latch that is open while `clk_div` is low. The retiming flip-flops take A at E2 and
 the latched B at E3. In reset every lane is 0 (code 0, all current on n) and `clk_div` is low.
+
+`rz` passes two flip-flops on `clk`, cleared by `rst_n`. At every fall of `clk` at which the
+second holds 1, every lane enters the zero state, and it leaves it into its next word after the
+next rise. A change of `rz` half a period before edge j makes word j + 1 the first word with a
+zero phase (it starts as an NRZ word), and a fall half a period before edge j makes word j the
+last one, as in the circuit. A zero phase is never cut short.
 
 ## Equations
 
@@ -51,7 +59,26 @@ two-pole network
     (C_o + 0.5 pF) dv_o/dt = i_o + (v_x - v_o)/R_x - v_o (1/R_m + 1/100 ohm)
 
 integrated by backward Euler. C_x and C_o move between their values with every switch on that
-node off and on, in proportion to the units steered there. `vout` is v_op - v_on.
+node off and on, in proportion to the units with a switch on there. `vout` is v_op - v_on.
+
+In the zero state both switches of a cell are on, and its current splits between the sides:
+
+    i_p = i_p,k (z_share_p,k + dz_share_p,k (v_p - v_n))      (likewise n)
+
+A lane leaves zero into bit 1 at
+
+    t_leave_p,k + dt_leave_p,k v_settled
+
+after the rise of `clk`, where v_settled is the cell's drain difference with every lane settled
+at its new word, because the output reaches the new word during the slow leave transfer. It
+enters zero from bit 1 at
+
+    t_enter_p,k + dt_enter_p,k (v_p - v_n) +- t_ab,k / 2
+
+after the fall of `clk`, with the drain difference of the settled word and the sign of t_ab
+negative on a word A and positive on a word B (likewise `_n` from bit 0). Every RZ transfer is
+an ideal step at the time that carries the transistors' charge, with no glitch of its own. A
+lane's RZ gain is therefore its data-phase width, T/2 + t_enter - t_leave.
 
 ## Parameters
 
@@ -71,6 +98,12 @@ kept in one place, the task `nominal` of the model.
 | `r_x` | interstage resistor | switching bench at time 0 | 10 ohm |
 | `r_mp`, `r_mn` | matching resistors | dc bench | 100 ohm |
 | `c_x_on`, `c_x_off`, `c_o_on`, `c_o_off` | X and output capacitance of the core with every switch on that node on or off (the bench's 0.5 pF apart) | cx bench | 86, 46, 89, 52 fF |
+| `t_leave_pk`, `t_leave_nk` | rise of `clk` to the step out of zero into bit 1 and bit 0 | switching bench, rz high | 190 ps |
+| `t_enter_pk`, `t_enter_nk` | fall of `clk` to the step into zero from bit 1 and bit 0 | switching bench, rz high | 190 ps |
+| `dt_leave_pk`, ... `dt_enter_nk` | those delays per volt of v_p - v_n | switching bench at two differences | 0 |
+| `z_share_pk`, `z_share_nk` | zero state's current into p and n, as shares of `i_pk` and `i_nk` | switching bench, rz high | 0.5 |
+| `dz_share_pk`, `dz_share_nk` | those shares per volt of v_p - v_n | switching bench at two differences | 0 |
+| `t_abk` | data phase of a word B less that of a word A | switching bench, rz high | 0 |
 
 The glitch charge is measured against an ideal step at the gate crossing, so it also holds the
 time the current takes to follow the gates (about 20 ps for a 16-unit cell at tt).
@@ -107,6 +140,34 @@ ps. It prints each trim (`lane_trim_rise0_ps` ...) and `lane_trim_left`, the sha
 difference's RMS that the fit leaves. The trims then hold the effects of several lanes switching
 together, averaged over the record, as well as the load.
 
+### RZ transfers
+
+The switching bench ends its words with rz raised: after the enter_rz word, 16 RZ words hold
+every lane at 1 and at 0 on a word A and on a word B, each after a 1 and after a 0. Every lane
+enters and leaves zero every period, so the side currents cannot tell the lanes apart. The bench
+reads each lane's two switch currents instead (the extracted core's merged switches, `Xsw_g0p`
+... `Xsw_g6n`). For each RZ word the difference d = i_p - i_n of a lane gives three levels: zero
+early in the slot (0.12 to 0.2 periods after the rise of `clk`, after the edge's own kick and
+before the leave transfer begins), the data level late in the data phase (0.6 to 0.75 periods),
+and zero again early in the next slot. The leave delay is the time of the ideal step from zero to
+the data level that carries d's charge from 0.12 to 0.75 periods, and the enter delay that of
+the step back to zero from 0.75 periods to 0.12 periods into the next slot, from the fall of
+`clk`. The two windows meet, so the steps carry the whole period's charge of each lane.
+
+At tt the steps fall about 335 to 350 ps after the rise and 353 to 357 ps after the fall: the
+z gate ends each zero phase after its margin over the flip-flops, and the switch that turns off
+does so late in its gate's rise. The data phases are 513 to 520 ps. A step's charge moves with
+the drains' difference: the width of a lane at 1 shrinks by about 10.5 ps per volt of
+v_p - v_n, and grows as much at 0, which compresses the output at full scale. The zero state's
+split moves by 0.14 per volt.
+
+The bench reads a word B's data phase 0.2 ps longer than a word A's at 1 and 1.0 ps shorter at
+0. The mean of the two (-0.4 ps at tt) alternates each lane's gain with the word slot and is kept
+as `t_abk`. The part that changes sign with the bit would alternate the offset of every lane
+with the slot, and with it the model reads -56.7 dBc at fs/2 (bin 64) where the transistors' RZ
+tone reads -72.6 dBc, so it is left out (runs outside CI at tt, switching records of this
+bench).
+
 ## Running the model
 
 To use the model in a testbench, compile it with the logic and your own top level:
@@ -125,18 +186,20 @@ compares the model with the transistors:
 It runs the dc, cx and switching benches (`benches/dc.sp`, `benches/cx.sp`,
 `benches/switching.sp`) on the signoff header and netlist and writes `untrimmed_params.txt`;
 plays the lanefit record on the transistors and the model and writes `model_params.txt` with the
-lane trims; plays the tone record of `benches/tone.sp` on the model and on the transistors (the
-whole dac_top); and prints `sfdr_gap_db`, `error_spur_gap_db` and `dnl_lsb`, the figures of both tones and every
-parameter. The switching bench holds the four output nodes with sources that read the cells'
-currents, steps each lane alone up and down on words A and B, and runs at v(outp) - v(outn) =
--0.2 and 0.2 V.
+lane trims; plays the tone record of `benches/tone.sp` and the RZ tone of `benches/tone_rz.sp`
+(rz high from reset) on the model and on the transistors (the whole dac_top); and prints
+`sfdr_gap_db`, `error_spur_gap_db`, `rz_sfdr_gap_db`, `rz_error_spur_gap_db` and `dnl_lsb`, the
+figures of all four tones and every parameter. The switching bench holds the four output nodes
+with sources that read the cells' currents, steps each lane alone up and down on words A and B,
+then raises rz for its RZ words, and runs at v(outp) - v(outn) = -0.2 and 0.2 V.
 
 Two make targets run the model on longer records. They are outside CI.
 
-    make spectra          # parameters at tt, ss_cold, ff_hot; 1024-sample spectra; doc/model_spectra.png
+    make spectra          # parameters at tt, ss_cold, ff_hot; 1024-sample NRZ and RZ spectra; doc/model_spectra.png
     make inl-histogram    # INL and DNL over 2000 mismatch draws with the dc bench's 16 samples; doc/model_inl_histogram.png
 
-The spectra use a 1024-word record of 251 cycles, played as the tone bench plays its record.
+The spectra use a 1024-word record of 251 cycles, played as the tone bench plays its record, in
+NRZ and with rz high from reset, the six records side by side.
 The histogram draws each cell's current with a sigma of `UNIT_SIGMA_PCT`/sqrt(units) (1.06 %
 a unit, from `make mismatch`) on the model's static transfer, which `tests/test_model.py`
 checks against the model's own output, and reads the 16 transistor samples of the dc bench at
