@@ -249,8 +249,8 @@ named, and the crossings from ``doc/crossings.md``.
        RZ crossings in doc/crossings.md. tests/test_model.py and tests/test_error_spur.py: t0's
        data phase 5 ps short reads -56.2 dBc on the model (equal widths -74.1 dBc) and
        -57.3 dBc through ``sfdr.py --rz`` on a single-pole record, 10 ps short 5.4 dB more.
-       Model bench at tt (``signoff sim signoff/dac.toml model --corner tt``, and the row
-       rz_model_gap in CI): rz_error_spur_gap_db 1.65 dB, model -61.86 dBc (bin 62), transistors
+       Model bench at tt (the row rz_model_gap in the CI of 3bae432, and the same figures from
+       ``signoff sim signoff/dac.toml model --corner tt``): rz_error_spur_gap_db 1.65 dB, model -61.86 dBc (bin 62), transistors
        -60.22 dBc (bin 33, bin 62 -61.5 dBc).
    * - P4
      - NOR drivers void the NRZ lane sizing: the series pull-up and the z nfet's drain move

@@ -31,9 +31,10 @@ core's extracted netlist.
 
 ## Results
 
-From CI (`bash .ci/run`) on commit f9ed0de, a clean clone on eight cores: signoff/core.toml
-and signoff/dac.toml SIGNOFF PASS, every row met and every fault caught, with `rz-model` and
-`rz-datasheet` on `signoff/pending` as parts not built yet. *Extracted* means the drawn core's extracted netlist (Magic,
+From CI (`bash .ci/run`) on commit 3bae432, a clean clone on eight cores: signoff/core.toml
+and signoff/dac.toml SIGNOFF PASS, every row met and every fault caught, with nothing on
+`signoff/pending`. The transistor figures equal those of the CI of f9ed0de, whose circuits and
+benches this commit keeps but for the model bench's switching words. *Extracted* means the drawn core's extracted netlist (Magic,
 capacitance only, with the poly contact heads; scripts/core_netlist.py) with every other block
 as transistors; *schematic* means every block as transistors with no layout. Worst over the
 row's corners (tt; ss_cold: ss, 1.71 V, -40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res
@@ -64,7 +65,7 @@ samples.
 | error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 1.43 dB | tt (model -60.7, transistors -62.2 dBc) | model; extracted |
 | model_dnl (own row): DNL of the model's cell currents | <= 0.3 LSB | 0.001 LSB | tt | model |
 | rz_model_gap (own row): RZ error spur of the model against the transistors | <= 3 dB | 1.65 dB | tt (model -61.9, transistors -60.2 dBc) | model; extracted |
-| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | 10,000 random pairs and every code in both slots | RTL and model |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | every code in both slots in NRZ and RZ, 10,000 and 1,000 random pairs, 15 rz changes | RTL and model |
 | logic_routed: routing and antenna violations | 0 | 0 | | routed (flow) |
 | logic_setup | >= 0 ns | +0.039 ns | slow, ss_n40C_1v60, da to t0 (fast +0.671 ns) | routed (flow) |
 | logic_hold | >= 0 ns | +0.029 ns | fast, ff_n40C_1v95, da and db (slow +0.086 ns) | routed (flow) |
@@ -75,7 +76,12 @@ spur (doc/failures.md), which moved the transistors' error spur from -59.1 to -6
 the model's only from -57.6 to -58.0 dBc (gap 4.12 dB, commit 438d915): the switching bench,
 with its outputs held and one lane switching, made the lanes' falls too early. The bench now
 trims each lane's rise and fall delay on a 128-word pseudo-random transistor record with the
-tone's load, never on the tone, and the model reads -60.7 dBc.
+tone's load, never on the tone, and the model reads -60.7 dBc. In RZ the model carries each
+lane's enter and leave delays, their slopes with the drains' difference, the zero state's split
+and the A/B difference of its data phase, all from the switching bench with rz raised. Its
+largest RZ error spur is bin 62 (-61.9 dBc, the transistors' bin 62 -61.5 dBc); the transistors'
+largest is bin 33 (fs/2 - f0, -60.2 dBc), an A/B gain alternation that the model carries at
+about 60 % (doc/model.md).
 
 The RZ rows are the project's own, for the return-to-zero mode (doc/design.md). dvdd rises in
 RZ because every lane switches twice a period, and it rises in NRZ too (2.91 to 3.99 mW at tt
@@ -97,7 +103,12 @@ record of commit 1c5e44a's sign-off run). The corners' crossings, the NOR driver
 after, and the RZ mode at the crossings are in doc/crossings.md, every review finding with its
 run in doc/design_review.rst.
 
-CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it) took 4136 s on eight
+CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it) took 4620 s on eight
+cores for commit 3bae432 (the tests 378 s, signoff/core.toml's rows 150 s, signoff/dac.toml's rows
+1317 s with the model bench's RZ runs taking it to 460 s, and its five faults 2745 s, no row 'not
+measured'), while `make spectra` ran beside its first 20 minutes. The bench minutes of the model
+bench (40) and of the logic bench (12) allow for the RZ runs' share on two cores; no two-core run
+of this commit was made. Before the RZ model, CI took 4136 s on eight
 cores (commit f9ed0de: the tests 161 s, signoff/core.toml's rows 142 s, signoff/dac.toml's rows 1357
 s and its five faults 2446 s, no row 'not measured'). Two runs of commit f96a9ff (the same circuits,
 benches and model bench) were made side by side: one pinned to two cores with taskset, with every

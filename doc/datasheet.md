@@ -100,8 +100,9 @@ doc/crossings.md, and lane_errors was 0 and reset_lanes_zero 1 at every corner.
 ## Results
 
 From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` in the clean-clone CI of
-commit f9ed0de, which has the NOR drivers of the return-to-zero mode; the logic and flow rows
-are from the same run and equal those of commit d2a9866. The limits are the specification's,
+commit 3bae432, which has the NOR drivers and the model of the return-to-zero mode. Its
+transistor figures equal those of the CI of f9ed0de, and its logic and flow rows those of commit
+d2a9866. The limits are the specification's,
 except the error spur's, which is the project's own row. The return-to-zero mode's figures are in
 its own section below.
 
@@ -123,8 +124,8 @@ its own section below.
 | logic routed: violations, setup and hold slack | 0, >= 0 ns | 0, 0.039 ns, 0.029 ns | | | OpenROAD flow |
 
 The model's lane delays are trimmed on a pseudo-random transistor record with the tone's load
-(doc/model.md), and its error spur reads 1.4 dB above the transistors' at tt (CI of f9ed0de), on the
-pessimistic side.
+(doc/model.md), and its error spur reads 1.4 dB above the transistors' at tt (CI of 3bae432), on
+the pessimistic side.
 
 The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, with the
 inverter drivers that came before the NOR drivers) read:
@@ -180,7 +181,7 @@ With rz high, each word drives the output for the first half of its period after
 edge, and the output returns to differential zero for the second half. In the zero state both
 switches of every cell are on, so each side takes half of each cell's current, v(outp) - v(outn)
 is zero for every code, and the common mode and the avdd current stay as in NRZ. Every cell leaves
-and re-enters zero in every period, whatever the codes, so the transition error does not depend
+and re-enters zero in every period, whatever the codes, so the transition error depends little
 on the previous word. The low-frequency signal is halved and the envelope becomes sinc(f T/2),
 with its first null at 2 fs, so the images above fs/2 are stronger than in NRZ. An ultra-wideband
 transmitter can use those images. The data path is the same in both modes, because z enters
@@ -213,7 +214,7 @@ times, and it sets the gain, not the linearity.
 
 The step bench gives the areas (rz_lsb_area_fvs, lsb_run_mv) and the lane bench the widths, the
 margin and the skew (rz_width_t1_ps, z_margin_ps, rz_width_skew_ps), in the clean-clone CI of
-commit f9ed0de. The lane bench's widths are taken between the 50 % points of each cell's current
+commit 3bae432. The lane bench's widths are taken between the 50 % points of each cell's current
 transfer, so they are longer than the share of the period that the areas give.
 
 ### RZ results
@@ -290,7 +291,7 @@ The 31/128 fs tone at 1 GS/s at tt on the extracted core (the tt record of
 ![NRZ and RZ spectra from 0 to 2 fs at tt, extracted core](spectra_nrz_rz_tt.png)
 
 The tone's NRZ and RZ records at tt on the extracted core (the tt records of the clean-clone CI
-of commit f9ed0de, whose circuits and tone benches are unchanged since), each resampled at 32
+of commit 3bae432), each resampled at 32
 points a period, with their envelopes sinc(f T) and sinc(f T/2)/2 drawn through the NRZ tone's
 level by scripts/rz_spectra_png.py. The NRZ envelope has its null at fs, the RZ envelope at 2 fs.
 The RZ tone reads -5.20 dB against the NRZ tone (-5.38 dB for the ideal records). The first
@@ -301,12 +302,14 @@ redraws the plot from a fresh run of both tones.
 
 ### The model
 
-![1024-sample spectra of the model at tt, ss_cold and ff_hot](model_spectra.png)
+![1024-sample NRZ and RZ spectra of the model at tt, ss_cold and ff_hot](model_spectra.png)
 
-The model's 1024-sample spectra (a record of 251 cycles) with its parameters measured on the
-extracted core at each corner (`make spectra`, commit 1eb4db0): SFDR 51.68, 51.67 and 51.67 dB and
-error spur -58.0, -57.1 and -55.5 dBc at tt, ss_cold and ff_hot. The ideal held record reads
-51.71 dB, so the SFDR is again at the quantisation limit.
+The model's 1024-sample spectra (a record of 251 cycles) in NRZ (left) and RZ (right), with its
+parameters measured on the extracted core at each corner (`make spectra`, commit 3bae432). In NRZ
+the SFDR reads 51.69 dB at every corner and the error spur -61.1, -58.7 and -59.1 dBc at tt,
+ss_cold and ff_hot. In RZ the SFDR reads 51.96, 51.96 and 51.88 dB and the error spur -62.1,
+-64.1 and -65.1 dBc. The ideal records read 51.71 dB (NRZ) and 51.92 dB (RZ), so the SFDR is at
+the quantisation limit in both modes.
 
 ![INL and DNL of the model over mismatch, with the transistor samples](model_inl_histogram.png)
 

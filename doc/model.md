@@ -220,22 +220,34 @@ where it says so, from the transistors with the extracted core.
 | `error_spur_gap_db` with the lane trims | 1.43 dB: model -60.73 dBc, transistors -62.15 dBc; `sfdr_gap_db` 0.03 dB | the model bench in CI | f9ed0de |
 | lane trims at tt, t0 t1 t2 b3 b2 b1 b0 | rise 4.28 4.19 4.11 3.93 2.96 3.89 1.05 ps; fall 4.92 4.91 4.76 4.89 6.37 6.87 8.47 ps; the fit leaves 6.3 % of the difference | same run | f9ed0de |
 | run time of the model bench with the lanefit record | 310 s alone on eight cores (switching 218 s, lanefit and tone 260 s, each model record 46 s); 615 s in `.ci/run` pinned to two cores | `signoff sim signoff/dac.toml model --corner tt`; `.ci/run` | f96a9ff |
+| `rz_error_spur_gap_db` (limit 3 dB) | 1.65 dB: model -61.86 dBc at bin 62, transistors -60.22 dBc at bin 33 (their bin 62 -61.5 dBc); `rz_sfdr_gap_db` 0.06 dB (model 46.25, transistors 46.31 dB) | the model bench in CI | 3bae432 |
+| NRZ figures with the RZ runs beside them | `error_spur_gap_db` 1.43 dB, `sfdr_gap_db` 0.03 dB, `dnl_lsb` 0.001 LSB, the lane trims as above | same run | 3bae432 |
+| first RZ model (failure) | `rz_error_spur_gap_db` 9.16 dB: model -69.38 dBc, transistors -60.22 dBc | `signoff sim signoff/dac.toml model --corner tt`, before the fix (doc/failures.md) | the tree before 3bae432 |
+| run time of the model bench with the RZ runs | 460 s in `.ci/run` on eight cores; 558 s alone on eight cores beside the test suite | the model bench in CI; `signoff sim signoff/dac.toml model --corner tt` | 3bae432 |
 | first model bench, one held level (failure) | error spur gap 1.10 dB, but the model's largest error spur at bin 62 (-60.2 dBc) with bin 35 at -64.6 dBc | `signoff sim signoff/dac.toml model --corner tt` | dba8864 |
 | 1024-sample tone, tt | SFDR 51.68 dB, error spur -58.0 dBc | `make spectra` | 1eb4db0 |
 | 1024-sample tone, ss_cold | SFDR 51.67 dB, error spur -57.1 dBc | `make spectra` | 1eb4db0 |
 | 1024-sample tone, ff_hot | SFDR 51.67 dB, error spur -55.5 dBc | `make spectra` | 1eb4db0 |
+| 1024-sample tone, tt, NRZ and RZ | NRZ SFDR 51.69 dB, error spur -61.1 dBc; RZ SFDR 51.96 dB, error spur -62.1 dBc | `make spectra` | 3bae432 |
+| 1024-sample tone, ss_cold, NRZ and RZ | NRZ SFDR 51.69 dB, error spur -58.7 dBc; RZ SFDR 51.96 dB, error spur -64.1 dBc | `make spectra` | 3bae432 |
+| 1024-sample tone, ff_hot, NRZ and RZ | NRZ SFDR 51.69 dB, error spur -59.1 dBc; RZ SFDR 51.88 dB, error spur -65.1 dBc | `make spectra` | 3bae432 |
+| run time of `make spectra` | parameters 812 s for tt and ss_cold side by side and 575 s for ff_hot (`-j 2`), then the six 1024-sample records side by side in about 9 minutes, on eight cores beside the test suite and a CI run | `make spectra` | 3bae432 |
 | worst INL over 2000 draws, tt | median 0.067, 99 % 0.134, largest 0.189 LSB; none over 0.5 | `make inl-histogram` | 1eb4db0 |
 | worst DNL over 2000 draws, tt | median 0.074, 99 % 0.171, largest 0.226 LSB; none over 0.3 | `make inl-histogram` | 1eb4db0 |
 | dc bench, 16 transistor samples, tt, 27 C | INL median 0.074, largest 0.113 LSB; DNL median 0.092, largest 0.150 LSB | `make inl-histogram` | 1eb4db0 |
 
-The ideal held 1024-sample record reads 51.71 dB, so the model's SFDR is at the quantisation
-limit at every corner, and the error spur again shows the switching errors. The first
+The ideal held 1024-sample record reads 51.71 dB and the ideal RZ record 51.92 dB, so the model's
+SFDR is at the quantisation limit at every corner in both modes, and the error spur again shows
+the switching errors. Since 1eb4db0 (the NOR drivers and the lane trims came in between) the NRZ
+error spur reads 1.6 to 3.6 dB lower, and the RZ error spur lies 1.0 to 6.0 dB under the NRZ
+one. The first
 `make spectra` (commit 02966be) measured the parameters and then stopped, because the model
 runs were given paths relative to another folder. After the fix (1eb4db0) its second step was
-run alone on those parameters. The spectra are in doc/model_spectra.png and the histograms, with
-the transistor samples as lines, in doc/model_inl_histogram.png.
+run alone on those parameters. The spectra of 3bae432, NRZ on the left and RZ on the right, are
+in doc/model_spectra.png, and the histograms (1eb4db0), with the transistor samples as lines, in
+doc/model_inl_histogram.png.
 
-![1024-sample spectra of the model](model_spectra.png)
+![1024-sample NRZ and RZ spectra of the model](model_spectra.png)
 
 ![INL and DNL of the model over mismatch, with the transistor samples](model_inl_histogram.png)
 
@@ -277,5 +289,13 @@ transition's charge is measured with one lane switching; the effects of several 
 together, such as a later clock edge, enter only through the lane trims, as one average delay a
 lane and direction over the pseudo-random record. With every lane switching at once, the lane
 bench's crossings (`signoff sim benches/char.toml lane --corner tt`) differ from the switching
-bench's by -0.1 to 0.6 ps. The 1024-sample spectra and the histograms above were made before the
-lane trims (commit 1eb4db0) and have not been made again.
+bench's by -0.1 to 0.6 ps. The histograms above were made before the lane trims (commit 1eb4db0)
+and have not been made again.
+
+In RZ, each transfer is an ideal step with no glitch of its own, and the steps' slopes with the
+drains' difference come from the held outputs: the leave step takes the word's settled drain
+difference, though the output is still moving during that transfer. The model's largest RZ error
+spur at tt is bin 62 (-61.9 dBc, the transistors' bin 62 -61.5 dBc), but the transistors' largest
+is bin 33 (fs/2 - f0, -60.2 dBc), a gain that alternates between words A and B by 0.13 %; the
+model carries 0.08 % from the switching bench's A/B difference and reads bin 33 6.4 dB lower. Its
+bin 35 (-63.5 dBc) stands 8 dB above the transistors'.
