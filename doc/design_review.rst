@@ -2,9 +2,11 @@ Design review
 =============
 
 This table holds every finding of the design reviews: the plan's first review (R1-R14), its
-second review (S1-S3), the review of the first whole circuit (T1-T5), and the review of the drawn
-design and of the return-to-zero plan (U1-U2, P1-P5). For each you get the
-case that fails, how serious it is, what was done, and the test or run that shows it handled.
+second review (S1-S3), the review of the first whole circuit (T1-T5), the review of the drawn
+design and of the return-to-zero plan (U1-U2, P1-P5), the review of the return-to-zero circuit
+(V1-V7) and the review of the drawn-macro plan (M1-M5). For each you get the case that fails, how
+serious it is, what was done, and the test or run that shows it handled. Findings still open say
+so in the fix column.
 Severity is *high* where a binding row would fail or a run would be void, *medium* where a budget
 or margin is eaten but no row fails, and *low* where a figure is only reported wrongly or a
 condition is left unstated.
@@ -250,8 +252,8 @@ named, and the crossings from ``doc/crossings.md``.
        data phase 5 ps short reads -56.2 dBc on the model (equal widths -74.1 dBc) and
        -57.3 dBc through ``sfdr.py --rz`` on a single-pole record, 10 ps short 5.4 dB more.
        Model bench at tt (the row rz_model_gap in the CI of 3bae432, and the same figures from
-       ``signoff sim signoff/dac.toml model --corner tt``): rz_error_spur_gap_db 1.65 dB, model -61.86 dBc (bin 62), transistors
-       -60.22 dBc (bin 33, bin 62 -61.5 dBc).
+       ``signoff sim signoff/dac.toml model --corner tt``): rz_error_spur_gap_db 1.65 dB, model
+       -61.86 dBc (bin 62), transistors -60.22 dBc (bin 33, bin 62 -61.5 dBc).
    * - P4
      - NOR drivers void the NRZ lane sizing: the series pull-up and the z nfet's drain move
        every lane's edges and crossing.
@@ -273,3 +275,90 @@ named, and the crossings from ``doc/crossings.md``.
      - rz_function runs inside the step bench's own run, the RZ fault aims at the lane bench,
        and the model bench runs its simulations side by side.
      - CI times on eight and two cores in the README.
+   * - V1
+     - The first planted RZ fault inverted z's clock (the margin stage fed from ck), so
+       z_margin_ps read about -400 ps only through the bench's fallback branch, and the slip
+       first planned (z's gating clock from ckb) still read +82.8 ps at ff_hot and passed.
+     - high
+     - tests/faults/rz_nor_from_ck.patch drives z's NOR straight from ck, the replica and margin
+       stage bypassed, which closes the margin and keeps z's phase; the margin is read at z3.
+     - CI of 3bae432: rz_nor_from_ck caught on rz_z_margin, 1.4 ps at ss_cold (1.4 to 7.26 ps
+       over the corners); +7.26 ps at ff_hot in doc/failures.md.
+   * - V2
+     - tone_fast ran past its minutes in CI, so sfdr_1g25 printed "not measured (stretch)" under
+       SIGNOFF PASS.
+     - high
+     - Every bench's minutes set from two timed ``.ci/run`` runs of f96a9ff (two cores pinned, six
+       cores) at least twice the slowest run; the model (40) and logic (12) minutes raised for
+       the RZ runs.
+     - CI of 3bae432: no row 'not measured', sfdr_1g25 46.10 dB at tt.
+   * - V3
+     - With rz low the z gate's replica and margin stage toggle at 1 GHz: NRZ dvdd 3.99 mW
+       against 2.91 mW before the RZ mode (total 12.34 against 11.26 mW, tt).
+     - medium
+     - Open: the replica is not yet clocked only while RZ is enabled.
+     - Tone power at tt in the README and the datasheet (CI of 3bae432).
+   * - V4
+     - After an RZ spell the floating node between the z gate's two series pfets is pumped to
+       2.006 V at a 1.8 V supply (tt), over the device's rating.
+     - high
+     - Open: neither stopping zcb in NRZ nor swapping the pfets is made yet.
+     - Not run in the project yet (the review's own lane deck with rz raised and lowered).
+   * - V5
+     - At each enter-zero edge the falling gate's Miller charge drives the 0-side q node to about
+       -0.4 V (tt), held only by the TG-FF's keeper.
+     - medium
+     - Open: the lane bench does not print each lane's least q voltage yet.
+     - Not run in the project yet.
+   * - V6
+     - step.py's rz_enter_word_error_lsb reads the NRZ word before the enter word (16.6 LSB at
+       tt) although the enter word comes out as designed.
+     - low
+     - Open: the enter word's window is not yet taken from its own data-phase start. The figure
+       is printed only and judged by no row.
+     - Step bench in the CI of 3bae432: 16.55 / 16.91 / 16.18 LSB (tt / ss_cold / ff_hot).
+   * - V7
+     - RZ was not better than NRZ in the CI of 461026c, and an area-only fit put the RZ error in
+       the pulses' timing and shape; the binary lanes left zero 7 to 11 ps after the thermometer
+       lanes at tt.
+     - low
+     - Not a fault: every row is met. The NOR re-sizing since moved RZ's error spur to -60.2 /
+       -60.1 / -60.5 dBc, against NRZ -62.2 / -63.2 / -60.1 dBc; matching each lane's leave and
+       enter delays stays a goal.
+     - CI of 3bae432: both tones at every corner; lane bench's lane0_leave_ps ... lane6_enter_ps
+       at tt leave 318.0 to 323.1 ps and enter 348.7 to 353.8 ps.
+   * - M1
+     - Identical lane tiles cannot meet the core's gate ports with straight lines (pitches 2.7 to
+       33.9 um, gp-gn offsets 1.3 to 6.1 um).
+     - high
+     - Open: dac_retime is not drawn yet; the plan (architecture section 11) routes a channel
+       inside dac_retime or redraws the core's port row.
+     - Not run yet.
+   * - M2
+     - The retime's own configuration would time the lanes against the schematic core, whose
+       lines have no wiring (b0 about 38 ps early).
+     - high
+     - Open: dac_retime is not drawn yet; its configuration is to list dac_core's extracted
+       netlist.
+     - Not run yet.
+   * - M3
+     - No signed netlist would hold the assembly's wires, and a C-only extraction cannot see a
+       spine's delay.
+     - high
+     - Open: the macro is not assembled yet; every signal wire is to live in a leaf and the
+       spines' RC is to be computed from their drawn widths.
+     - Not run yet.
+   * - M4
+     - The macro's flat extraction and the drawn bias would lose the poly contact heads (flat
+       R_m 72.35 ohm, LSB_run -16 %).
+     - high
+     - Open: the bias and the macro are not drawn yet. The core's heads are carried by
+       scripts/core_netlist.py today.
+     - tests/test_core_netlist.py for the core's heads.
+   * - M5
+     - The RZ fault patches ip/ only, so once the retime is drawn it would no longer reach what
+       is simulated.
+     - high
+     - Open until dac_retime is drawn: today the lane bench simulates the retime's schematic,
+       which the patch reaches.
+     - CI of 3bae432: rz_nor_from_ck caught on rz_z_margin.

@@ -266,16 +266,17 @@ simulate the core's extracted netlist.
   before the next rise of the clock, where the enter transfer is still settling, because the RZ
   steps come 335 to 357 ps after the clock's edges and not the 190 ps the windows assumed; each
   lane's width then moved by 30 ps with its previous bit. And the delays' change with the drains'
-  difference was averaged out of the two held runs, though a lane's width at 1 shrinks 10.5 ps
+  difference was averaged out of the two held runs, though a lane's width at 1 shrinks 10 to 11 ps
   per volt. Fix: the zero level is read 0.12 to 0.2 periods after the rise and the data level at
   0.6 to 0.75 periods, the two transfers' windows meet, and the model carries each delay's slope
   per volt (doc/model.md, RZ transfers): gap 1.65 dB, model -61.86 dBc.
 - **The A/B difference put a spur at fs/2 into the RZ model.** The switching bench reads a word
-  B's data phase 0.2 ps longer than a word A's at 1 and 1.0 ps shorter at 0. With both carried,
-  the model read -56.7 dBc at bin 64 (fs/2), where the transistors' RZ tone reads -72.6 dBc (runs
-  outside CI at tt). Cause: the part that changes sign with the bit alternates every lane's
-  offset with the word slot, which the tone does not show. Fix: the model keeps the mean of the
-  two bits (`t_abk`, -0.4 ps at tt).
+  B's data phase 0.2 ps longer than a word A's at 1 and 0.8 to 1.0 ps shorter at 0 (model bench
+  in the CI of 3bae432, tt). With both carried, the model read -56.7 dBc at bin 64 (fs/2), where
+  the transistors' RZ tone reads -72.6 dBc (runs outside CI at tt, on switching records run with
+  ngspice outside signoff). Cause: the part that changes sign with the bit alternates every
+  lane's offset with the word slot, which the tone does not show. Fix: the model keeps the mean
+  of the two bits (`t_abk`, -0.31 to -0.37 ps at tt).
 - **The model bench's window integrals lost up to a time step at each end.** A test of the RZ
   measurement on a synthetic record read enter delays 1 ps off. Cause: the integral and the mean
   over a window took only the record's points inside it. Fix: both ends are interpolated onto

@@ -154,19 +154,21 @@ the data level that carries d's charge from 0.12 to 0.75 periods, and the enter 
 the step back to zero from 0.75 periods to 0.12 periods into the next slot, from the fall of
 `clk`. The two windows meet, so the steps carry the whole period's charge of each lane.
 
-At tt the steps fall about 335 to 350 ps after the rise and 353 to 357 ps after the fall: the
-z gate ends each zero phase after its margin over the flip-flops, and the switch that turns off
-does so late in its gate's rise. The data phases are 513 to 520 ps. A step's charge moves with
-the drains' difference: the width of a lane at 1 shrinks by about 10.5 ps per volt of
-v_p - v_n, and grows as much at 0, which compresses the output at full scale. The zero state's
-split moves by 0.14 per volt.
+In the model bench of the CI of 3bae432 (tt), the leave steps fall 336 to 350 ps after the rise
+and the enter steps 353 to 357 ps after the fall: the z gate ends each zero phase after its margin
+over the flip-flops, and the switch that turns off does so late in its gate's rise. The data
+phases are 504 to 520 ps at the two held differences. A step's charge moves with the drains'
+difference: the width of a lane at 1 shrinks by 10.4 to 11.1 ps per volt of v_p - v_n, and the
+width at 0 grows by 10.4 to 10.6 ps per volt, which compresses the output at full scale. The zero
+state's split moves by 0.126 to 0.128 per volt.
 
-The bench reads a word B's data phase 0.2 ps longer than a word A's at 1 and 1.0 ps shorter at
-0. The mean of the two (-0.4 ps at tt) alternates each lane's gain with the word slot and is kept
-as `t_abk`. The part that changes sign with the bit would alternate the offset of every lane
-with the slot, and with it the model reads -56.7 dBc at fs/2 (bin 64) where the transistors' RZ
-tone reads -72.6 dBc, so it is left out (runs outside CI at tt, switching records of this
-bench).
+The same records read a word B's data phase 0.2 ps longer than a word A's at 1 and 0.8 to 1.0 ps
+shorter at 0. The mean of the two (-0.31 to -0.37 ps) alternates each lane's gain with the word
+slot and is kept as `t_abk`. The part that changes sign with the bit would alternate the offset
+of every lane with the slot. With it the model read -56.7 dBc at fs/2 (bin 64), where the
+transistors' RZ tone reads -72.6 dBc, so it is left out. That comparison was made outside CI at
+tt, on switching records run with ngspice outside signoff, whose delays differ from the model
+bench's by up to 2 ps.
 
 ## Running the model
 
