@@ -47,7 +47,7 @@ mismatch: logic extract
 unit: logic extract
 	$(SIGNOFF) sim -j 2 benches/char.toml unit --corner tt,ss_cold,ff_hot
 lane: logic extract
-	$(SIGNOFF) sim -j 2 benches/char.toml lane --corner tt,ss_cold,ff_hot
+	$(SIGNOFF) sim -j 3 benches/char.toml lane lane_rz --corner tt,ss_cold,ff_hot
 cx: logic extract
 	$(SIGNOFF) sim -j 2 benches/char.toml cx --corner tt,ss_cold,ff_hot
 avdd-drop: logic extract
@@ -60,11 +60,11 @@ logic-tr:
 MAIN_CORNERS := tt,ss_cold,ff_hot
 PICKED_CORNERS = $(if $(filter command line environment,$(origin CORNER)),$(CORNER),$(MAIN_CORNERS))
 margins: logic extract
-	$(SIGNOFF) sim -j 3 benches/char.toml margins --schematic --corner $(PICKED_CORNERS)
+	$(SIGNOFF) sim -j 3 benches/char.toml margins --corner $(PICKED_CORNERS)
 startup: logic extract
 	$(SIGNOFF) sim -j 3 benches/char.toml startup --corner $(PICKED_CORNERS)
 
-# the crossings of doc/crossings.md, once, outside CI (about 15 minutes on 8 cores)
+# the crossings of doc/crossings.md, once, outside CI (about an hour on 8 cores)
 # The locked dc rows run every corner at -40 and 85 C, so dc takes each group's own temperature.
 HOT_CROSSINGS := ss_hot_low,ff_hot_low,ff_hot_rchigh,sf_hot,fs_hot,fs_hot_rchigh
 COLD_CROSSINGS := ff_cold_high,ss_cold_rclow,sf_cold,fs_cold
@@ -72,13 +72,14 @@ ROOM_CROSSINGS := sf_typ,fs_typ
 CROSSINGS := $(HOT_CROSSINGS),$(COLD_CROSSINGS),$(ROOM_CROSSINGS)
 crossings: logic extract
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml unit --corner $(CROSSINGS)
-	$(SIGNOFF) sim -j $(JOBS) benches/char.toml margins --schematic --corner $(CROSSINGS)
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml margins --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml startup --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml dc --corner $(HOT_CROSSINGS) --samples 8 --at temp=85
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml dc --corner $(COLD_CROSSINGS) --samples 8 --at temp=-40
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml dc --corner $(ROOM_CROSSINGS) --samples 8 --at temp=27
-	$(SIGNOFF) sim -j $(JOBS) benches/char.toml lane --corner $(CROSSINGS)
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml lane lane_rz --corner $(CROSSINGS)
 	$(SIGNOFF) sim -j $(JOBS) benches/char.toml step --corner ss_hot_low
+	$(SIGNOFF) sim -j $(JOBS) benches/char.toml tone tone_rz --corner $(CROSSINGS)
 
 # --- the real-number model (outside CI; results in doc/model.md) ---
 # Parameters from the block benches at each corner (benches/char.toml model_params), then the

@@ -1,4 +1,4 @@
-* lane: retiming lanes on their real cells
+* lane: retiming lanes on their real cells, NRZ
 
 * supplies and reference: dvdd for dac_retime alone, dvl for the launching flip-flops
 Vdd dvdd 0 {vdd}
@@ -14,9 +14,8 @@ Rcp cps clkp 50
 Rcn cns clkn 50
 Vrs rss 0 PWL(0 0 5.3n 0 5.4n {vdd})
 Rrs rss rst_n 1k
-* rz rises midway to edge 30: edge 31 is the enter-zero word, RZ from edge 32
-Vrz rzs 0 PWL(0 0 29.45n 0 29.55n {vdd})
-Rrz rzs rz 1k
+* rz held low: NRZ (benches/lane_rz.sp runs the lanes in RZ)
+Rrz rz 0 1k
 
 * the lanes
 xdut dvdd 0 clkp clkn rst_n rz clk_div a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6
@@ -56,15 +55,14 @@ Cwb4 b4 0 10f
 Cwb5 b5 0 10f
 Cwb6 b6 0 10f
 
-* lane words, changed at 7 + 2k ns between clk_div rises; from 29 ns every lane is 1 on word A
-* (edges 32, 34, 36) and 0 on word B (33, 35, 37)
-Vda0 da0 0 PWL(0 0 17n 0 17.05n {vdd} 23n {vdd} 23.05n 0 29n 0 29.05n {vdd})
-Vda1 da1 0 PWL(0 0 19n 0 19.05n {vdd} 25n {vdd} 25.05n 0 29n 0 29.05n {vdd})
-Vda2 da2 0 PWL(0 0 17n 0 17.05n {vdd} 19n {vdd} 19.05n 0 21n 0 21.05n {vdd} 25n {vdd} 25.05n 0 29n 0 29.05n {vdd})
-Vda3 da3 0 PWL(0 0 21n 0 21.05n {vdd} 23n {vdd} 23.05n 0 29n 0 29.05n {vdd})
-Vda4 da4 0 PWL(0 0 17n 0 17.05n {vdd} 25n {vdd} 25.05n 0 29n 0 29.05n {vdd})
-Vda5 da5 0 PWL(0 0 19n 0 19.05n {vdd} 23n {vdd} 23.05n 0 29n 0 29.05n {vdd})
-Vda6 da6 0 PWL(0 0 17n 0 17.05n {vdd} 19n {vdd} 19.05n 0 21n 0 21.05n {vdd} 23n {vdd} 23.05n 0 29n 0 29.05n {vdd})
+* lane words, changed at 7 + 2k ns between clk_div rises
+Vda0 da0 0 PWL(0 0 17n 0 17.05n {vdd} 23n {vdd} 23.05n 0)
+Vda1 da1 0 PWL(0 0 19n 0 19.05n {vdd} 25n {vdd} 25.05n 0)
+Vda2 da2 0 PWL(0 0 17n 0 17.05n {vdd} 19n {vdd} 19.05n 0 21n 0 21.05n {vdd} 25n {vdd} 25.05n 0)
+Vda3 da3 0 PWL(0 0 21n 0 21.05n {vdd} 23n {vdd} 23.05n 0)
+Vda4 da4 0 PWL(0 0 17n 0 17.05n {vdd} 25n {vdd} 25.05n 0)
+Vda5 da5 0 PWL(0 0 19n 0 19.05n {vdd} 23n {vdd} 23.05n 0)
+Vda6 da6 0 PWL(0 0 17n 0 17.05n {vdd} 19n {vdd} 19.05n 0 21n 0 21.05n {vdd} 23n {vdd} 23.05n 0)
 Vdb0 db0 0 PWL(0 0 7n 0 7.05n {vdd} 17n {vdd} 17.05n 0 23n 0 23.05n {vdd} 25n {vdd} 25.05n 0)
 Vdb1 db1 0 PWL(0 0 7n 0 7.05n {vdd} 19n {vdd} 19.05n 0)
 Vdb2 db2 0 PWL(0 0 7n 0 7.05n {vdd} 17n {vdd} 17.05n 0 19n 0 19.05n {vdd} 21n {vdd} 21.05n 0)
@@ -96,7 +94,7 @@ Clp outp 0 0.5p
 Rln outn 0 100
 Cln outn 0 0.5p
 
-.tran 1p 38.2n 0 2p
+.tran 1p 30.2n 0 2p
 * every node, and each lane's two switch currents (extracted core: Xsw_GATE, scripts/core_netlist.py)
 .save all
 + @m.xcore.xsw_g0p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xsw_g0n.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -402,155 +400,16 @@ while s lt 20
   let s = s + 1
 end
 
-
-* --- return-to-zero: z against the flip-flops, edges 33 to 37 (every lane's q moves)
-* z_margin_ps: the fall of z that ends the zero phase, at the spine's ends (z0, z6, its farthest
-* driver inputs), less the latest qp or qn crossing of any lane. Where z is already low at that
-* crossing, the zero phase ended before the new word was in and the margin is the negative time
-* since z fell. z_margin_near_ps is the same at the spine's nearest input (z3).
-let zm = vector(5)
-let zn = vector(5)
-let e = 0
-while e lt 5
-  let te = (33 + e)*1e-9 - 0.1e-9
-  let tq = 0
-  foreach lane xl0 xl1 xl2 xl3 xl4 xl5 xl6
-    meas tran q_p when v(xdut.{$lane}.qp)=vh cross=1 from=$&te
-    meas tran q_n when v(xdut.{$lane}.qn)=vh cross=1 from=$&te
-    if q_p gt tq
-      let tq = q_p
-    end
-    if q_n gt tq
-      let tq = q_n
-    end
-  end
-  let tb = tq - 1e-9
-  let mz = vector(3)
-  let i = 0
-  foreach tap z0 z6 z3
-    meas tran z_at find v(xdut.{$tap}) at=$&tq
-    if z_at gt vh
-      meas tran z_f when v(xdut.{$tap})=vh fall=1 from=$&tq
-    else
-      meas tran z_f when v(xdut.{$tap})=vh fall=LAST from=$&tb to=$&tq
-    end
-    let mz[i] = z_f - tq
-    let i = i + 1
-  end
-  let zm[e] = mz[0] lt mz[1] ? mz[0] : mz[1]
-  let zn[e] = mz[2]
-  let e = e + 1
-end
-let z_margin_ps = 1e12*minimum(zm)
-let z_margin_near_ps = 1e12*minimum(zn)
-meas tran t_e34 when dclk=0 rise=1 from=33.8n
-meas tran t_z34 when v(xdut.z3)=vh fall=1 from=33.9n
-meas tran t_zr34 when v(xdut.z3)=vh rise=1 from=t_z34
-let z_fall_ps = 1e12*(t_z34 - t_e34)
-let z_low_ps = 1e12*(t_zr34 - t_z34)
-
-* --- data-phase widths: each lane's share of its cell current on the p side, f = |i_p|/(|i_p| + |i_n|),
-* is 1 (word 1) or 0 (word 0) in the data phase and 1/2 in the zero phase; its transfers' 50 % points
-* are f = 0.75 and 0.25. Word 1 at edge 34, word 0 at edge 35.
-meas tran t_e35 when dclk=0 rise=1 from=34.8n
-meas tran t_h34 when dclk=0 fall=1 from=t_e34
-meas tran t_h35 when dclk=0 fall=1 from=t_e35
-let w1 = vector(7)
-let w0 = vector(7)
-let lv = vector(7)
-let en = vector(7)
-let units = vector(7)
-compose units values 16 16 16 8 4 2 1
+* --- each lane's least qp or qn, 10 to 29 ns (benches/lane_rz.sp prints it with rz high)
+let qnrz = vector(7)
 let k = 0
-foreach g g0 g1 g2 g3 g4 g5 g6
-  let ip = abs(@m.xcore.xsw_{$g}p.msky130_fd_pr__pfet_01v8_lvt[id])
-  let in = abs(@m.xcore.xsw_{$g}n.msky130_fd_pr__pfet_01v8_lvt[id])
-  let fp = ip/(ip + in)
-  meas tran l1 when fp=0.75 rise=1 from=t_e34
-  meas tran n1 when fp=0.75 fall=1 from=l1
-  meas tran l0 when fp=0.25 fall=1 from=t_e35
-  meas tran n0 when fp=0.25 rise=1 from=l0
-  let w1[k] = n1 - l1
-  let w0[k] = n0 - l0
-  let lv[k] = 0.5*(l1 - t_e34 + l0 - t_e35)
-  let en[k] = 0.5*(n1 - t_h34 + n0 - t_h35)
+foreach lane xl0 xl1 xl2 xl3 xl4 xl5 xl6
+  meas tran qp_lo min v(xdut.{$lane}.qp) from=10n to=29n
+  meas tran qn_lo min v(xdut.{$lane}.qn) from=10n to=29n
+  let qnrz[k] = qp_lo lt qn_lo ? qp_lo : qn_lo
   let k = k + 1
 end
-let dw = vector(14)
-let k = 0
-while k lt 7
-  let dw[k] = abs(w1[k] - w1[1])*units[k]/16
-  let dw[k + 7] = abs(w0[k] - w0[1])*units[k]/16
-  let k = k + 1
-end
-let rz_width_skew_ps = 1e12*maximum(dw)
-let rz_width_t1_ps = 0.5e12*(w1[1] + w0[1])
-let lane0_width1_ps = 1e12*w1[0]
-let lane1_width1_ps = 1e12*w1[1]
-let lane2_width1_ps = 1e12*w1[2]
-let lane3_width1_ps = 1e12*w1[3]
-let lane4_width1_ps = 1e12*w1[4]
-let lane5_width1_ps = 1e12*w1[5]
-let lane6_width1_ps = 1e12*w1[6]
-let lane0_width0_ps = 1e12*w0[0]
-let lane1_width0_ps = 1e12*w0[1]
-let lane2_width0_ps = 1e12*w0[2]
-let lane3_width0_ps = 1e12*w0[3]
-let lane4_width0_ps = 1e12*w0[4]
-let lane5_width0_ps = 1e12*w0[5]
-let lane6_width0_ps = 1e12*w0[6]
-let lane0_leave_ps = 1e12*lv[0]
-let lane1_leave_ps = 1e12*lv[1]
-let lane2_leave_ps = 1e12*lv[2]
-let lane3_leave_ps = 1e12*lv[3]
-let lane4_leave_ps = 1e12*lv[4]
-let lane5_leave_ps = 1e12*lv[5]
-let lane6_leave_ps = 1e12*lv[6]
-let lane0_enter_ps = 1e12*en[0]
-let lane1_enter_ps = 1e12*en[1]
-let lane2_enter_ps = 1e12*en[2]
-let lane3_enter_ps = 1e12*en[3]
-let lane4_enter_ps = 1e12*en[4]
-let lane5_enter_ps = 1e12*en[5]
-let lane6_enter_ps = 1e12*en[6]
-
-* --- RZ words at edges 32 to 37: each lane's bits 50 ps before z rises again, both gates low
-* 0.2 ns into the zero phase that follows
-* The small lanes' gates leave zero slowly (series pfets of their skewed drivers): at ss_cold b0's
-* off gate is only at 0.81 V in the middle of the data phase, though its switch is long off.
-let rz_lane_errors = 0
-let s = 0
-while s lt 6
-  let te = (32 + s)*1e-9
-  meas tran z_f when v(xdut.z3)=vh fall=1 from=$&te
-  meas tran z_r when v(xdut.z3)=vh rise=1 from=z_f
-  let ts = z_r - 50e-12
-  let tz = z_r + 0.2e-9
-  let bit = (s eq 0) | (s eq 2) | (s eq 4)
-  foreach g g0 g1 g2 g3 g4 g5 g6
-    meas tran d_p find v({$g}p) at=$&ts
-    meas tran d_n find v({$g}n) at=$&ts
-    meas tran z_p find v({$g}p) at=$&tz
-    meas tran z_n find v({$g}n) at=$&tz
-    if bit
-      if (d_p gt vh) | (d_n lt vh)
-        let rz_lane_errors = rz_lane_errors + 1
-      end
-    else
-      if (d_p lt vh) | (d_n gt vh)
-        let rz_lane_errors = rz_lane_errors + 1
-      end
-    end
-    if (z_p gt vlo) | (z_n gt vlo)
-      let rz_lane_errors = rz_lane_errors + 1
-    end
-  end
-  let s = s + 1
-end
-
-* --- dvdd power in RZ, edges 32 to 38
-meas tran i_ddz avg i(Vdd) from=32n to=38n
-let dvdd_power_rz_mw = -1e3*i_ddz*v_dd
+let q_min_nrz_v = minimum(qnrz)
 
 echo "--- lane bench figures"
 print lane0_delay_ps lane1_delay_ps lane2_delay_ps lane3_delay_ps lane4_delay_ps lane5_delay_ps lane6_delay_ps
@@ -559,12 +418,7 @@ print lane0_cross_v lane1_cross_v lane2_cross_v lane3_cross_v lane4_cross_v lane
 print cross_v_worst
 print rx_delay_ps tgff_cq_ps q_skew_ps drv_delay_ps
 print clk_div_d_ps mux_hold_ps mux_hold_ck_ps
-print dvdd_power_mw cnode_mv reset_lanes_zero lane_errors
-print z_margin_ps z_margin_near_ps z_fall_ps z_low_ps rz_width_skew_ps rz_width_t1_ps rz_lane_errors dvdd_power_rz_mw
-print lane0_width1_ps lane1_width1_ps lane2_width1_ps lane3_width1_ps lane4_width1_ps lane5_width1_ps lane6_width1_ps
-print lane0_width0_ps lane1_width0_ps lane2_width0_ps lane3_width0_ps lane4_width0_ps lane5_width0_ps lane6_width0_ps
-print lane0_leave_ps lane1_leave_ps lane2_leave_ps lane3_leave_ps lane4_leave_ps lane5_leave_ps lane6_leave_ps
-print lane0_enter_ps lane1_enter_ps lane2_enter_ps lane3_enter_ps lane4_enter_ps lane5_enter_ps lane6_enter_ps
+print dvdd_power_mw cnode_mv reset_lanes_zero lane_errors q_min_nrz_v
 rusage totaltime
 .endc
 .end

@@ -13,6 +13,9 @@ module logic_bench;
   localparam int TOGGLE_PAIRS = 64;
   localparam int TOGGLES = 15;
   localparam int SHOWN_FAILURES = 20;
+  // a failing run stops at MAX_FAILURES, far past the row's limit
+  localparam int MAX_FAILURES = 1000;
+  localparam int RESET_CHECKS = 4;
   localparam int NONE = -2;
 
   // Read RZ words at 10 ps model steps, taken from the RZ part on. The zero phase starts 0.69 ns
@@ -57,6 +60,7 @@ module logic_bench;
 
   int bench_failures = 0;
   int reset_unknowns = 0;
+  int reset_checks = 0;
   int checks = 0;
   int rz_checks = 0;
   int entering_checks = 0;
@@ -131,6 +135,7 @@ module logic_bench;
       if (bench_failures <= SHOWN_FAILURES)
         $display("FAIL edge %0d (%s): code %0d expects %.4f V, vout %.4f V", m, what, code,
                  target, reading);
+      if (bench_failures == MAX_FAILURES) report($sformatf("stop after %0d failures", MAX_FAILURES));
     end
   endtask
 
@@ -186,6 +191,7 @@ module logic_bench;
   task automatic count_unknowns(input string label, input bit with_vout);
     int count_before;
     count_before = reset_unknowns;
+    reset_checks++;
     if ($isunknown(a)) reset_unknowns++;
     if ($isunknown(b)) reset_unknowns++;
     if ($isunknown(clk_div)) reset_unknowns++;
@@ -275,6 +281,12 @@ module logic_bench;
       if (pending > 0) begin
         $display("FAIL %s: %0d words registered and never sampled", how, pending);
         bench_failures += pending;
+      end
+      // A reset check the run never reached counts as unknown outputs, not as a pass.
+      if (reset_checks < RESET_CHECKS) begin
+        $display("FAIL %s: %0d of %0d reset checks never made", how, RESET_CHECKS - reset_checks,
+                 RESET_CHECKS);
+        reset_unknowns += RESET_CHECKS - reset_checks;
       end
       $display("words checked %0d, RZ words checked %0d (%0d entering RZ), pin edges %0d",
                checks, rz_checks, entering_checks, edges);

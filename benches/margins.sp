@@ -1,6 +1,7 @@
 * margins: saturation margins of the stacks at codes 0 and 63
 
-* Run with --schematic: the device names (@m) exist only in the schematic.
+* Devices carry the names scripts/core_netlist.py gives the extracted core: each cell's cascode
+* (Xcas_xa1_xt1), its first unit source (Xsrc_xa1_xt1_0) and each lane's switches (Xsw_g1p).
 
 * supply, reference and bias block
 vavdd avdd 0 {vdd}
@@ -96,19 +97,24 @@ while pass < 2
     op
   end
   let ci = 0
-  foreach cell xa1.xt1 xa1.xt2 xa2.xt0 xa2.xb3 xa2.xb2 xa2.xb1 xa2.xb0
-    let ms = abs(@m.xcore.{$cell}.xms.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.{$cell}.xms.msky130_fd_pr__pfet_01v8[vdsat])
-    let mc = abs(@m.xcore.{$cell}.xmc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.{$cell}.xmc.msky130_fd_pr__pfet_01v8[vdsat])
-    if pass = 0
-      let mw = abs(@m.xcore.{$cell}.xmn.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.{$cell}.xmn.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    else
-      let mw = abs(@m.xcore.{$cell}.xmp.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.{$cell}.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-    end
+  foreach cell xa1_xt1 xa1_xt2 xa2_xt0 xa2_xb3 xa2_xb2 xa2_xb1 xa2_xb0
+    let ms = abs(@m.xcore.xsrc_{$cell}_0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xsrc_{$cell}_0.msky130_fd_pr__pfet_01v8[vdsat])
+    let mc = abs(@m.xcore.xcas_{$cell}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xcas_{$cell}.msky130_fd_pr__pfet_01v8[vdsat])
     if ms < msrc[ci]
       let msrc[ci] = ms
     end
     if mc < mcas[ci]
       let mcas[ci] = mc
+    end
+    let ci = ci + 1
+  end
+  * the on switch of each cell, lanes in the cells' order: n side at code 0, p side at code 63
+  let ci = 0
+  foreach lane g1 g2 g0 g3 g4 g5 g6
+    if pass = 0
+      let mw = abs(@m.xcore.xsw_{$lane}n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xsw_{$lane}n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+    else
+      let mw = abs(@m.xcore.xsw_{$lane}p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcore.xsw_{$lane}p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     end
     if mw < msw[ci]
       let msw[ci] = mw
@@ -127,7 +133,7 @@ while pass < 2
   if ms < msink
     let msink = ms
   end
-  let vsdsrc[pass] = v(avdd) - v(xcore.xa2.xt0.s)
+  let vsdsrc[pass] = v(avdd) - v(xcore.xa2_xt0_s)
   let vbcs[pass] = v(vbc)
   let vbps[pass] = v(vbp)
   let ibias[pass] = i(vtb)

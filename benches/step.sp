@@ -25,6 +25,9 @@ XDUT avdd dvdd 0 clkp clkn rst_n rz da0 da1 da2 da3 da4 da5 db0 db1 db2 db3 db4 
 + v(xdut.xcore.xa2_xb2_c) v(xdut.xcore.xa2_xb1_c) v(xdut.xcore.xa2_xb0_c)
 + v(xdut.xcore.xa1_xt1_s) v(xdut.xcore.xa1_xt2_s) v(xdut.xcore.xa2_xt0_s) v(xdut.xcore.xa2_xb3_s)
 + v(xdut.xcore.xa2_xb2_s) v(xdut.xcore.xa2_xb1_s) v(xdut.xcore.xa2_xb0_s)
++ v(dvdd) v(xdut.xretime.xz.pc) v(xdut.xretime.xz.qs) v(xdut.xretime.xz.r) v(xdut.xretime.xz.rd)
++ v(xdut.xretime.xz.zg) v(xdut.xretime.xz.gs) v(xdut.xretime.z)
++ v(xdut.xretime.xz.enl) v(xdut.xretime.xz.enlb) v(xdut.xretime.xz.ena)
 
 .control
 set wr_singlescale
@@ -53,5 +56,16 @@ let cn_exc_mv = cn_exc * 1e3
 let vsd_min_mv = vsd_min * 1e3
 echo "cn_excursion_mv = $&cn_exc_mv"
 echo "cascode_vsd_min_mv = $&vsd_min_mv"
+
+* find the z gate's highest node over dvdd, from the RZ segment to the end (rz falls at 110 ns)
+let zgate_hi = 0
+foreach node xz.pc xz.qs xz.r xz.rd xz.zg xz.gs z xz.enl xz.enlb xz.ena
+  meas tran node_hi max v(xdut.xretime.{$node}) from=85n
+  if node_hi gt zgate_hi
+    let zgate_hi = node_hi
+  end
+end
+let zgate_over_dvdd_mv = 1e3*(zgate_hi - v(dvdd)[0])
+echo "zgate_over_dvdd_mv = $&zgate_over_dvdd_mv"
 .endc
 .end

@@ -4,9 +4,9 @@ Design review
 This table holds every finding of the design reviews: the plan's first review (R1-R14), its
 second review (S1-S3), the review of the first whole circuit (T1-T5), the review of the drawn
 design and of the return-to-zero plan (U1-U2, P1-P5), the review of the return-to-zero circuit
-(V1-V7) and the review of the drawn-macro plan (M1-M5). For each you get the case that fails, how
-serious it is, what was done, and the test or run that shows it handled. Findings still open say
-so in the fix column.
+(V1-V7), the findings read off the clean-clone CI of 461026c (C1-C3) and the review of the
+drawn-macro plan (M1-M5). For each you get the case that fails, how serious it is, what was done,
+and the test or run that shows it handled. Findings still open say so in the fix column.
 Severity is *high* where a binding row would fail or a run would be void, *medium* where a budget
 or margin is eaten but no row fails, and *low* where a figure is only reported wrongly or a
 condition is left unstated.
@@ -280,53 +280,107 @@ named, and the crossings from ``doc/crossings.md``.
        z_margin_ps read about -400 ps only through the bench's fallback branch, and the slip
        first planned (z's gating clock from ckb) still read +82.8 ps at ff_hot and passed.
      - high
-     - tests/faults/rz_nor_from_ck.patch drives z's NOR straight from ck, the replica and margin
-       stage bypassed, which closes the margin and keeps z's phase; the margin is read at z3.
-     - CI of 3bae432: rz_nor_from_ck caught on rz_z_margin, 1.4 ps at ss_cold (1.4 to 7.26 ps
-       over the corners); +7.26 ps at ff_hot in doc/failures.md.
+     - The z gate is now one inverter from its margin stage, so the planted slip gives z's wide
+       nfet, which ends each zero phase, ck at its gate (tests/faults/rz_z_nfet_from_ck.patch):
+       z keeps its phase and its enable, and the edge that ends the zero phase comes one gate
+       after ck. The margin is the least of z3 (the spine's driven end), z0 and z6. The slip of
+       the margin stage taking ckb in place of r still reads 61.2 ps and is not the fault.
+     - ``signoff sim signoff/dac.toml lane_rz`` on a patched copy: z_margin_ps +3.53 / -1.31 /
+       -4.45 ps (ff_hot / tt / ss_cold), checked at ff_hot first (doc/failures.md); the fault
+       caught on rz_z_margin in CI.
    * - V2
      - tone_fast ran past its minutes in CI, so sfdr_1g25 printed "not measured (stretch)" under
        SIGNOFF PASS.
      - high
-     - Every bench's minutes set from two timed ``.ci/run`` runs of f96a9ff (two cores pinned, six
-       cores) at least twice the slowest run; the model (40) and logic (12) minutes raised for
-       the RZ runs.
-     - CI of 3bae432: no row 'not measured', sfdr_1g25 46.10 dB at tt.
+     - Every bench's minutes are at least twice its slowest run in a ``.ci/run`` pinned to two
+       cores (signoff/dac.toml gives the run).
+     - CI on eight cores: no row 'not measured', sfdr_1g25 measured (README).
    * - V3
      - With rz low the z gate's replica and margin stage toggle at 1 GHz: NRZ dvdd 3.99 mW
        against 2.91 mW before the RZ mode (total 12.34 against 11.26 mW, tt).
      - medium
-     - Open: the replica is not yet clocked only while RZ is enabled.
-     - Tone power at tt in the README and the datasheet (CI of 3bae432).
+     - The replica's precharge pfet takes pc = nand(ckb, ena), so with rz low r stays low and
+       nothing after it toggles (ip/rt_zgate.sp). NRZ dvdd is 3.28 mW at tt. Of the 0.37 mW
+       above 2.91 mW, tone runs at tt on copies give 0.08 mW to the z gate's clocked parts (its
+       two flip-flops and the replica's clock gates; 3.20 mW with the z gate taken out), 0.22 mW
+       to the NOR drivers and the lanes re-sized for them (2.98 mW with the inverter drivers and
+       their sizes), and 0.07 mW to the clock receiver widened for the z gate (2.91 mW with the
+       receiver of before too).
+     - Tone bench at tt: power_dvdd_mw 3.28 (README), and the copies' runs in doc/failures.md.
    * - V4
      - After an RZ spell the floating node between the z gate's two series pfets is pumped to
        2.006 V at a 1.8 V supply (tt), over the device's rating.
      - high
-     - Open: neither stopping zcb in NRZ nor swapping the pfets is made yet.
-     - Not run in the project yet (the review's own lane deck with rz raised and lowered).
+     - The node is gone: z is one inverter (36 um nfet, 40 um pfet) from zg = nand(r, ena), and
+       the precharge is one pfet gated by a NAND. A first fix with an enable pfet in series put
+       a new floating node at 2.02 V (doc/failures.md). No node of the z gate sits between two
+       series pfets.
+     - Step bench (rz raised at 87 ns and lowered at 110 ns): zgate_over_dvdd_mv, the z gate's
+       highest node from the RZ segment to the end, 98 / 87 / 82 mV at tt / ss_cold / ff_hot,
+       the Miller bumps of driven nodes at the start of a falling edge, under 100 ps long.
    * - V5
      - At each enter-zero edge the falling gate's Miller charge drives the 0-side q node to about
        -0.4 V (tt), held only by the TG-FF's keeper.
      - medium
-     - Open: the lane bench does not print each lane's least q voltage yet.
-     - Not run in the project yet.
+     - Shown to move no crossing and no width, so the flip-flop was not changed. With rz low z
+       does not move and q stays within 42 to 45 mV of vss, so the NRZ crossings are untouched.
+       In RZ the undershoot comes every period on each lane's 0-side q whatever the data, and
+       has not recovered when ck next rises (q_rest_mv 96 / 140 / 75 mV), so the next 0 to 1
+       starts a little late. z then ends the zero phase at least 154 ps after the latest q
+       crossing, and that margin is read with the undershoot in place, so each data phase
+       starts and ends on z's edges. The widths, read in the same steady RZ, hold to
+       rz_width_skew. The q node then stands up to 0.49 V below vss at ff_hot, against the q
+       pfet's source; that node's own overshoot is W3 of the next review.
+     - lane_rz bench: laneK_q_min_v (lanes 0 to 2 at -0.41 / -0.31 / -0.49 V, lane 6 at -0.15 /
+       -0.10 / -0.18 V at tt / ss_cold / ff_hot), q_rest_mv, z_margin_ps and
+       rz_width_skew_ps; lane bench q_min_nrz_v -0.042 / -0.039 / -0.045 V.
    * - V6
      - step.py's rz_enter_word_error_lsb reads the NRZ word before the enter word (16.6 LSB at
        tt) although the enter word comes out as designed.
      - low
-     - Open: the enter word's window is not yet taken from its own data-phase start. The figure
-       is printed only and judged by no row.
-     - Step bench in the CI of 3bae432: 16.55 / 16.91 / 16.18 LSB (tt / ss_cold / ff_hot).
+     - The enter word's window opens a quarter period into its own data phase, clear of the word
+       before it, and its scale comes from the RZ holds read over the same window
+       (scripts/step.py).
+     - tests/test_step.py: a clean mode change reads within 0.5 LSB_rz, and an enter word that
+       plays 61 or 0 reads -2 or -63. Step bench: 0.040 / 0.286 / 0.020 LSB (tt / ss_cold /
+       ff_hot).
    * - V7
      - RZ was not better than NRZ in the CI of 461026c, and an area-only fit put the RZ error in
        the pulses' timing and shape; the binary lanes left zero 7 to 11 ps after the thermometer
        lanes at tt.
      - low
-     - Not a fault: every row is met. The NOR re-sizing since moved RZ's error spur to -60.2 /
-       -60.1 / -60.5 dBc, against NRZ -62.2 / -63.2 / -60.1 dBc; matching each lane's leave and
-       enter delays stays a goal.
-     - CI of 3bae432: both tones at every corner; lane bench's lane0_leave_ps ... lane6_enter_ps
-       at tt leave 318.0 to 323.1 ps and enter 348.7 to 353.8 ps.
+     - Not a fault: every row is met, and matching each lane's leave and enter delays stays a
+       goal. The lane_rz bench's per-lane delays at tt: the lanes leave zero 317.3 (lane 3) to
+       322.5 ps (lane 6) after the pin edge and enter it 337.7 (lane 3) to 342.5 ps (lane 6)
+       after the falling crossing, so b1 and b0 are the last on both edges, 3 to 5 ps behind
+       the thermometer lanes, and their widths hold within 1.02 ps of t1's (weighted by units).
+     - lane_rz bench laneK_leave_ps and laneK_enter_ps; both tones at every corner and every
+       crossing (doc/crossings.md).
+   * - C1
+     - The error spur in each mode was read at the sign-off corners alone; at fs_hot_rchigh, where
+       the X switches keep 20.5 mV, runs outside the project read the NRZ tone at -54.44 dBc.
+     - medium
+     - The tone and tone_rz benches are in benches/char.toml and ``make crossings``, and both
+       run at every crossing.
+     - doc/crossings.md, both tones at the twelve crossings.
+   * - C2
+     - The margins bench named schematic devices (xa1.xt1.xms), so it stopped on the extracted
+       core and ran only with ``--schematic``.
+     - low
+     - scripts/core_netlist.py names each cell's cascode (Xcas_xa1_xt1) and unit sources
+       (Xsrc_xa1_xt1_0) after the cell, as it names the switches after their gate lines, and the
+       margins bench reads those names. The renaming keeps the mismatch draws (the dc bench's
+       figures with two samples at tt are unchanged).
+     - ``make margins`` on the extracted core (doc/design.md), tests/test_core_netlist.py.
+   * - C3
+     - The planted faults took 1102 to 2745 s of CI on eight cores: two circuit faults reran 96
+       dc runs each beside the rest, the model fault the whole model bench, the logic fault the
+       logic bench to its end, the RZ fault the whole lane bench.
+     - medium
+     - The circuit faults fail core.toml's core_dnl, the model fault the model_static bench's
+       model_dnl (the dc run alone), the logic bench stops after 1000 failures, and the RZ rows
+       come from the lane_rz bench, 18 ns of RZ from reset.
+     - CI time of the faults on eight cores (README).
    * - M1
      - Identical lane tiles cannot meet the core's gate ports with straight lines (pitches 2.7 to
        33.9 um, gp-gn offsets 1.3 to 6.1 um).

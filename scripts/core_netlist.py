@@ -6,6 +6,8 @@ import sys
 MODEL = "sky130_fd_pr__res_generic_po"
 KEEP_GATE = "vbp"        # the unit sources: one device a finger
 SWITCH_GATE = re.compile(r"g[0-6][pn]")
+CASCODE_GATE = "vbc"
+CELL_NET = re.compile(r"(xa\d_x[tb]\d)_[sc]")     # a cell's source or common node: xa1_xt1_s
 
 
 def progress(message):
@@ -72,9 +74,18 @@ def add_heads(lines, heads, where="extracted"):
     return out
 
 
+def cell_of(*nets):
+    """The cell (xa1_xt1) whose source or common node is one of NETS, or None."""
+    for net in nets:
+        match = CELL_NET.fullmatch(net)
+        if match:
+            return match.group(1)
+    return None
+
+
 def merge_fingers(lines, where="extracted"):
     """LINES with parallel MOS fingers merged and shorted dummies dropped."""
-    out, groups, names = [], {}, set()
+    out, groups, names, units = [], {}, set(), {}
     dropped = merged = 0
     for no, line in enumerate(lines, 1):
         words = line.split()
@@ -91,14 +102,24 @@ def merge_fingers(lines, where="extracted"):
             dropped += 1
             continue
         if gate == KEEP_GATE:
+            # Name each unit source after its cell (Xsrc_xa1_xt1_0), so benches can read it.
+            cell = cell_of(drain, source)
+            if cell:
+                k = units.get(cell, 0)
+                units[cell] = k + 1
+                line = " ".join([f"Xsrc_{cell}_{k}"] + words[1:]) + "\n"
             out.append(line)
             continue
         key = (model, geometry["l"], gate, body, tuple(sorted((drain, source))))
         if key not in groups:
             # Name each lane's switch after its gate line (Xsw_g0p), so benches can read its current.
+            # Name each cell's cascode after the cell (Xcas_xa1_xt1).
             name = words[0]
+            cell = cell_of(drain, source)
             if SWITCH_GATE.fullmatch(gate) and f"Xsw_{gate}" not in names:
                 name = f"Xsw_{gate}"
+            elif gate == CASCODE_GATE and cell and f"Xcas_{cell}" not in names:
+                name = f"Xcas_{cell}"
             names.add(name)
             groups[key] = {"name": name, "drain": drain, "source": source, "fingers": []}
             out.append(key)

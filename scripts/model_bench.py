@@ -867,10 +867,27 @@ def bench(base, header, netlist, params_only):
     return params, residual, found
 
 
+def static_bench(base, header, netlist):
+    """The dc run alone: the model's lane currents fitted to it, and their worst DNL."""
+    folder = os.path.join(base, "dc")
+    os.makedirs(folder, exist_ok=True)
+    build_deck("benches/dc.sp", os.path.join(folder, "dc.sp"), header, netlist)
+    seconds = run(["ngspice", "-b", "dc.sp"], folder, "dc.log")
+    say(f"dc: done in {seconds:.0f} s")
+    cells_p, cells_n, _, _, residual = dc_figures(base)
+    figures = [("dnl_lsb", worst_dnl(cells_p, cells_n)), ("lane_fit_residual_na", residual * 1e9)]
+    figures += [(f"i_p{k}_ua", cells_p[k] * 1e6) for k in range(LANES)]
+    figures += [(f"i_n{k}_ua", cells_n[k] * 1e6) for k in range(LANES)]
+    return figures
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description="The model bench (a signoff command bench).")
-    ap.add_argument("--params-only", action="store_true",
-                    help="write the parameter file and stop (no model or transistor tone)")
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--params-only", action="store_true",
+                      help="write the parameter file and stop (no model or transistor tone)")
+    mode.add_argument("--static", action="store_true",
+                      help="the dc run alone: the model's cell currents and their DNL")
     args = ap.parse_args(argv)
     handlers = {}
     try:
@@ -887,6 +904,13 @@ def main(argv=None):
         # A signal must leave through the runs' with-block, which ends every run still going.
         for signum in (signal.SIGTERM, signal.SIGHUP):
             handlers[signum] = signal.signal(signum, stop_on_signal)
+
+        if args.static:
+            figures = static_bench(base, header, netlist)
+            figures.append(("run_s", time.time() - start))
+            for name, value in figures:
+                print(f"{name} = {value:.6g}")
+            return 0
 
         params, residual, found = bench(base, header, netlist, args.params_only)
         dnl = worst_dnl([params[f"i_p{k}"] for k in range(LANES)],

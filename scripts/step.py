@@ -13,6 +13,7 @@ import wavefile  # noqa: E402
 SAMPLE_AT = 0.9      # of a period after the retiming edge: where each NRZ word is read
 HOLD_MIN = 4         # equal words that make a hold
 WINDOW_LEAD = 0.25   # of a period: an RZ word's area window opens this far before its data phase
+ENTER_SKIP = 0.25    # of a period: an enter_rz word's window opens this far into its data phase
 PULSE_MIN = 10.0     # LSB_run: an RZ hold's pulses must be at least this tall
 LEVEL_PERCENTILE = 5  # an RZ hold's zero and pulse levels, percentiles from either end
 
@@ -190,15 +191,17 @@ def measure_rz(t, vout, period, edges, codes, modes, lsb):
             delays.append(crossing - edges[j])
     delay = float(np.mean(delays))
 
-    # Integrate each RZ word over one period from a quarter period before its data phase
-    def word_area(j):
-        start = edges[j] + delay - WINDOW_LEAD * period
-        if start + period > t[-1]:
+    # Integrate each RZ word from a quarter period before its data phase to the middle of its
+    # zero phase; an enter_rz word from a quarter period into its data phase
+    def word_area(j, lead=WINDOW_LEAD):
+        start = edges[j] + delay - lead * period
+        end = edges[j] + delay + (1 - WINDOW_LEAD) * period
+        if end > t[-1]:
             raise MeasureError(f"record ends at {t[-1]:.4e} s, inside RZ word {j}'s window")
-        return area(t, vout, start, start + period)
+        return area(t, vout, start, end)
 
-    def mean_area(hold_list):
-        return float(np.mean([word_area(j) for first, end in hold_list
+    def mean_area(hold_list, lead=WINDOW_LEAD):
+        return float(np.mean([word_area(j, lead) for first, end in hold_list
                               for j in range(first + 1, end)]))
 
     a0, a63 = mean_area(h0), mean_area(h63)
@@ -213,9 +216,16 @@ def measure_rz(t, vout, period, edges, codes, modes, lsb):
                "rz_delay_ps": delay * 1e12}
 
     # Read the enter_rz words apart
+    # An enter word begins as an NRZ word, so its window opens clear of the word before it, and
+    # the RZ holds are read over the same window for its scale.
     enter = [j for j, m in enumerate(modes) if m == "enter_rz"]
     if enter:
-        misses = [(word_area(j) - a0) / lsb_rz - codes[j] for j in enter]
+        lead = -ENTER_SKIP
+        b0, b63 = mean_area(h0, lead), mean_area(h63, lead)
+        lsb_late = (b63 - b0) / 63.0
+        if not lsb_late > 0:
+            raise MeasureError("the RZ holds' late windows give no positive scale")
+        misses = [(word_area(j, lead) - b0) / lsb_late - codes[j] for j in enter]
         figures["rz_enter_word_error_lsb"] = max(misses, key=abs)
     return figures
 

@@ -127,3 +127,20 @@ def test_switch_named_by_gate_once(tmp_path):
     print("two fingers of g1p onto xp merge into Xsw_g1p; a finger off xp keeps its own name")
     assert "nf=2" in lines["Xsw_g1p"] and "w=6 " in lines["Xsw_g1p"]
     assert "X13" in lines and "X12" not in lines
+
+
+def test_cell_devices_named_after_their_cell(tmp_path):
+    extracted = EXTRACTED.replace(" s1", " xa1_xt1_s").replace(" c1", " xa1_xt1_c")
+    extracted = extracted.replace("X11 xa1_xt1_c vbc xa1_xt1_s",
+                                  "X12 xa2_xb0_s vbp avdd avdd sky130_fd_pr__pfet_01v8 ad=1.16 "
+                                  "pd=8.29 as=2.32 ps=16.58 w=8 l=0.8\nX11 xa1_xt1_c vbc xa1_xt1_s")
+    r, out = run(tmp_path, extracted=extracted)
+    assert r.returncode == 0, r.stderr
+    lines = {l.split()[0]: l for l in out.read_text().splitlines() if l.startswith("X")}
+    print("unit sources counted by cell in netlist order, their nets and sizes kept")
+    assert lines["Xsrc_xa1_xt1_0"].split()[1:4] == ["xa1_xt1_s", "vbp", "avdd"]
+    assert lines["Xsrc_xa1_xt1_1"].split()[1:4] == ["avdd", "vbp", "xa1_xt1_s"]
+    assert lines["Xsrc_xa2_xb0_0"].endswith("w=8 l=0.8")
+    print("the merged cascode takes the cell's name; another length keeps its own")
+    assert "nf=3" in lines["Xcas_xa1_xt1"] and "X11" in lines
+    assert not {"X4", "X5", "X6", "X12"} & set(lines)

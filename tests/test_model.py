@@ -997,3 +997,36 @@ def test_a_delay_over_half_a_period_stops_the_model(model, tmp_path):
     params = known_params()
     p, _ = play(model, tmp_path, [63] * 8, params_text(params), extra=["+rz_rise=0"])
     assert p.returncode == 0, p.stdout + p.stderr
+
+
+# --- the static bench: the dc run alone ---
+
+FAKE_DC_NGSPICE = """#!/bin/sh
+if [ -n "$FAKE_DC" ]; then cp "$FAKE_DC" dc.dat; fi
+echo "fake ngspice: dc run"
+"""
+
+
+@pytest.mark.parametrize("case, dnl", [("inl_gain5.dat", 0.0), ("inl_missing_unit.dat", 1.0)])
+def test_static_bench_reads_the_model_dnl(fake_bench, monkeypatch, capsys, case, dnl):
+    # a +5 % gain leaves the cell currents linear; t0 with 15 units makes code 15 -> 16 a zero step
+    run, _ = fake_bench
+    ngspice = pathlib.Path(os.environ["PATH"].split(os.pathsep)[0]) / "ngspice"
+    ngspice.write_text(FAKE_DC_NGSPICE)
+    monkeypatch.setenv("FAKE_DC", str(ROOT / "tests" / "cases" / case))
+    assert mb.main(["--static"]) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    print(f"{case}: dnl_lsb {figures['dnl_lsb']}, t0 {figures['i_p0_ua']} uA")
+    assert float(figures["dnl_lsb"]) == pytest.approx(dnl, abs=1e-6)
+    assert (run / "dc" / "dc.sp").is_file()
+
+
+def test_static_bench_without_a_record_fails(fake_bench, monkeypatch, capsys):
+    run, _ = fake_bench
+    ngspice = pathlib.Path(os.environ["PATH"].split(os.pathsep)[0]) / "ngspice"
+    ngspice.write_text(FAKE_DC_NGSPICE)
+    monkeypatch.setenv("FAKE_DC", "")
+    assert mb.main(["--static"]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and "ngspice wrote no dc.dat" in captured.err

@@ -233,10 +233,21 @@ def test_ideal_rz_segment(tmp_path):
     # the NRZ steps are timed as before the RZ segment was added
     assert abs(f["settle_ps"] - (DELAY + TAU * math.log(126)) * 1e12) < 2.0
     assert abs(f["lsb_run_mv"] - LSB * 1e3) < 0.01
-    # The enter_rz word's window opens on the NRZ 63 before it: a quarter period of 31.5 LSB
-    # less the 50 % delay, plus the rise it does not make, in LSB_rz (LSB x half a period).
-    enter = 31.5 * (PERIOD / 4 - TAU * math.log(2) + TAU) / (PERIOD / 2)
-    assert abs(f["rz_enter_word_error_lsb"] - enter) < 0.1           # 16.5 LSB
+    # a clean mode change: the enter_rz word reads as its code
+    assert abs(f["rz_enter_word_error_lsb"]) < 0.5
+
+
+@pytest.mark.parametrize("played", [61, 0])
+def test_enter_word_reads_its_own_level(tmp_path, played):
+    # The enter_rz word (code 63, after an NRZ 63) plays PLAYED: its window holds only its own
+    # late data phase and zero phase, so it reads PLAYED - 63 whatever the word before it was.
+    enter = RZ_MODES.index("enter_rz")
+    nrz = lambda j, c: (2 * (played if j == enter else c) - 63) * LSB / 2
+    rc, f, err = run(*write_rz_case(tmp_path, *synth_rz(nrz=nrz)))
+    assert rc == 0, err
+    print(f"enter word plays {played}: {f['rz_enter_word_error_lsb']:.3f} LSB_rz")
+    assert abs(f["rz_enter_word_error_lsb"] - (played - 63)) < 0.5
+    assert f["rz_code_errors"] == 0
 
 
 def test_rz_gain_of_five_percent_passes(tmp_path):

@@ -11,8 +11,11 @@ clock, and a small synthesised logic block decodes two input words per 500 MHz c
 This guide gives you the reasons behind every size in `ip/`, the benches that produced them, and
 the definitions of the figures that the scripts measure. Most figures name the bench or command
 that produced it. The operating points of the cell and the bias block (V_dsat, V_C, margins,
-R_out) come from the unit and margins benches, which simulate those blocks as schematics, and
-were not run again on the extracted core. Where a table names no run, its figures were carried
+R_out) come from the unit bench, which simulates those blocks as schematics and was not run again
+on the extracted core, and from the margins bench. The margins bench reads the extracted core's
+devices by name and gives a least margin of 128.3 / 103.3 / 114.2 mV at tt / ss_cold / ff_hot,
+against 128.3 / 106.3 / 114.2 mV on the schematic (`make margins`, and the same with
+`--schematic`). Where a table names no run, its figures were carried
 from the blocks' earlier design comments, which named none either.
 
 ## Current cell (dac_cell)
@@ -266,16 +269,22 @@ to the core's edge (about 60 um of metal 3).
 
 **Return-to-zero gate (rt_zgate).** z is one line to the 14 driver inputs, made from ck by a
 clock-gating cell. rz passes two rt_dffr flip-flops on ck (en), then a latch that is transparent
-only while z is held low, so that a change of rz never cuts a zero phase short. z must fall only
-after every lane's q has taken its new word, or the old word shows for a moment. Its clock
-therefore comes from a replica of a lane's clock-to-q path: r is precharged high while ck is low
-and falls through a slave transmission gate of lane 0's sizes as ck rises, into a copy of a
-driver's q input. One inverter (the margin stage) makes zcb, high through each data phase, and
-z = nor(zcb, enlb) drives the spine from lane 3, the middle of the seven lanes. The zcb nfet
-(36 um) ends each zero phase, so it is the wide device. The lane bench prints the margin
-(z_margin_ps), which is 150 ps or more at the sign-off corners. With rz low, enlb holds z low
-through a 4 um nfet. Note that the replica and the margin stage still toggle at 1 GHz while rz
-is low, which costs dvdd power in NRZ.
+only while z is low, so that a change of rz never cuts a zero phase short. The latch is clocked
+by z and zg themselves. Its output, buffered twice, is ena. z must fall only after every lane's q
+has taken its new word, or the old word shows for a moment. Its clock therefore comes from a
+replica of a lane's clock-to-q path: r is precharged high while ck is low and falls through a
+slave transmission gate of lane 0's sizes as ck rises, into a copy of lane 0's driver with about
+its gate line's load (100 fF). The margin stage zg = nand(r, ena) is low through each zero phase,
+and one inverter, z = not zg, drives the spine from lane 3, the middle of the seven lanes. Its
+nfet (36 um) ends each zero phase, so it is the wide device, and its pfet is 40 um.
+
+The precharge pfet takes pc = nand(ckb, ena) at its gate, so with rz low r stays low and
+nothing after the replica toggles: only the flip-flops' and the replica's clock gates load ck
+and ckb in NRZ. No node of the z gate sits between two series pfets, because such a node floats
+high while a gate edge kicks it (doc/failures.md). The lane_rz bench prints the margin
+(z_margin_ps), 150 ps or more at the sign-off corners, read at the spine's driven end z3 and at
+both ends. The margin stage and the inverter alone hold z about 60 ps after the lanes' q, so the
+replica is what keeps the margin with the lanes over the corners.
 
 **Lane sizes.** The lanes are sized so that all seven reach their gate crossing together (skew of
 3 ps or less at tt), on the drawn core's extracted gate lines and the 10 fF of route in rt_lane.
@@ -349,13 +358,15 @@ in benches/char.toml characterise the blocks.
 | tone | dac_top, 31/128 fs tone at 1 GS/s | sfdr_db, spur_bin, error_spur_dbc, error_spur_bin (post: scripts/sfdr.py), power_mw, power_avdd_mw, power_dvdd_mw |
 | tone_fast | the same record at 1.25 GS/s | sfdr_db, spur_bin, error_spur_dbc, error_spur_bin, power_mw |
 | tone_rz | the tone's record with rz high from reset | the same figures, the error spur against the ideal RZ record (post: scripts/sfdr.py --rz) |
-| step | dac_top, reset, ramp 0 to 63, then 63 to 0 to 63 with 4 ns holds, then an RZ segment (rz raised, RZ steps 63-0-63, RZ holds of 63 and 0, a short ramp, rz lowered, NRZ holds) | code_errors, lsb_run_mv, settle_fall_ps, settle_rise_ps, settle_ps, rz_code_errors, rz_lsb_area_fvs, rz_delay_ps, rz_enter_word_error_lsb (post: scripts/step.py), cn_excursion_mv, cascode_vsd_min_mv |
+| step | dac_top, reset, ramp 0 to 63, then 63 to 0 to 63 with 4 ns holds, then an RZ segment (rz raised, RZ steps 63-0-63, RZ holds of 63 and 0, a short ramp, rz lowered, NRZ holds) | code_errors, lsb_run_mv, settle_fall_ps, settle_rise_ps, settle_ps, rz_code_errors, rz_lsb_area_fvs, rz_delay_ps, rz_enter_word_error_lsb (post: scripts/step.py), cn_excursion_mv, cascode_vsd_min_mv, zgate_over_dvdd_mv |
+| model_static | dac_bias and dac_core, the dc bench's 64 operating points (command: scripts/model_bench.py --static) | dnl_lsb of the model's fitted cell currents, lane_fit_residual_na, i_pK_ua, i_nK_ua |
 | dc | dac_bias and dac_core, 64 operating points | inl_lsb, dnl_lsb, fs_error_pct and the per-side figures (post: scripts/inl.py) |
 | cx | dac_bias and dac_core at code 63, AC at 100 MHz | cx_on_ff, cx_off_ff, co_cells_on_ff, co_cells_off_ff |
 | unit | one unit cell and a 16-unit cell on the real bias block | i_u_ua, r_out_mohm, v_c_v, v_sg_sw_v, vsd_src_v, sat_src_mv, sat_cas_mv, sat_sw_mv, sat_ref_mv, sat_rsw_mv, v_c_ref_v, vbp_v, vbc_v, vref_v, vsg_src_v, i_bias_ua, vdsat_*_v, c_gate16_on_ff, c_gate16_off_ff |
 | mismatch | 600 single pfet_01v8 devices in three sizes | mm_on, sigma_vt_*_mv, avt_*_mv_um, sigma_beta_unit_pct, abeta_*_pct_um, vt_unit_v, cell16_sigma_ratio, gm_id, sigma_iu_pct |
-| margins | dac_bias and dac_core at codes 0 and 63, schematic only | sat_margin_mv, sat_t1_mv to sat_b0_mv, sat_src_mv, sat_cas_mv, sat_sw_mv, sat_sw_x_mv, sat_ref_mv, sat_ref_src_mv, sat_ref_cas_mv, sat_sink_mv, vbp_v, vbc_v, vsd_src_v, i_bias_ua |
-| lane | dac_retime driving the real cells | laneK_delay_ps, skew_ps, lane_delay_worst_ps, lane_rise_fall_ps, laneK_cross_v, cross_v_worst, rx_delay_ps, tgff_cq_ps, q_skew_ps, drv_delay_ps, clk_div_d_ps, mux_hold_ps, mux_hold_ck_ps, dvdd_power_mw, cnode_mv, reset_lanes_zero, lane_errors; with rz raised z_margin_ps, z_margin_near_ps, z_fall_ps, z_low_ps, rz_width_skew_ps, rz_width_t1_ps, laneK_width1_ps, laneK_width0_ps, laneK_leave_ps, laneK_enter_ps, rz_lane_errors, dvdd_power_rz_mw |
+| margins | dac_bias and dac_core at codes 0 and 63 | sat_margin_mv, sat_t1_mv to sat_b0_mv, sat_src_mv, sat_cas_mv, sat_sw_mv, sat_sw_x_mv, sat_ref_mv, sat_ref_src_mv, sat_ref_cas_mv, sat_sink_mv, vbp_v, vbc_v, vsd_src_v, i_bias_ua |
+| lane | dac_retime driving the real cells, rz low | laneK_delay_ps, skew_ps, lane_delay_worst_ps, lane_rise_fall_ps, laneK_cross_v, cross_v_worst, rx_delay_ps, tgff_cq_ps, q_skew_ps, drv_delay_ps, clk_div_d_ps, mux_hold_ps, mux_hold_ck_ps, dvdd_power_mw, cnode_mv, reset_lanes_zero, lane_errors, q_min_nrz_v |
+| lane_rz | the same with rz high from reset | z_margin_ps, z_fall_ps, z_low_ps, rz_width_skew_ps, rz_width_t1_ps, laneK_width1_ps, laneK_width0_ps, laneK_leave_ps, laneK_enter_ps, rz_lane_errors, dvdd_power_rz_mw, laneK_q_min_v, q_min_rz_v, q_rest_mv |
 | logic_tr | the synthesised logic as the kit's transistors at 500 MHz | code_errors, reset_errors, lane_transitions, tcq_max_ps, tcq_min_ps, dvdd_mw |
 | startup | dac_bias and dac_core from an avdd ramp | vbp_v, vbc_v, i_fs_ma, t_vbp_ns, t_vbc_ns, t_ifs_ns |
 | avdd_drop | dac_bias and both arrays with an avdd step between them | i_fs_ma, fs_shift_pct_per_mv, dnl32_lsb, dnl48_lsb, dnl32_shift_lsb_per_mv, dnl48_shift_lsb_per_mv |
@@ -377,7 +388,8 @@ those 128 periods. tone_fast plays the same words at 0.8 ns a word.
 each of these edges the deck reads the largest peak-to-peak move of every cell's common node c
 (cn_excursion_mv) and the least cascode V_SD (cascode_vsd_min_mv). It probes the cells' nodes by
 their names in the extracted netlist (xa1_xt1_c), so it needs the extracted core that
-signoff/dac.toml gives.
+signoff/dac.toml gives. zgate_over_dvdd_mv is the z gate's highest node over dvdd from 85 ns
+(the RZ segment, rz lowered at 110 ns, and the NRZ holds after it) to the end.
 
 **dc.** dac_bias and dac_core are connected as in dac_top (vgl = vss). The 14 switch gates are held
 at the drivers' static levels through 50 ohm (lane bit 1 puts gp at 0 V and gn at vdd, bit 0 the
@@ -442,6 +454,23 @@ mux_hold_ck_ps is the same after the flip-flops' own ck. dvdd_power_mw is averag
 4. cnode_mv is the largest excursion of the common node c of t0 and t1 over the two transitions,
 from its level just before. lane_errors counts samples 0 to 19 read at E + 0.6 ns, where a lane
 reads 1 when gn is above vdd/2 and gp below, 0 for the reverse, and anything else is an error.
+q_min_nrz_v is the least qp or qn of any lane from 10 to 29 ns.
+
+**lane_rz.** The lane bench's circuit and sources with rz held high from the start, so the lanes
+leave reset in RZ. From 7 ns every lane is 1 on word A and 0 on word B, so A plays at the even
+edges from 10 ns and B at the odd ones. z_margin_ps is the fall of z that ends each zero phase
+(edges 13 to 17), at z3 (the spine's driven end) and at z0 and z6, less the latest qp or qn
+crossing of any lane, the least over taps and edges. Where z is already low at that crossing, the
+margin is the negative time since z fell in the 0.75 ns before, and a z that stayed low through
+that window reads -0.75 ns. A lane's data phase is read from its switch currents, f = |i_p| /
+(|i_p| + |i_n|), between the transfers' 50 % points (f = 0.75 and 0.25): word 1 at edge 14 and word
+0 at edge 15. laneK_width1_ps and laneK_width0_ps are the widths, rz_width_skew_ps the worst
+lane's width less t1's times its units over 16, and laneK_leave_ps and laneK_enter_ps the leave
+transfer after the pin edge and the enter transfer after the pin clock's falling crossing.
+rz_lane_errors counts lane bits wrong 50 ps before z rises, and gates not low 0.2 ns into the
+zero phase, at edges 12 to 17. laneK_q_min_v is the lane's least qp or qn from 12 to 18 ns, and
+q_rest_mv is how far the 0-side q (qn before edge 15, qp before edge 16) still sits from vss
+20 ps before ck rises.
 
 **logic_tr.** The clock is 500 MHz, 0 to dvdd, with 50 ps edges through 50 ohm, and its rising 50 %
 points are at t_e(n) = 1 ns + n x 2 ns. rst_n is low from t = 0 and released at 6 ns, between
@@ -539,7 +568,9 @@ corner while the currents do not.
   (rz_delay_ps) is measured on the RZ holds, and LSB_rz = (A63 - A0) / 63 comes from the areas
   of the RZ holds of 63 and 0 in the same run (rz_lsb_area_fvs). rz_code_errors counts the RZ
   words whose area lies more than 0.5 LSB_rz from their code. The word at which rz rises began
-  as an NRZ word, so it is reported apart (rz_enter_word_error_lsb) and not counted.
+  as an NRZ word, so it is reported apart (rz_enter_word_error_lsb) and not counted. Its window
+  opens a quarter period into its own data phase, clear of the word before it, and closes with
+  the others, and its scale comes from the RZ holds read over the same window.
 
 **Static linearity (scripts/inl.py).** The dc record holds, for each code k = 0 to 63, the code
 (kk), the core's avdd current t, the core's vss pin current ivss, the bench loads' currents ilp and

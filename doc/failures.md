@@ -173,6 +173,23 @@ simulate the core's extracted netlist.
   phase sooner. Result (lane and tone benches, tt / ss_cold / ff_hot): error spur -62.16 /
   -63.22 / -60.11 dBc, skew 1.19 / 1.71 / 1.61 ps, crossing at most 0.192 V, rz_width_skew
   1.04 / 1.05 / 1.03 ps.
+- **The z gate cost 0.72 mW of dvdd in NRZ, and its series node rose above the supply.** With rz
+  low its replica, margin stage and latch clock still toggled at 1 GHz, and the node ze between
+  the NOR's two 80 um series pfets floated while zcb kicked it (design review V3, V4). First
+  fix: an enable pfet in series with the replica's precharge pfet, at dvdd. The NRZ tone's dvdd
+  fell from 3.99 to 3.28 mW at tt, but the node between the two pfets now rose to 2.02 V when
+  enlb turned the enable pfet off at the end of an RZ spell (step bench, tt, 112 ns; the z gate
+  alone in an own deck read the same). Cause: a series pfet pair whose inner node floats high
+  while a gate edge couples into it. Fix: the precharge pfet takes pc = nand(ckb, ena) at its
+  gate, and z is one inverter from zg = nand(r, ena), so no node of the z gate sits between two
+  pfets (ip/rt_zgate.sp). pc itself then reached 1.923 V in NRZ, kicked by ckb through the NAND's
+  nfet while only its 1 um enable pfet held it. Fix: the ena nfet sits at pc and the ckb nfet at
+  vss, and the enable pfet is 4 um. The latch's own clock inverters (0.5/1 um, a few fF of load)
+  were kicked up to 140 mV over dvdd at ss_cold by the fast edge of r. Fix: the latch is clocked
+  by z and zg themselves, the z gate's strongest nodes. The z gate's highest node, from the RZ
+  spell to the end of the step run, then reads 98 / 87 / 82 mV over dvdd at tt / ss_cold /
+  ff_hot (step bench, zgate_over_dvdd_mv): Miller bumps of driven nodes at the start of a
+  falling edge, under 100 ps long. No node is left floating.
 
 ## Benches and tools
 
@@ -212,6 +229,14 @@ simulate the core's extracted netlist.
   the two-core run the minutes came from (logic 118 s there, 288 s on six cores; the flow 83 and
   237 s, the RZ tone 266 and 511 s). Fix: every bench's minutes cover twice its slowest run in
   either run (f9ed0de); the eight-core CI of f9ed0de measured every row.
+
+- **The lane bench's z margin fell over near zero.** With the new RZ fault (Planted faults) z
+  crossed its threshold within a picosecond before the latest q, and `meas ... fall=LAST from=
+  to=` failed ("out of interval") instead of reading a small negative margin, which voids the run
+  and counts as a crash, not a catch. Reading the first fall from a whole period before q then
+  caught the previous period's fall and read -999 ps. Fix: benches/lane_rz.sp reads the first
+  fall in the 0.75 ns before q (the zero phase starts in mid-period), and a z that stayed low
+  through that window reads -0.75 ns.
 
 ## Model
 
@@ -298,7 +323,7 @@ simulate the core's extracted netlist.
 - **The two circuit faults take 192 dc runs.** Each reruns its row at every corner, both
   temperature ends and 16 samples, 96 runs apiece: 2404 s for both at `-j 2` on a machine that
   three other jobs shared, with a clean run of the whole spec check beside them
-  (`--only faults`). Not changed: the rows are the specification's.
+  (`--only faults`). The rows are the specification's, so the faults were later aimed elsewhere (below).
 - **The first RZ fault inverted z's clock instead of opening the race.** It fed the margin stage
   from ck, which moved the zero phase into the first half period, and z_margin_ps read about
   -400 ps only through the lane bench's branch for a z that is already low. Feeding z's gating
@@ -307,3 +332,20 @@ simulate the core's extracted netlist.
   tests/faults/rz_nor_from_ck.patch drives z's NOR straight from ck, bypassing the replica and the
   margin stage, and keeps z's phase: z_margin_ps +7.26 ps at ff_hot against the row's 20 ps
   (`signoff sim signoff/dac.toml lane --corner ff_hot` on a patched copy of commit 438d915).
+- **The RZ fault stopped catching once the z gate was rebuilt.** With z one inverter from the
+  margin stage (zg = nand(r, ena)), the slip that takes ckb in place of r at the margin stage
+  still left z_margin_ps at 61.2 ps at ff_hot (up to 75.3 ps at the other corners) and passed:
+  the margin stage and the inverter alone hold z that long after the lanes' q. Fix:
+  tests/faults/rz_z_nfet_from_ck.patch gives z's wide nfet ck at its gate, so that the edge that
+  ends each zero phase comes one gate after ck while z keeps its phase and its enable:
+  z_margin_ps +3.53 / -1.31 / -4.45 ps at ff_hot / tt / ss_cold (`signoff sim signoff/dac.toml
+  lane_rz` on a patched copy, ff_hot first).
+- **The faults took 1102 to 2745 s of CI on eight cores.** The two circuit faults reran
+  dac.toml's inl and dnl rows, 96 dc runs each beside the other benches; the model fault reran
+  the whole model bench (seven transistor runs, two of them tones); the logic fault ran the
+  logic bench to its end although it failed in its first sweep; the RZ fault reran the lane
+  bench, whose NRZ part it does not touch. Fix: the circuit faults are aimed at core.toml's
+  core_dnl (cascode_to_vbp reads 1.06 to 2.10 LSB there, every corner and sample), the model
+  fault at model_dnl from the model_static bench (the dc run alone), the logic bench stops after
+  1000 failures and counts the reset checks it never reached as unknown outputs, and the RZ rows
+  come from benches/lane_rz.sp, the lanes in RZ from reset, 18 ns against the old bench's 38.
