@@ -63,9 +63,9 @@ named, and the crossings from ``doc/crossings.md``.
      - medium
      - Faults chosen that the short benches see; the layout fault (one t1 drain strip off xp) is
        built.
-     - signoff/core.toml ``[[fault]]``: LVS fails on it. signoff/dac.toml ``[[fault]]``: b2 of 3
-       units fails dnl and model_dnl, array1's cascodes on vbp fail inl, t0 = d5&d4 fails
-       logic_bench (tests/faults/).
+     - signoff/core.toml ``[[fault]]``: LVS fails on the layout fault, b2 of 3 units and
+       array1's cascodes on vbp fail core_dnl. signoff/dac.toml ``[[fault]]``: b2 of 3 units
+       fails model_dnl, t0 = d5&d4 fails logic_bench (tests/faults/).
    * - R7
      - The settling budget ignored the capacitances the switch sizes bring.
      - high
@@ -212,15 +212,11 @@ named, and the crossings from ``doc/crossings.md``.
      - The planned RZ fault could pass every row, and the tone rows cannot see the race between
        z and the lanes' flip-flops (the old word adds only linear ISI, which the fit absorbs).
      - high
-     - The lane bench runs with rz raised and prints ``z_margin_ps``, held to 20 ps at every
-       corner by the own row rz_z_margin; the step pattern has RZ full-scale steps; the fits are
-       aligned by latency (U2). The planted fault tests/faults/rz_nor_from_ck.patch drives z's
-       NOR straight from ck, bypassing the replica and the margin stage, and keeps z's phase.
-       The first fault fed the margin stage from ck, which inverts z's clock, and read about
-       -400 ps only through the bench's fallback branch (doc/failures.md).
-     - Lane bench: z_margin_ps 175.1 / 213.6 / 150.1 ps (tt / ss_cold / ff_hot). The fault
-       reads +7.26 ps at ff_hot (lane bench on a patched copy) and is caught on rz_z_margin in
-       ``signoff run``.
+     - The lane_rz bench prints ``z_margin_ps``, held to 20 ps at every corner by the own row
+       rz_z_margin; the step pattern has RZ full-scale steps; the fits are aligned by latency
+       (U2). The planted fault closes the margin and keeps z's phase (V1 has today's).
+     - lane_rz bench: z_margin_ps 175.1 / 206.3 / 154.1 ps (tt / ss_cold / ff_hot, two-core
+       CI of c071287); the fault is caught on rz_z_margin in ``signoff run``.
    * - P2
      - rz_function had no RZ scale, and its windows were bound to the edge: a 1.6 % error in the
        data phase's length put codes 0 and 63 past 0.5 LSB, and the first RZ word began as an
@@ -238,17 +234,17 @@ named, and the crossings from ``doc/crossings.md``.
      - high
      - Each lane's width (50 % points of its cell current's transfer) against t1's, times its
        units over 16, is held to 2 ps at every corner by the own row rz_width_skew. The NOR's
-       z devices are sized apart from its q devices (doc/design.md). The lane bench prints each
-       lane's enter and leave delays. The model carries each lane's enter and leave delays into
-       and out of each bit, their slopes with the drains' difference, the zero state's split
+       z devices are sized apart from its q devices (doc/design.md). The lane_rz bench prints
+       each lane's enter and leave delays. The model carries each lane's enter and leave delays
+       into and out of each bit, their slopes with the drains' difference, the zero state's split
        and its slope, and the mean A/B difference of its width, all from the switching bench
        with rz raised (doc/model.md, RZ transfers); the model bench plays the RZ tone on the
        model and the transistors, held by the own row rz_model_gap (3 dB at tt). The model's
        largest RZ error spur is bin 62, as large as the transistors' bin 62; the transistors'
        largest is bin 33 (fs/2 - f0), a gain alternation between words A and B of 0.13 %, which
        the model carries at 0.08 % and reads 6.4 dB lower.
-     - Lane bench: rz_width_skew_ps 1.04 / 1.05 / 1.03 ps (tt / ss_cold / ff_hot), and at the
-       RZ crossings in doc/crossings.md. tests/test_model.py and tests/test_error_spur.py: t0's
+     - lane_rz bench: rz_width_skew_ps 1.02 / 1.07 / 1.01 ps (tt / ss_cold / ff_hot, two-core
+       CI of c071287), and at the crossings in doc/crossings.md. tests/test_model.py and tests/test_error_spur.py: t0's
        data phase 5 ps short reads -56.2 dBc on the model (equal widths -74.1 dBc) and
        -57.3 dBc through ``sfdr.py --rz`` on a single-pole record, 10 ps short 5.4 dB more.
        Model bench at tt (the row rz_model_gap in the CI of 3bae432, and the same figures from
@@ -316,8 +312,9 @@ named, and the crossings from ``doc/crossings.md``.
        a new floating node at 2.02 V (doc/failures.md). No node of the z gate sits between two
        series pfets.
      - Step bench (rz raised at 87 ns and lowered at 110 ns): zgate_over_dvdd_mv, the z gate's
-       highest node from the RZ segment to the end, 98 / 87 / 82 mV at tt / ss_cold / ff_hot,
-       the Miller bumps of driven nodes at the start of a falling edge, under 100 ps long.
+       highest node from the RZ segment to the end, 84.6 / 87.0 / 75.6 mV at tt / ss_cold /
+       ff_hot (two-core CI of c071287), the Miller bumps of driven nodes at the start of a
+       falling edge, under 100 ps long.
    * - V5
      - At each enter-zero edge the falling gate's Miller charge drives the 0-side q node to about
        -0.4 V (tt), held only by the TG-FF's keeper.
@@ -342,8 +339,8 @@ named, and the crossings from ``doc/crossings.md``.
        before it, and its scale comes from the RZ holds read over the same window
        (scripts/step.py).
      - tests/test_step.py: a clean mode change reads within 0.5 LSB_rz, and an enter word that
-       plays 61 or 0 reads -2 or -63. Step bench: 0.040 / 0.286 / 0.020 LSB (tt / ss_cold /
-       ff_hot).
+       plays 61 or 0 reads -2 or -63. Step bench: 0.029 / 0.234 / 0.017 LSB (tt / ss_cold /
+       ff_hot, two-core CI of c071287).
    * - V7
      - RZ was not better than NRZ in the CI of 461026c, and an area-only fit put the RZ error in
        the pulses' timing and shape; the binary lanes left zero 7 to 11 ps after the thermometer
@@ -354,6 +351,8 @@ named, and the crossings from ``doc/crossings.md``.
        322.5 ps (lane 6) after the pin edge and enter it 337.7 (lane 3) to 342.5 ps (lane 6)
        after the falling crossing, so b1 and b0 are the last on both edges, 3 to 5 ps behind
        the thermometer lanes, and their widths hold within 1.02 ps of t1's (weighted by units).
+       At the crossings RZ reads worse than NRZ at seven of twelve, mostly at bin 33 (fs/2 - f0,
+       the A/B alternation of the RZ gain), worst -54.9 dBc at sf_hot.
      - lane_rz bench laneK_leave_ps and laneK_enter_ps; both tones at every corner and every
        crossing (doc/crossings.md).
    * - C1

@@ -31,100 +31,58 @@ core's extracted netlist.
 
 ## Results
 
-From CI (`bash .ci/run`) on commit 3bae432, a clean clone on eight cores: signoff/core.toml
-and signoff/dac.toml SIGNOFF PASS, every row met and every fault caught, with nothing on
-`signoff/pending`. The transistor figures equal those of the CI of f9ed0de, whose circuits and
-benches this commit keeps but for the model bench's switching words. *Extracted* means the drawn core's extracted netlist (Magic,
-capacitance only, with the poly contact heads; scripts/core_netlist.py) with every other block
-as transistors; *schematic* means every block as transistors with no layout. Worst over the
-row's corners (tt; ss_cold: ss, 1.71 V, -40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res
-and cap low) and, where the row has them, both temperature ends and 16 fixed-seed mismatch
-samples.
+From a clean-clone CI of commit c071287 (`bash .ci/run` pinned to two cores, with an empty HOME
+and ../shared beside it): signoff/core.toml and signoff/dac.toml SIGNOFF PASS, every row met and
+measured, every fault caught, nothing on `signoff/pending`. *Extracted* means the drawn core's
+extracted netlist (Magic, capacitance only, with the poly contact heads; scripts/core_netlist.py)
+with every other block as transistors. Worst over the row's corners (tt; ss_cold: ss, 1.71 V,
+-40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res and cap low) and, where the row has them,
+both temperature ends and 16 fixed-seed mismatch samples. doc/datasheet.md gives every corner.
 
 | row | limit | worst | where | source |
 |---|---|---|---|---|
 | function_tt, function: step pattern, words read wrong | 0 | 0 | tt, ss_cold, ff_hot | extracted |
-| sfdr: 31/128 fs at 1 GS/s | >= 36 dB | 46.02 dB | ff_hot (tt 46.06, ss_cold 46.04) | extracted |
-| error_spur (own row): output less the fitted ideal record | <= -50 dBc | -60.1 dBc | ff_hot (tt -62.2, ss_cold -63.2) | extracted |
+| sfdr: 31/128 fs at 1 GS/s | >= 36 dB | 46.03 dB | ss_cold | extracted |
+| error_spur (own row): output less the fitted ideal record | <= -50 dBc | -60.2 dBc | ff_hot | extracted |
 | inl | <= 0.5 LSB | 0.129 LSB | ff_hot, -40 C, sample 6 | extracted |
 | dnl | <= 0.3 LSB | 0.170 LSB | ff_hot, -40 C, sample 16 | extracted |
-| core_dnl (signoff/core.toml) | <= 0.3 LSB | 0.170 LSB | tt, -40 C, sample 16 | extracted |
-| settling to 0.5 LSB from the retiming edge | <= 600 ps | 390.0 ps | ss_cold (tt 333.6, ff_hot 294.2) | extracted |
+| core_dnl (signoff/core.toml) | <= 0.3 LSB | 0.170 LSB | | extracted |
+| settling to 0.5 LSB from the retiming edge | <= 600 ps | 388.5 ps | ss_cold | extracted |
 | full_scale error | <= 3 % | 1.53 % | ss_cold, -40 C, sample 15 | extracted |
-| power at 1 GS/s | <= 30 mW | 12.34 mW | tt (avdd 8.35, dvdd 3.99) | extracted |
-| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.10 dB | tt | extracted |
+| power at 1 GS/s | <= 30 mW | 11.63 mW | tt | extracted |
+| sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.04 dB | tt | extracted |
 | rz_function (own row): RZ words within 0.5 LSB_rz | 0 | 0 | tt, ss_cold, ff_hot | extracted |
-| rz_sfdr (own row): the tone in RZ | >= 36 dB | 46.25 dB | ff_hot (tt 46.31, ss_cold 46.48) | extracted |
-| rz_error_spur (own row): against the ideal RZ record | <= -50 dBc | -60.1 dBc | ss_cold (tt -60.2, ff_hot -60.5) | extracted |
-| rz_z_margin (own row): z against the lanes' flip-flops | >= 20 ps | 150.1 ps | ff_hot (tt 175.1, ss_cold 213.6) | extracted |
-| rz_width_skew (own row): data-phase widths against t1's | <= 2 ps | 1.05 ps | ss_cold (tt 1.04, ff_hot 1.03) | extracted |
-| rz_power (own row): power in RZ | <= 30 mW | 14.53 mW | tt (avdd 8.35, dvdd 6.19) | extracted |
+| rz_sfdr (own row): the tone in RZ | >= 36 dB | 45.76 dB | ss_cold | extracted |
+| rz_error_spur (own row): against the ideal RZ record | <= -50 dBc | -57.2 dBc | ss_cold | extracted |
+| rz_z_margin (own row): z against the lanes' flip-flops | >= 20 ps | 154.1 ps | ff_hot | extracted |
+| rz_width_skew (own row): data-phase widths against t1's | <= 2 ps | 1.07 ps | ss_cold | extracted |
+| rz_power (own row): power in RZ | <= 30 mW | 14.72 mW | tt | extracted |
 | dac_core DRC (Magic full rules, KLayout deck), LVS | 0 errors, match | 0, match | | drawn |
-| dac_core area; wiring capacitance | | 8855 um^2; 1766 fF | | drawn |
-| model_agreement: SFDR of the model against the transistors, same record | <= 2 dB | 0.01 dB | tt (model 46.05, transistors 46.06) | model; extracted |
-| error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 1.43 dB | tt (model -60.7, transistors -62.2 dBc) | model; extracted |
+| model_agreement: SFDR of the model against the transistors, same record | <= 2 dB | 0.07 dB | tt | model; extracted |
+| error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 1.45 dB | tt | model; extracted |
 | model_dnl (own row): DNL of the model's cell currents | <= 0.3 LSB | 0.001 LSB | tt | model |
-| rz_model_gap (own row): RZ error spur of the model against the transistors | <= 3 dB | 1.65 dB | tt (model -61.9, transistors -60.2 dBc) | model; extracted |
-| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | every code in both slots in NRZ and RZ, 10,000 and 1,000 random pairs, 15 rz changes | RTL and model |
+| rz_model_gap (own row): RZ error spur of the model against the transistors | <= 3 dB | 2.09 dB | tt | model; extracted |
+| logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | | RTL and model |
 | logic_routed: routing and antenna violations | 0 | 0 | | routed (flow) |
-| logic_setup | >= 0 ns | +0.039 ns | slow, ss_n40C_1v60, da to t0 (fast +0.671 ns) | routed (flow) |
-| logic_hold | >= 0 ns | +0.029 ns | fast, ff_n40C_1v95, da and db (slow +0.086 ns) | routed (flow) |
+| logic_setup, logic_hold: slow and fast corners, 5 % derate | >= 0 ns | +0.039, +0.029 ns | | routed (flow) |
 
-The model rows compare the model with a transistor tone on the extracted core at tt, in one run
-of the `model` bench (doc/model.md). The binary lanes' drivers were made stronger for the error
-spur (doc/failures.md), which moved the transistors' error spur from -59.1 to -62.2 dBc at tt and
-the model's only from -57.6 to -58.0 dBc (gap 4.12 dB, commit 438d915): the switching bench,
-with its outputs held and one lane switching, made the lanes' falls too early. The bench now
-trims each lane's rise and fall delay on a 128-word pseudo-random transistor record with the
-tone's load, never on the tone, and the model reads -60.7 dBc. In RZ the model carries each
-lane's enter and leave delays, their slopes with the drains' difference, the zero state's split
-and the A/B difference of its data phase, all from the switching bench with rz raised. Its
-largest RZ error spur is bin 62 (-61.9 dBc, the transistors' bin 62 -61.5 dBc); the transistors'
-largest is bin 33 (fs/2 - f0, -60.2 dBc), an A/B gain alternation that the model carries at
-about 60 % (doc/model.md).
+**Power.** On the tone at tt the DAC draws 11.63 mW in NRZ (avdd 8.35, dvdd 3.28 mW) and 14.72 mW
+in RZ (avdd 8.35, dvdd 6.37 mW). avdd does not move with the mode. dvdd rises in RZ because every
+lane's drivers switch twice a period; in NRZ the RZ hardware adds 0.37 mW of dvdd, and the
+datasheet splits it by cause.
 
-The RZ rows are the project's own, for the return-to-zero mode (doc/design.md). dvdd rises in
-RZ because every lane switches twice a period, and it rises in NRZ too (2.91 to 3.99 mW at tt
-since the RZ mode came in), because the z gate's replica and margin stage toggle at 1 GHz whether
-or not rz is high.
+**Crossings.** At the twelve crossings of the specification's ranges (doc/crossings.md, `make
+crossings` on commit c071287) the error spur reads at worst -57.1 dBc in NRZ (fs_hot_rchigh) and
+-54.9 dBc in RZ (sf_hot), against the rows' -50 dBc.
 
-The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, before the NOR
-drivers, not run again since) read: SFDR 46.05 / 45.97 / 46.04 dB, error spur -60.2 / -58.7 /
--58.4 dBc, settle_ps 311.1 / 360.5 / 275.4, INL 0.128 / 0.127 / 0.129 LSB, DNL 0.126 / 0.129 /
-0.127 LSB, full scale 1.55 / 1.48 / 1.64 % (tt / ss_cold / ff_hot). The drawing adds 16-21 fF to
-C_x and 20-26 fF to C_o (benches/cx.sp), which cost about 31 ps of settling then.
-signoff/core.toml runs its sampled row at the typical corner only; the dnl row of
-signoff/dac.toml holds the same extracted netlist to 0.3 LSB at every corner.
+**CI time.** `bash .ci/run` took 2602 s pinned to two cores (commit c071287: the tests 173 s,
+signoff/core.toml 141 s of rows and 376 s of faults, signoff/dac.toml 1670 s of rows and 228 s of
+faults). CI_EIGHT_CORES
 
-The held quantised record alone reads 46.06 dB (tests/test_sfdr.py), so the tone's SFDR is at
-the quantisation limit, and the error spur is the figure that shows the circuit's own
-linearity. The spectrum at tt is doc/tone_spectrum_tt.png (scripts/spectrum_png.py on the tt
-record of commit 1c5e44a's sign-off run). The corners' crossings, the NOR drivers before and
-after, and the RZ mode at the crossings are in doc/crossings.md, every review finding with its
-run in doc/design_review.rst.
-
-CI (`bash .ci/run` on a clean clone with an empty HOME and ../shared beside it) took 4620 s on eight
-cores for commit 3bae432 (the tests 378 s, signoff/core.toml's rows 150 s, signoff/dac.toml's rows
-1317 s with the model bench's RZ runs taking it to 460 s, and its five faults 2745 s, no row 'not
-measured'), while `make spectra` ran beside its first 20 minutes. The bench minutes of the model
-bench (40) and of the logic bench (12) allow for the RZ runs' share on two cores; no two-core run
-of this commit was made. Before the RZ model, CI took 4136 s on eight
-cores (commit f9ed0de: the tests 161 s, signoff/core.toml's rows 142 s, signoff/dac.toml's rows 1357
-s and its five faults 2446 s, no row 'not measured'). Two runs of commit f96a9ff (the same circuits,
-benches and model bench) were made side by side: one pinned to two cores with taskset, with every
-bench's minutes raised to 40 for the timing, and one pinned to the other six with the minutes then
-committed. On two cores the whole run took 7948 s: the build 8 s, the tests 132 s,
-signoff/core.toml's rows 416 s, signoff/dac.toml's rows 3546 s (96 dc runs of 10-166 s, three steps
-of 302-350 s, three tones of 313-336 s and three RZ tones of 245-266 s, tone_fast 549 s, three lane
-runs of 295-314 s, the model bench 615 s, the logic bench 118 s and the flow 83 s) and its five
-faults 3826 s. The six-core run took 4377 s and read SIGNOFF FAIL, because it stopped the logic
-bench at its minutes of 5 (so the logic rows went unmeasured and the logic fault could catch
-nothing): signoff starts as many runs as the machine has cores and the model bench six processes
-more, so on six cores each run had more beside it, and the logic bench, the flow and the RZ tone ran
-up to twice as long as on two. Each circuit fault reruns its row over every corner, both temperature
-ends and 16 samples (96 dc runs), the model fault reruns the whole model bench and the RZ fault the
-lane bench at every corner, so CI runs well past the 30 minutes it aims at. Each bench's `minutes`
-in signoff/dac.toml is at least twice its slowest run in either of the two, fault reruns included.
+The held quantised record alone reads 46.06 dB, so the tone's SFDR is at the quantisation limit,
+and the error spur is the figure that shows the circuit's own linearity. The model (doc/model.md),
+the design (doc/design.md), every review finding with its run (doc/design_review.rst) and the
+failures met on the way (doc/failures.md) have documents of their own.
 
 ## Two commands
 
@@ -157,16 +115,16 @@ Icarus Verilog, Python 3 with numpy, matplotlib, pytest and klayout, and the sky
 | `model/` | `dac_model.sv`, the real-number SystemVerilog model, and `tone_tb.sv`, its testbench for a words file (doc/model.md) |
 | `flow/` | the logic through the kit's stock OpenROAD flow: `run.sh` (the `flow` bench), `config.mk`, `constraint.sdc`, the flow's step hooks, `sta.tcl` (OpenSTA at one corner on the routed block), `png.py` (`make flow-png`) |
 | `rtl/` | `dac_logic.sv` and its synthesis: `synth.tcl` (Yosys, sky130_fd_sc_hd), `cdl.tcl` (OpenROAD write_cdl), `netlist.py` (the SPICE netlist benches simulate) |
-| `benches/` | ngspice decks: `tone`, `tone_fast`, `tone_rz`, `step`, `dc`, `lane` (the sign-off benches), `mismatch`, `unit`, `margins`, `startup`, `cx`, `avdd_drop`, `logic_tr` (characterisation, `benches/char.toml`, with the crossing corners), `switching` (the model's lane delays and glitches); `*_words.inc/.txt` are generated by `scripts/patterns.py`; `logic_bench.sv`, the logic's self-checking testbench in Icarus around the model |
-| `scripts/` | `sfdr.py` (SFDR and error spur), `inl.py`, `step.py` (measurements; `wavefile.py` reads their files), `patterns.py` (stimuli), `core_netlist.py` (the extracted core's netlist), `spectrum_png.py`, `step_png.py`, `network_png.py` (the datasheet's plots), `model_bench.py` (the `model` bench), `model_figures.py` (the model's spectra and INL histograms), `logic_bench.py` (the `logic` bench), `flow_report.py` (the `flow` bench's figures) |
-| `signoff/` | `dac.toml` (the whole DAC), `core.toml` (the drawn core, kind analog, with the layout fault), the locked limits' copies, `pending` |
+| `benches/` | ngspice decks: `tone`, `tone_fast`, `tone_rz`, `step`, `dc`, `lane_rz` (the sign-off benches), `lane`, `mismatch`, `unit`, `margins`, `startup`, `cx`, `avdd_drop`, `logic_tr` (characterisation, `benches/char.toml`, with the crossing corners), `switching` (the model's lane delays and glitches); `lane_circuit.inc` is the circuit of both lane decks; `*_words.inc/.txt` are generated by `scripts/patterns.py`; `logic_bench.sv`, the logic's self-checking testbench in Icarus around the model |
+| `scripts/` | `sfdr.py` (SFDR and error spur), `inl.py`, `step.py` (measurements; `wavefile.py` reads their files), `patterns.py` (stimuli), `core_netlist.py` (the extracted core's netlist), `spectrum_png.py`, `step_png.py`, `network_png.py` (the datasheet's plots), `model_bench.py` (the `model` bench, and with `--static` the `model_static` bench), `model_figures.py` (the model's spectra and INL histograms), `logic_bench.py` (the `logic` bench), `flow_report.py` (the `flow` bench's figures) |
+| `signoff/` | `dac.toml` (the whole DAC, with the model, logic and RZ faults), `core.toml` (the drawn core, kind analog, with the circuit and layout faults), the locked limits' copies, `pending` |
 | `tests/` | unit tests of the measurements, the stimuli, the layout script's checks, the model, the logic bench and the flow's report; `cases/` holds their inputs, `faults/` the planted faults |
 | `doc/` | `datasheet.md` (the datasheet), `design.md` (the design guide: every block's sizes, the benches and the measurements), `design_review.rst` (every review finding), `crossings.md`, `failures.md`, plots |
 
 Characterisation runs (results in doc/crossings.md, doc/design_review.rst and doc/design.md):
 `make mismatch` (A_VT, A_beta of pfet_01v8), `make unit` (a unit cell's R_out),
-`make margins` (every stack's saturation margin, schematic), `make lane` (the retime lanes on
-the extracted core's gate lines: delays, skew, crossing), `make cx` (C_x and C_o), `make startup`
+`make margins` (every stack's saturation margin), `make lane` (the retime lanes on the extracted
+core's gate lines: delays, skew and crossing in NRZ, the RZ figures in RZ), `make cx` (C_x and C_o), `make startup`
 (bias start-up from an avdd ramp), `make crossings` (all of these at the crossing corners),
 `make logic-tr` (the synthesised logic as transistors; `CORNER=ff_hot` etc.). `make plots` reruns the
 step and cx benches at tt and redraws the datasheet's doc/step_tt.png and doc/network_tt.png.
@@ -189,7 +147,8 @@ edges, checking every word after each change in the mode that the rz pin's two-f
 gives it. Its reset test holds rst_n low with the clock stopped and then running, and counts the
 outputs left unknown (a, b, clk_div, and vout as NaN). The bench prints `bench_failures` and
 `reset_unknowns`. The model's output network steps at 25 ps in NRZ and 10 ps in RZ (its own 0.5
-ps would take 45 minutes for the NRZ part alone), and a whole run takes about 4 minutes; the
+ps would take 45 minutes for the NRZ part alone), and a whole run takes about 3 minutes. A run
+stops after 1000 failures and counts the reset checks it did not reach as unknown outputs. The
 tests (tests/test_logic_bench.py) run it short with `--random-pairs`.
 
 `make flow` runs flow/run.sh, which takes the RTL through the kit's stock OpenROAD flow (sky130hd)
@@ -216,6 +175,7 @@ Built: every block as transistors, the drawn and extracted core (DRC and LVS cle
 with its self-checking bench, reset test and OpenROAD flow, the real-number model with its
 agreement bench, spectra and mismatch histograms, the sign-off benches, the measurement scripts
 with tests, the return-to-zero mode in the circuit (NOR drivers, the z gate, the rz pin, its
-benches and rows), in the model, the logic bench and the datasheet, the five planted faults (two
-in circuits, one in the layout, one in the logic, one in the RZ timing), CI, the design guide
+benches and rows), in the model, the logic bench and the datasheet, the planted faults (two in
+circuits, one of them caught again through the model, one in the layout, one in the logic, one in
+the RZ timing), CI, the design guide
 (doc/design.md) and the datasheet (doc/datasheet.md). `signoff/pending` holds nothing.

@@ -5,8 +5,10 @@ The sign-off corners pair slow transistors with the cold end, the low supply and
 The crossings pair them the other way: slow transistors hot, fast transistors at the low supply or
 cold, the passives at the corner opposite the transistors, and the skewed processes sf and fs. Each
 block's shortest bench was run once at every crossing, outside CI, on the circuit of commit 1c5e44a.
-The margins and unit benches read device names, so they ran on the schematic; the lane, dc, step
-and startup benches ran with the drawn core's extracted netlist, which benches/char.toml names.
+The unit bench reads device names, so it ran on the schematic; the margins bench ran on the
+schematic then and reads the extracted core's devices by name now; the lane, dc, step and startup
+benches ran with the drawn core's extracted netlist, which benches/char.toml names. The rebuilt z
+gate's runs, both tones included, are in their own section (Both modes at the crossings).
 
 ## Corners
 
@@ -26,10 +28,10 @@ puts the passives high where the X cells' switches have the least headroom.
 | sf_cold, fs_cold | sf, fs | 1.71 V | -40 C | typical |
 | sf_hot, fs_hot | sf, fs | 1.71 V | 85 C | typical |
 
-`make crossings` repeats the whole set in about 30 minutes on 8 cores. To run one bench at one
-crossing, use `signoff sim benches/char.toml BENCH --corner NAME`. The dc bench needs `--at temp=`
-with the crossing's own temperature, because the locked dc rows run every corner at -40 and 85 C and
-would replace it. The margins bench reads device names, so it runs with `--schematic`.
+`make crossings` repeats the whole set, the two tones included, in about an hour on 8 cores. To run
+one bench at one crossing, use `signoff sim benches/char.toml BENCH --corner NAME`. The dc bench
+needs `--at temp=` with the crossing's own temperature, because the locked dc rows run every corner
+at -40 and 85 C and would replace it.
 
 ## Results
 
@@ -162,29 +164,47 @@ core. The first NOR sizes kept the skew, but cost 2.6 dB of error spur at ss_col
 common-node excursion. The binary lanes' stronger pull-ups win back both and more, and raise their
 crossing, which stays under 0.2 V at every corner (0.192 V at ff_hot, 0.185 V at fs_hot).
 
-## Return-to-zero mode at the crossings
+## Both modes at the crossings
 
-The lane bench raises rz at 29.5 ns and reads the z margin, each lane's data-phase width and
-the RZ words at the gates (commit 438d915, extracted core). The rows hold z_margin_ps to 20 ps
-and rz_width_skew_ps to 2 ps at the sign-off corners; the crossings below were run once.
+The z gate was rebuilt so that nothing after its replica toggles with rz low and no node sits
+between two series pfets (doc/design.md), and the lane bench was split into lane (NRZ) and
+lane_rz (RZ from reset). Both lane benches, both tones and the margins bench then ran at every
+crossing on commit c071287, extracted core, with the decks and scripts of signoff/dac.toml's
+benches (`signoff sim benches/char.toml lane lane_rz tone tone_rz --corner NAME`, and `margins`).
+The sign-off corners' rows are the lane and lane_rz benches at those corners and the tones of the
+two-core CI run of c071287.
 
-| Corner | z_margin_ps | rz_width_skew_ps | rz_lane_errors | dvdd in RZ, mW |
-|---|---|---|---|---|
-| tt | 175.1 | 1.04 | 0 | 6.67 |
-| ss_cold | 213.6 | 1.05 | 0 | 5.79 |
-| ff_hot | 150.1 | 1.03 | 0 | 7.84 |
-| fs_cold | 180.6 | 1.05 | 0 | 5.86 |
-| fs_hot | 191.8 | 1.27 | 0 | 6.28 |
-| ss_hot_low | 219.9 | 1.19 | 0 | 6.14 |
-| ff_cold_high | 133.0 | 0.79 | 0 | 7.19 |
-| ss_cold_rclow | 213.6 | 1.01 | 0 | 5.79 |
-| sf_cold | 191.4 | 1.04 | 0 | 5.73 |
-| fs_hot_rchigh | 191.8 | 1.31 | 0 | 6.28 |
+| Corner | NRZ error spur, dBc (bin) | RZ error spur, dBc (bin) | NRZ SFDR, dB | RZ SFDR, dB | Skew, ps | Crossing, V | z margin, ps | Width skew, ps | X switch margin, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -62.13 (62) | -66.65 (45) | 46.11 | 46.15 | 1.21 | 0.150 | 175.1 | 1.02 | 300.6 |
+| ss_cold | -63.49 (35) | -57.22 (29) | 46.03 | 45.76 | 1.79 | 0.104 | 206.3 | 1.07 | 503.1 |
+| ff_hot | -60.25 (62) | -59.35 (62) | 46.03 | 46.23 | 1.57 | 0.197 | 154.1 | 1.01 | 114.2 |
+| ss_hot_low | -62.26 (35) | -56.28 (33) | 46.04 | 46.29 | 1.52 | 0.139 | 225.4 | 1.17 | 284.0 |
+| ff_hot_low | -60.44 (35) | -65.61 (35) | 46.02 | 46.29 | 2.76 | 0.174 | 174.4 | 1.20 | 71.8 |
+| ff_hot_rchigh | -59.51 (35) | -59.84 (62) | 46.03 | 46.28 | 1.61 | 0.197 | 154.1 | 1.04 | 91.9 |
+| sf_hot | -61.62 (35) | -54.89 (33) | 46.03 | 46.36 | 1.53 | 0.131 | 195.1 | 1.13 | 321.1 |
+| fs_hot | -57.71 (35) | -57.38 (33) | 46.02 | 46.13 | 1.32 | 0.189 | 199.3 | 1.26 | 30.9 |
+| fs_hot_rchigh | -57.06 (35) | -57.55 (33) | 46.01 | 46.15 | 1.36 | 0.189 | 199.3 | 1.29 | 19.2 |
+| ff_cold_high | -60.69 (62) | -55.49 (33) | 46.05 | 46.25 | 4.66 | 0.146 | 131.2 | 0.81 | 328.9 |
+| ss_cold_rclow | -63.48 (62) | -56.60 (29) | 46.04 | 45.68 | 1.82 | 0.104 | 206.3 | 1.04 | 525.4 |
+| sf_cold | -62.27 (35) | -55.59 (33) | 45.98 | 46.30 | 2.37 | 0.101 | 177.6 | 0.98 | 562.2 |
+| fs_cold | -62.34 (62) | -56.71 (33) | 46.05 | 46.34 | 2.14 | 0.137 | 179.0 | 1.06 | 269.8 |
+| sf_typ | -62.22 (62) | -62.72 (33) | 46.03 | 46.22 | 1.28 | 0.123 | 174.4 | 1.00 | 443.7 |
+| fs_typ | -61.79 (62) | -64.00 (33) | 46.10 | 46.38 | 1.14 | 0.179 | 176.8 | 1.03 | 151.5 |
 
-The z margin is least at ff_cold_high, and the widths are furthest apart at fs_hot_rchigh and
-fs_hot. The step bench's RZ segment at ff_cold_high and fs_hot reads rz_code_errors 0 at both,
-with the data phase starting 292.7 and 408.2 ps after the retiming edge (rz_delay_ps), and the
-NRZ words settle in 287.0 and 361.9 ps. At fs_hot_rchigh it reads rz_code_errors 0 as well.
+The error spurs are tone.error_spur_dbc and tone_rz.error_spur_dbc (scripts/sfdr.py, with
+--rz for RZ), skew and crossing the lane bench's skew_ps and cross_v_worst, z margin and width
+skew the lane_rz bench's z_margin_ps and rz_width_skew_ps, and the X switch margin the margins
+bench's sat_sw_x_mv (the X cells' on switch at codes 0 and 63). lane_errors and rz_lane_errors
+were 0 and reset_lanes_zero 1 at every corner.
+
+Every crossing holds the error spur rows (-50 dBc) in both modes, the z margin (20 ps) and the
+widths (2 ps). The worst NRZ error spur is -57.06 dBc at fs_hot_rchigh, where the X switches keep
+19.2 mV on the extracted core (20.5 mV on the schematic, see above). The worst RZ error spur is
+-54.89 dBc at sf_hot, at bin 33 (fs/2 - f0), which is the A/B alternation of the RZ gain: RZ is
+worse than NRZ at seven of the twelve crossings, at bin 33 in all of them but ss_cold_rclow (bin 29). The z margin
+is least at ff_cold_high (131.2 ps), where the skew is largest (4.66 ps, against its 3 ps target
+at tt). The crossing is highest at ff_hot_rchigh, 0.197 V against the 0.2 V rule.
 
 ## Start-up
 

@@ -88,44 +88,43 @@ clk_div rise after edge 8 (8.5 ns), so its da plays at edge 10 (10.5 ns).
 
 | corner | clk_div delay d | clock edge to gate crossing, worst lane | lane skew | gate crossing above vss | select move after the edge |
 |---|---|---|---|---|---|
-| tt | 149.9 ps | 137.8 ps | 1.19 ps | 0.145 V | 117.2 ps |
-| ss_cold | 188.2 ps | 172.4 ps | 1.71 ps | 0.100 V | 140.4 ps |
-| ff_hot | 125.3 ps | 116.7 ps | 1.61 ps | 0.192 V | 97.4 ps |
+| tt | 149.0 ps | 137.5 ps | 1.21 ps | 0.150 V | 116.0 ps |
+| ss_cold | 186.9 ps | 172.0 ps | 1.79 ps | 0.104 V | 140.5 ps |
+| ff_hot | 124.6 ps | 116.4 ps | 1.57 ps | 0.197 V | 96.3 ps |
 
-These are runs of the lane bench on the extracted core, commit 438d915
-(`signoff sim signoff/dac.toml lane --corner tt,ss_cold,ff_hot`: clk_div_d_ps,
-lane_delay_worst_ps, skew_ps, cross_v_worst, mux_hold_ps). They repeat the figures of
-doc/crossings.md, and lane_errors was 0 and reset_lanes_zero 1 at every corner.
+These are runs of the lane bench on the extracted core at commit c86f517 (`signoff sim
+signoff/dac.toml lane`, which `make lane` now runs from benches/char.toml: clk_div_d_ps,
+lane_delay_worst_ps, skew_ps, cross_v_worst, mux_hold_ps), and lane_errors was 0
+and reset_lanes_zero 1 at every corner. doc/crossings.md gives the skew and the crossing at the
+crossings.
 
 ## Results
 
-From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` in the clean-clone CI of
-commit 3bae432, which has the NOR drivers and the model of the return-to-zero mode. Its
-transistor figures equal those of the CI of f9ed0de, and its logic and flow rows those of commit
-d2a9866. The limits are the specification's,
-except the error spur's, which is the project's own row. The return-to-zero mode's figures are in
-its own section below.
+From `signoff run signoff/dac.toml` and `signoff run signoff/core.toml` in a clean-clone CI of
+commit c071287 (`bash .ci/run` pinned to two cores). The limits are the specification's, except
+the error spur's, which is the project's own row. The return-to-zero mode's figures are in its own
+section below.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | words read wrong, step pattern | 0 | 0 | 0 | 0 | extracted |
-| SFDR, 31/128 fs at 1 GS/s | >= 36 dB | 46.06 dB | 46.04 dB | 46.02 dB | extracted |
-| error spur, output less the fitted ideal record | <= -50 dBc | -62.2 dBc | -63.2 dBc | -60.1 dBc | extracted |
+| SFDR, 31/128 fs at 1 GS/s | >= 36 dB | 46.11 dB | 46.03 dB | 46.03 dB | extracted |
+| error spur, output less the fitted ideal record | <= -50 dBc | -62.1 dBc | -63.5 dBc | -60.2 dBc | extracted |
 | INL, worst of 16 samples at -40 and 85 C | <= 0.5 LSB | 0.128 LSB | 0.127 LSB | 0.129 LSB | extracted |
 | DNL, worst of 16 samples at -40 and 85 C | <= 0.3 LSB | 0.170 LSB | 0.168 LSB | 0.170 LSB | extracted |
 | full-scale error, worst of 16 samples at -40 and 85 C | <= 3 % | 1.31 % | 1.53 % | 1.29 % | extracted |
-| settling to 0.5 LSB from the retiming edge | <= 600 ps | 333.6 ps | 390.0 ps | 294.2 ps | extracted |
-| power at 1 GS/s | <= 30 mW | 12.34 mW | | | extracted |
-| SFDR at 1.25 GS/s (stretch) | >= 40 dB | 46.10 dB | | | extracted |
-| model agreement, SFDR of model and transistors, same record | <= 2 dB | 0.01 dB (model 46.05, transistors 46.06 dB) | | | model, extracted |
-| error spur of model and transistors, same record (own row) | <= 3 dB | 1.43 dB (model -60.7, transistors -62.2 dBc) | | | model, extracted |
+| settling to 0.5 LSB from the retiming edge | <= 600 ps | 332.3 ps | 388.5 ps | 293.0 ps | extracted |
+| power at 1 GS/s | <= 30 mW | 11.63 mW | | | extracted |
+| SFDR at 1.25 GS/s (stretch) | >= 40 dB | 46.04 dB | | | extracted |
+| model agreement, SFDR of model and transistors, same record | <= 2 dB | 0.07 dB (model 46.04, transistors 46.11 dB) | | | model, extracted |
+| error spur of model and transistors, same record (own row) | <= 3 dB | 1.45 dB (model -60.7, transistors -62.1 dBc) | | | model, extracted |
 | model DNL from its cell currents (own row) | <= 0.3 LSB | 0.001 LSB | | | model |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | | RTL and model |
 | logic routed: violations, setup and hold slack | 0, >= 0 ns | 0, 0.039 ns, 0.029 ns | | | OpenROAD flow |
 
 The model's lane delays are trimmed on a pseudo-random transistor record with the tone's load
-(doc/model.md), and its error spur reads 1.4 dB above the transistors' at tt (CI of 3bae432), on
-the pessimistic side.
+(doc/model.md), and its error spur reads 1.4 dB above the transistors' at tt, on the
+pessimistic side.
 
 The same benches on the schematic (`signoff sim ... --schematic`, commit 1c5e44a, with the
 inverter drivers that came before the NOR drivers) read:
@@ -148,17 +147,19 @@ error spur is the figure that shows the circuit's own linearity.
 | supply | tt, 1 GS/s tone | source |
 |---|---|---|
 | avdd | 8.35 mW | extracted |
-| dvdd | 3.99 mW | extracted |
-| total | 12.34 mW | extracted |
+| dvdd | 3.28 mW | extracted |
+| total | 11.63 mW | extracted |
 
-From the CI run's tone at tt (power_avdd_mw 8.348, power_dvdd_mw 3.992, power_mw 12.341),
-averaged over the record's 128 words. dvdd was 2.91 mW before the return-to-zero mode. The z
-gate's replica and margin stage toggle at 1 GHz while rz is low, which cost 0.72 mW at tt in
-a run of the RZ circuit's review (doc/design_review.rst).
+From the CI run's tone at tt (power_avdd_mw 8.348, power_dvdd_mw 3.277, power_mw 11.625),
+averaged over the record's 128 words. With rz low nothing in the z gate toggles after its two
+flip-flops and its replica's clock gates. The return-to-zero hardware still adds 0.37 mW of dvdd
+in NRZ against the drivers of before it (2.91 mW): 0.08 mW for the z gate's clocked parts,
+0.22 mW for the NOR drivers and the lanes re-sized for them, 0.07 mW for the wider clock
+receiver (tone runs at tt on copies with each part taken back, doc/design_review.rst V3).
 
 With every lane toggling on every clock edge, the retiming block alone draws more from dvdd than
-the tone's whole dvdd: 5.24 mW at tt, 4.61 mW at ss_cold and 6.07 mW at ff_hot (lane bench,
-dvdd_power_mw, commit 438d915, without the logic).
+the tone's whole dvdd: 4.52 mW at tt, 3.99 mW at ss_cold and 5.23 mW at ff_hot (lane bench,
+dvdd_power_mw, commit c86f517, without the logic).
 
 ### Core
 
@@ -185,8 +186,8 @@ and re-enters zero in every period, whatever the codes, so the transition error 
 on the previous word. The low-frequency signal is halved and the envelope becomes sinc(f T/2),
 with its first null at 2 fs, so the images above fs/2 are stronger than in NRZ. An ultra-wideband
 transmitter can use those images. The data path is the same in both modes, because z enters
-each lane's driver as the second input of its NOR. With rz low the z gate's replica and margin
-stage still toggle, which costs dvdd power in NRZ (Power by supply, above).
+each lane's driver as the second input of its NOR. With rz low nothing in the z gate toggles but
+its two flip-flops and the replica's clock gates.
 
 **Changing rz.** rz is taken into the clock domain by two flip-flops on the clock's rising edges,
 then enables the z gate only while z is low, so a change never cuts a zero phase short. If rz
@@ -204,30 +205,30 @@ times, and it sets the gain, not the linearity.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| LSB_rz, area of one code step | 3239 fV s | 3339 fV s | 3221 fV s | extracted |
+| LSB_rz, area of one code step | 3172 fV s | 3343 fV s | 3109 fV s | extracted |
 | LSB_run x 1 ns, NRZ | 6349 fV s | 6498 fV s | 6214 fV s | extracted |
-| RZ gain, LSB_rz / (LSB_run x 1 ns) | 0.510 | 0.514 | 0.518 | extracted |
-| RZ full scale, 63 LSB_rz | 204.1 pV s | 210.3 pV s | 202.9 pV s | extracted |
-| t1's data-phase width (lane bench) | 530.4 ps | 537.9 ps | 535.4 ps | extracted |
-| z margin over the latest flip-flop | 175.1 ps | 213.6 ps | 150.1 ps | extracted |
-| worst lane's width against t1's, times units/16 | 1.04 ps | 1.05 ps | 1.03 ps | extracted |
+| RZ gain, LSB_rz / (LSB_run x 1 ns) | 0.500 | 0.514 | 0.500 | extracted |
+| RZ full scale, 63 LSB_rz | 199.9 pV s | 210.6 pV s | 195.9 pV s | extracted |
+| t1's data-phase width (lane_rz bench) | 520.1 ps | 539.1 ps | 517.6 ps | extracted |
+| z margin over the latest flip-flop | 175.1 ps | 206.3 ps | 154.1 ps | extracted |
+| worst lane's width against t1's, times units/16 | 1.02 ps | 1.07 ps | 1.01 ps | extracted |
 
-The step bench gives the areas (rz_lsb_area_fvs, lsb_run_mv) and the lane bench the widths, the
-margin and the skew (rz_width_t1_ps, z_margin_ps, rz_width_skew_ps), in the clean-clone CI of
-commit 3bae432. The lane bench's widths are taken between the 50 % points of each cell's current
-transfer, so they are longer than the share of the period that the areas give.
+The step bench gives the areas (rz_lsb_area_fvs, lsb_run_mv) and the lane_rz bench the widths,
+the margin and the skew (rz_width_t1_ps, z_margin_ps, rz_width_skew_ps), in the same CI run. The
+lane_rz bench's widths are taken between the 50 % points of each cell's current transfer, so they
+are longer than the share of the period that the areas give.
 
 ### RZ results
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | RZ words read wrong, step pattern (rz_function) | 0 | 0 | 0 | 0 | extracted |
-| SFDR in RZ, 31/128 fs at 1 GS/s (rz_sfdr) | >= 36 dB | 46.31 dB | 46.48 dB | 46.25 dB | extracted |
-| error spur against the ideal RZ record (rz_error_spur) | <= -50 dBc | -60.2 dBc | -60.1 dBc | -60.5 dBc | extracted |
-| z margin (rz_z_margin) | >= 20 ps | 175.1 ps | 213.6 ps | 150.1 ps | extracted |
-| width skew (rz_width_skew) | <= 2 ps | 1.04 ps | 1.05 ps | 1.03 ps | extracted |
-| power in RZ (rz_power) | <= 30 mW | 14.53 mW | | | extracted |
-| error spur of the model against the transistors in RZ (rz_model_gap) | <= 3 dB | 1.65 dB (model -61.9, transistors -60.2 dBc) | | | model, extracted |
+| SFDR in RZ, 31/128 fs at 1 GS/s (rz_sfdr) | >= 36 dB | 46.15 dB | 45.76 dB | 46.23 dB | extracted |
+| error spur against the ideal RZ record (rz_error_spur) | <= -50 dBc | -66.6 dBc | -57.2 dBc | -59.4 dBc | extracted |
+| z margin (rz_z_margin) | >= 20 ps | 175.1 ps | 206.3 ps | 154.1 ps | extracted |
+| width skew (rz_width_skew) | <= 2 ps | 1.02 ps | 1.07 ps | 1.01 ps | extracted |
+| power in RZ (rz_power) | <= 30 mW | 14.72 mW | | | extracted |
+| error spur of the model against the transistors in RZ (rz_model_gap) | <= 3 dB | 2.09 dB (model -64.6 dBc at bin 62, transistors -66.6 dBc at bin 45) | | | model, extracted |
 
 All rows are the project's own. The ideal RZ record reads 46.29 dB, so the RZ SFDR is at the
 quantisation limit as in NRZ, and the error spur shows the circuit's own errors.
@@ -237,8 +238,8 @@ quantisation limit as in NRZ, and the error spur shows the circuit's own errors.
 | supply | NRZ tt | RZ tt | NRZ ss_cold | RZ ss_cold | NRZ ff_hot | RZ ff_hot |
 |---|---|---|---|---|---|---|
 | avdd | 8.35 mW | 8.35 mW | 7.90 mW | 7.91 mW | 8.79 mW | 8.79 mW |
-| dvdd | 3.99 mW | 6.19 mW | 3.50 mW | 5.34 mW | 4.65 mW | 7.29 mW |
-| total | 12.34 mW | 14.53 mW | 11.40 mW | 13.25 mW | 13.44 mW | 16.08 mW |
+| dvdd | 3.28 mW | 6.37 mW | 2.87 mW | 5.50 mW | 3.81 mW | 7.44 mW |
+| total | 11.63 mW | 14.72 mW | 10.78 mW | 13.41 mW | 12.60 mW | 16.23 mW |
 
 From the tone and the RZ tone of the same CI run (power_avdd_mw, power_dvdd_mw, power_mw,
 averaged over the record's 128 words). avdd does not move with the mode, because the zero state

@@ -295,9 +295,9 @@ their load ratio, because the route and the flip-flop's fixed parts weigh more i
 binary lanes' pull-ups are a quarter stronger than their load ratio gives (an eighth on lane 3),
 because their slow turn-off edges cost 3 dB of error spur at ss_cold, and their z nfets are a
 fifth wider (a tenth on lane 3) to bring their RZ widths back to t1's (doc/failures.md). The lane
-bench on the extracted core reads a skew of 1.19 ps at tt, 1.71 ps at ss_cold and 1.61 ps at
-ff_hot, a crossing of at most 0.192 V, and RZ widths within 1.05 ps of t1's, weighted by units
-(commit 438d915).
+bench on the extracted core reads a skew of 1.21 ps at tt, 1.79 ps at ss_cold and 1.57 ps at
+ff_hot and a crossing of at most 0.197 V (commit c86f517), and the lane_rz bench RZ widths within
+1.07 ps of t1's, weighted by units (two-core CI of c071287).
 
 | lane | wm, wt | wn | wp (q pfet 2 wp) | wzn | wzp |
 |---|---|---|---|---|---|

@@ -187,9 +187,9 @@ simulate the core's extracted netlist.
   vss, and the enable pfet is 4 um. The latch's own clock inverters (0.5/1 um, a few fF of load)
   were kicked up to 140 mV over dvdd at ss_cold by the fast edge of r. Fix: the latch is clocked
   by z and zg themselves, the z gate's strongest nodes. The z gate's highest node, from the RZ
-  spell to the end of the step run, then reads 98 / 87 / 82 mV over dvdd at tt / ss_cold /
-  ff_hot (step bench, zgate_over_dvdd_mv): Miller bumps of driven nodes at the start of a
-  falling edge, under 100 ps long. No node is left floating.
+  spell to the end of the step run, then reads 84.6 / 87.0 / 75.6 mV over dvdd at tt / ss_cold
+  / ff_hot (step bench, zgate_over_dvdd_mv, two-core CI of c071287): Miller bumps of driven nodes
+  at the start of a falling edge, under 100 ps long. No node is left floating.
 
 ## Benches and tools
 
