@@ -1,7 +1,9 @@
 * lane: retiming lanes on their real cells, NRZ
 .include benches/lane_circuit.inc
 
-* rz held low: NRZ (benches/lane_rz.sp runs the lanes in RZ)
+* reset released at 5.35 ns; rz held low: NRZ (benches/lane_rz.sp runs the lanes in RZ)
+Vrs rss 0 PWL(0 0 5.3n 0 5.4n {vdd})
+Rrs rss rst_n 1k
 Rrz rz 0 1k
 
 * lane words, changed at 7 + 2k ns between clk_div rises

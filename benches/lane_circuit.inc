@@ -12,8 +12,6 @@ Vcp cps 0 PULSE(0 {vdd} 0.975n 50p 50p 0.45n 1n)
 Vcn cns 0 PULSE({vdd} 0 0.975n 50p 50p 0.45n 1n)
 Rcp cps clkp 50
 Rcn cns clkn 50
-Vrs rss 0 PWL(0 0 5.3n 0 5.4n {vdd})
-Rrs rss rst_n 1k
 
 * the lanes
 xdut dvdd 0 clkp clkn rst_n rz clk_div a0 a1 a2 a3 a4 a5 a6 b0 b1 b2 b3 b4 b5 b6

@@ -376,9 +376,10 @@ named, and the crossings from ``doc/crossings.md``.
        dc runs each beside the rest, the model fault the whole model bench, the logic fault the
        logic bench to its end, the RZ fault the whole lane bench.
      - medium
-     - The circuit faults fail core.toml's core_dnl, the model fault the model_static bench's
+     - The circuit faults fail core.toml's own row core_dnl_systematic (the budget's systematic
+       DNL, 0.03 LSB, mismatch off, three dc runs), the model fault the model_static bench's
        model_dnl (the dc run alone), the logic bench stops after 1000 failures, and the RZ rows
-       come from the lane_rz bench, 18 ns of RZ from reset.
+       come from the lane_rz bench, 12 ns of RZ from reset.
      - CI time of the faults on eight cores (README).
    * - M1
      - Identical lane tiles cannot meet the core's gate ports with straight lines (pitches 2.7 to

@@ -46,7 +46,8 @@ both temperature ends and 16 fixed-seed mismatch samples. doc/datasheet.md gives
 | error_spur (own row): output less the fitted ideal record | <= -50 dBc | -60.2 dBc | ff_hot | extracted |
 | inl | <= 0.5 LSB | 0.129 LSB | ff_hot, -40 C, sample 6 | extracted |
 | dnl | <= 0.3 LSB | 0.170 LSB | ff_hot, -40 C, sample 16 | extracted |
-| core_dnl (signoff/core.toml) | <= 0.3 LSB | 0.170 LSB | | extracted |
+| core_dnl (signoff/core.toml) | <= 0.3 LSB | 0.170 LSB | tt, -40 C, sample 16 | extracted |
+| core_dnl_systematic (own row, signoff/core.toml): mismatch off | <= 0.03 LSB | 0.0004 LSB | ff_hot | extracted |
 | settling to 0.5 LSB from the retiming edge | <= 600 ps | 388.5 ps | ss_cold | extracted |
 | full_scale error | <= 3 % | 1.53 % | ss_cold, -40 C, sample 15 | extracted |
 | power at 1 GS/s | <= 30 mW | 11.63 mW | tt | extracted |

@@ -171,9 +171,12 @@ dvdd_power_mw, commit c86f517, without the logic).
 | DRC (Magic full rules, KLayout deck) | 0 errors | drawn |
 | LVS | match | drawn |
 | C_x, C_o of the core at tt | 85.9 fF, 89.3 fF | extracted |
+| systematic DNL, mismatch off (core_dnl_systematic, limit 0.03 LSB) | 0.0002 / 0.0002 / 0.0004 LSB at tt / ss_cold / ff_hot | extracted |
 
 The size is the bounding box of build/layout/dac_core.gds as `make extract` draws it. The
-capacitances are from the datasheet run `signoff sim benches/char.toml cx --corner tt`. The retiming
+capacitances are from the datasheet run `signoff sim benches/char.toml cx --corner tt`, and the
+systematic DNL from `signoff sim signoff/core.toml dc --corner tt,ss_cold,ff_hot` (commit
+b974830). The retiming
 block, the bias block and the logic are not drawn yet and have no area.
 
 ## Return-to-zero mode

@@ -456,21 +456,24 @@ from its level just before. lane_errors counts samples 0 to 19 read at E + 0.6 n
 reads 1 when gn is above vdd/2 and gp below, 0 for the reverse, and anything else is an error.
 q_min_nrz_v is the least qp or qn of any lane from 10 to 29 ns.
 
-**lane_rz.** The lane bench's circuit and sources with rz held high from the start, so the lanes
-leave reset in RZ. From 7 ns every lane is 1 on word A and 0 on word B, so A plays at the even
-edges from 10 ns and B at the odd ones. z_margin_ps is the fall of z that ends each zero phase
-(edges 13 to 17), at z3 (the spine's driven end) and at z0 and z6, less the latest qp or qn
+**lane_rz.** The lane bench's circuit (benches/lane_circuit.inc) with rz held high from the
+start, so the lanes leave reset in RZ, and rst_n released four edges sooner, at 1.35 ns. From 3 ns
+every lane is 1 on word A and 0 on word B, so A plays at the even edges from 6 ns and B at the odd
+ones. z_margin_ps is the fall of z that ends each zero phase (edges 9 to 11), at z3 (the spine's
+driven end) and at z0 and z6, less the latest qp or qn
 crossing of any lane, the least over taps and edges. Where z is already low at that crossing, the
 margin is the negative time since z fell in the 0.75 ns before, and a z that stayed low through
 that window reads -0.75 ns. A lane's data phase is read from its switch currents, f = |i_p| /
-(|i_p| + |i_n|), between the transfers' 50 % points (f = 0.75 and 0.25): word 1 at edge 14 and word
-0 at edge 15. laneK_width1_ps and laneK_width0_ps are the widths, rz_width_skew_ps the worst
+(|i_p| + |i_n|), between the transfers' 50 % points (f = 0.75 and 0.25): word 1 at edge 10 and word
+0 at edge 11. laneK_width1_ps and laneK_width0_ps are the widths, rz_width_skew_ps the worst
 lane's width less t1's times its units over 16, and laneK_leave_ps and laneK_enter_ps the leave
 transfer after the pin edge and the enter transfer after the pin clock's falling crossing.
 rz_lane_errors counts lane bits wrong 50 ps before z rises, and gates not low 0.2 ns into the
-zero phase, at edges 12 to 17. laneK_q_min_v is the lane's least qp or qn from 12 to 18 ns, and
-q_rest_mv is how far the 0-side q (qn before edge 15, qp before edge 16) still sits from vss
-20 ps before ck rises.
+zero phase, at edges 8 to 11. laneK_q_min_v is the lane's least qp or qn from 8 to 12 ns, and
+q_rest_mv is how far the 0-side q (qn before edge 11, qp before edge 12) still sits from vss
+20 ps before ck rises. The bench runs to 12.2 ns; its first form ran to 18.2 ns with the same
+events four edges later and read the same figures at tt, ss_cold and ff_hot (dvdd_power_rz_mw
+within 0.05 %).
 
 **logic_tr.** The clock is 500 MHz, 0 to dvdd, with 50 ps edges through 50 ohm, and its rising 50 %
 points are at t_e(n) = 1 ns + n x 2 ns. rst_n is low from t = 0 and released at 6 ns, between

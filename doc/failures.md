@@ -348,4 +348,10 @@ simulate the core's extracted netlist.
   core_dnl (cascode_to_vbp reads 1.06 to 2.10 LSB there, every corner and sample), the model
   fault at model_dnl from the model_static bench (the dc run alone), the logic bench stops after
   1000 failures and counts the reset checks it never reached as unknown outputs, and the RZ rows
-  come from benches/lane_rz.sp, the lanes in RZ from reset, 18 ns against the old bench's 38.
+  come from benches/lane_rz.sp, the lanes in RZ from reset, 18 ns against the old bench's 38. The
+  eight-core CI of b974830 then still took 380 s of faults: each fault reruns its row two runs
+  at a time, so the circuit faults took 142 and 203 s on core_dnl's 32 dc runs, and the RZ fault
+  176 s on lane_rz's three corners. Fix: the circuit faults are aimed at core.toml's own row
+  core_dnl_systematic (the error budget's systematic DNL, mismatch off, three dc runs: b2 reads
+  1.02 LSB there and cascode_to_vbp 1.03 to 2.05 LSB), and lane_rz releases reset four edges
+  sooner and reads three edges fewer (12 ns, the same figures).
