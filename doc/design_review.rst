@@ -290,7 +290,7 @@ named, and the crossings from ``doc/crossings.md``.
      - high
      - Every bench's minutes are at least twice its slowest run in a ``.ci/run`` pinned to two
        cores (signoff/dac.toml gives the run).
-     - CI on eight cores: no row 'not measured', sfdr_1g25 measured (README).
+     - CI of 383839b on eight cores: no row 'not measured', sfdr_1g25 46.04 dB (README).
    * - V3
      - With rz low the z gate's replica and margin stage toggle at 1 GHz: NRZ dvdd 3.99 mW
        against 2.91 mW before the RZ mode (total 12.34 against 11.26 mW, tt).
@@ -380,7 +380,8 @@ named, and the crossings from ``doc/crossings.md``.
        DNL, 0.03 LSB, mismatch off, three dc runs), the model fault the model_static bench's
        model_dnl (the dc run alone), the logic bench stops after 1000 failures, and the RZ rows
        come from the lane_rz bench, 12 ns of RZ from reset.
-     - CI time of the faults on eight cores (README).
+     - CI of 383839b on eight cores: faults 50 s (core.toml) and 120 s (dac.toml), every one
+       caught (README).
    * - M1
      - Identical lane tiles cannot meet the core's gate ports with straight lines (pitches 2.7 to
        33.9 um, gp-gn offsets 1.3 to 6.1 um).
