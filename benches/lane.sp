@@ -27,6 +27,8 @@ Vdb6 db6 0 PWL(0 0 7n 0 7.05n {vdd} 17n {vdd} 17.05n 0 19n 0 19.05n {vdd} 21n {v
 .control
 set noaskquit
 run
+* every node for scripts/rails.py (the retime's highest and lowest node)
+write rails.raw
 let vh = 0.5*v(dvdd)[0]
 let vhi = 0.9*v(dvdd)[0]
 let vlo = 0.1*v(dvdd)[0]

@@ -30,6 +30,8 @@ Vdb6 db6 0 0
 .control
 set noaskquit
 run
+* every node for scripts/rails.py (the retime's highest and lowest node)
+write rails.raw
 let vh = 0.5*v(dvdd)[0]
 let vhi = 0.9*v(dvdd)[0]
 let vlo = 0.1*v(dvdd)[0]

@@ -4,8 +4,9 @@ Design review
 This table holds every finding of the design reviews: the plan's first review (R1-R14), its
 second review (S1-S3), the review of the first whole circuit (T1-T5), the review of the drawn
 design and of the return-to-zero plan (U1-U2, P1-P5), the review of the return-to-zero circuit
-(V1-V7), the findings read off the clean-clone CI of 461026c (C1-C3) and the review of the
-drawn-macro plan (M1-M5). For each you get the case that fails, how serious it is, what was done,
+(V1-V7), the findings read off the clean-clone CI of 461026c (C1-C3), the review of the RZ
+model, the re-sized drivers and the documents (W1-W5) and the review of the drawn-macro plan
+(M1-M5). For each you get the case that fails, how serious it is, what was done,
 and the test or run that shows it handled. Findings still open say so in the fix column.
 Severity is *high* where a binding row would fail or a run would be void, *medium* where a budget
 or margin is eaten but no row fails, and *low* where a figure is only reported wrongly or a
@@ -351,8 +352,8 @@ named, and the crossings from ``doc/crossings.md``.
        322.5 ps (lane 6) after the pin edge and enter it 337.7 (lane 3) to 342.5 ps (lane 6)
        after the falling crossing, so b1 and b0 are the last on both edges, 3 to 5 ps behind
        the thermometer lanes, and their widths hold within 1.02 ps of t1's (weighted by units).
-       At the crossings RZ reads worse than NRZ at seven of twelve, mostly at bin 33 (fs/2 - f0,
-       the A/B alternation of the RZ gain), worst -54.9 dBc at sf_hot.
+       At the crossings RZ reads worse than NRZ at eight of twelve, mostly at bin 33 (fs/2 - f0,
+       the A/B alternation of the RZ gain), worst -51.7 dBc at sf_hot.
      - lane_rz bench laneK_leave_ps and laneK_enter_ps; both tones at every corner and every
        crossing (doc/crossings.md).
    * - C1
@@ -382,6 +383,52 @@ named, and the crossings from ``doc/crossings.md``.
        come from the lane_rz bench, 12 ns of RZ from reset.
      - CI of 383839b on eight cores: faults 50 s (core.toml) and 120 s (dac.toml), every one
        caught (README).
+   * - W1
+     - The lane trims absorb any error of the block benches, so error_spur_gap is a fit, not a
+       check: 10 ps added to t0's measured delays left the gap at 1.43 dB after the trim.
+     - high
+     - Open: the model's lane delays still come from the switching bench, trimmed on the
+       lanefit record. A block bench with free outputs and one lane moving at a time, the A/B
+       alternation taken whole and a model fault of 10 ps on one lane's measured delay are not
+       built yet (signoff/pending).
+     - Not run yet.
+   * - W2
+     - rz_model_gap compares the two records' largest error spurs wherever they fall (model bin
+       62 against transistors bin 33).
+     - medium
+     - Open: a gap at the same bins (the larger difference at the transistors' worst bin and at
+       the model's) was written and tested, but not put in, because on the records of the CI of
+       383839b it reads 2.56 dB in NRZ and 3.62 dB in RZ (the model -70.26 dBc at the
+       transistors' worst bin 45, against -66.65 dBc), so rz_model_gap would miss until W1's
+       delays are in.
+     - The gaps recomputed from the CI's records (doc/model.md); signoff/pending.
+   * - W3
+     - Nodes of the retime rise above dvdd: every driver's series node pz (2.05 V at ff_hot),
+       the divider's qp (2.080 V) and its NOR's d (2.056 V).
+     - medium
+     - pz has a keeper pfet gated by the lane's other q (ip/rt_drv.sp): 82 mV over dvdd at
+       ff_hot, 99 mV at tt, against 170 and 211 mV. The lane benches print the highest node with
+       its name (scripts/rails.py). Three more attempts on the rest are recorded in
+       doc/failures.md; what stays over are driven nodes with small loads kicked through
+       transmission gates, as in the kit's own flip-flop in the same run (148 mV). Open: the
+       highest is the divider's qp, 184 mV over dvdd at ff_hot (2.076 V), on signoff/pending.
+     - lane and lane_rz benches: node_max_v, node_over_supply_mv; tests/test_rails.py.
+   * - W4
+     - Documents carry figures that CI contradicts or that name no run (the model's SFDR gap as
+       0.01 dB, the z gate's 0.72 mW, doc/model.md's results of the inverter drivers).
+     - low
+     - The README and the datasheet give the CI's figures with the run named (model 46.04 dB,
+       gap 0.07 dB, CI of 383839b); the 0.72 mW stands only as the RZ review's own figure (V3,
+       doc/failures.md); doc/model.md's rows and section made with the inverter drivers are
+       removed, but for the histograms of the static currents.
+     - README, doc/datasheet.md, doc/model.md.
+   * - W5
+     - The README reads as a log of CI timings rather than a user guide.
+     - low
+     - The README gives the IP, its diagram, its results from one named CI run, the power and the
+       crossings in a sentence each, CI's time on eight and two cores in one paragraph, the two
+       commands, the tools and the folders; the runs' history is in doc/failures.md.
+     - README.
    * - M1
      - Identical lane tiles cannot meet the core's gate ports with straight lines (pitches 2.7 to
        33.9 um, gp-gn offsets 1.3 to 6.1 um).

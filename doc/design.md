@@ -258,7 +258,10 @@ to the core's edge (about 60 um of metal 3).
   stay on through a transition. wn is the q nfet, sized to the line (on a 16-unit line of about
   105 fF, wn = 14 um reaches the crossing in about 55 ps at tt). The pull-up is two pfets in
   series, the z pfet (wzp) at dvdd and the q pfet (2 wp) at the output, so that the node between
-  them stays at dvdd while z is low and NRZ edges see no extra charge. The pull-up sets the slow
+  them (pz) stays at dvdd while z is low and NRZ edges see no extra charge. While q is high, pz
+  sits between two off pfets in RZ and z's rise kicked it 0.17 to 0.21 V over dvdd, so a keeper
+  pfet (a tenth of wzp, 0.42 um at least) gated by the lane's other q holds it at dvdd. The
+  keeper is off whenever the q pfet conducts, so it moves no edge but loads the other q. The pull-up sets the slow
   rise, and with it the crossing voltage and the turn-off edge. z high pulls both gates of the
   lane low through the z nfet (wzn) whatever q is, which is the return-to-zero state.
 - In RZ mode a lane's data phase starts when z falls and the off gate rises through both pfets
@@ -295,9 +298,10 @@ their load ratio, because the route and the flip-flop's fixed parts weigh more i
 binary lanes' pull-ups are a quarter stronger than their load ratio gives (an eighth on lane 3),
 because their slow turn-off edges cost 3 dB of error spur at ss_cold, and their z nfets are a
 fifth wider (a tenth on lane 3) to bring their RZ widths back to t1's (doc/failures.md). The lane
-bench on the extracted core reads a skew of 1.21 ps at tt, 1.79 ps at ss_cold and 1.57 ps at
-ff_hot and a crossing of at most 0.197 V (commit c86f517), and the lane_rz bench RZ widths within
-1.07 ps of t1's, weighted by units (two-core CI of c071287).
+bench on the extracted core reads a skew of 1.43 ps at tt, 1.79 ps at ss_cold and 1.65 ps at
+ff_hot and a crossing of at most 0.196 V, and the lane_rz bench RZ widths within 1.09 ps of t1's,
+weighted by units (`make lane` with the pz keepers). The keepers' load on q raised lane 6's
+crossing to 0.204 V at ff_hot, so its q pfet was made 4 % narrower.
 
 | lane | wm, wt | wn | wp (q pfet 2 wp) | wzn | wzp |
 |---|---|---|---|---|---|
@@ -306,7 +310,7 @@ ff_hot and a crossing of at most 0.197 V (commit c86f517), and the lane_rz bench
 | 3 (b3) | 1.944 um | 7.8 um | 2.632 um | 7.678 um | 5.85 um |
 | 4 (b2) | 1.435 um | 5.137 um | 1.655 um | 5.136 um | 3.678 um |
 | 5 (b1) | 1.202 um | 3.547 um | 1.113 um | 3.708 um | 2.473 um |
-| 6 (b0) | 1.13 um | 2.85 um | 0.8687 um | 3.048 um | 1.93 um |
+| 6 (b0) | 1.13 um | 2.85 um | 0.83 um | 3.048 um | 1.93 um |
 
 ## Input logic (dac_logic)
 
@@ -365,8 +369,8 @@ in benches/char.toml characterise the blocks.
 | unit | one unit cell and a 16-unit cell on the real bias block | i_u_ua, r_out_mohm, v_c_v, v_sg_sw_v, vsd_src_v, sat_src_mv, sat_cas_mv, sat_sw_mv, sat_ref_mv, sat_rsw_mv, v_c_ref_v, vbp_v, vbc_v, vref_v, vsg_src_v, i_bias_ua, vdsat_*_v, c_gate16_on_ff, c_gate16_off_ff |
 | mismatch | 600 single pfet_01v8 devices in three sizes | mm_on, sigma_vt_*_mv, avt_*_mv_um, sigma_beta_unit_pct, abeta_*_pct_um, vt_unit_v, cell16_sigma_ratio, gm_id, sigma_iu_pct |
 | margins | dac_bias and dac_core at codes 0 and 63 | sat_margin_mv, sat_t1_mv to sat_b0_mv, sat_src_mv, sat_cas_mv, sat_sw_mv, sat_sw_x_mv, sat_ref_mv, sat_ref_src_mv, sat_ref_cas_mv, sat_sink_mv, vbp_v, vbc_v, vsd_src_v, i_bias_ua |
-| lane | dac_retime driving the real cells, rz low | laneK_delay_ps, skew_ps, lane_delay_worst_ps, lane_rise_fall_ps, laneK_cross_v, cross_v_worst, rx_delay_ps, tgff_cq_ps, q_skew_ps, drv_delay_ps, clk_div_d_ps, mux_hold_ps, mux_hold_ck_ps, dvdd_power_mw, cnode_mv, reset_lanes_zero, lane_errors, q_min_nrz_v |
-| lane_rz | the same with rz high from reset | z_margin_ps, z_fall_ps, z_low_ps, rz_width_skew_ps, rz_width_t1_ps, laneK_width1_ps, laneK_width0_ps, laneK_leave_ps, laneK_enter_ps, rz_lane_errors, dvdd_power_rz_mw, laneK_q_min_v, q_min_rz_v, q_rest_mv |
+| lane | dac_retime driving the real cells, rz low | laneK_delay_ps, skew_ps, lane_delay_worst_ps, lane_rise_fall_ps, laneK_cross_v, cross_v_worst, rx_delay_ps, tgff_cq_ps, q_skew_ps, drv_delay_ps, clk_div_d_ps, mux_hold_ps, mux_hold_ck_ps, dvdd_power_mw, cnode_mv, reset_lanes_zero, lane_errors, q_min_nrz_v; node_max_v, node_over_supply_mv, node_min_v with the highest and lowest node's name (post: scripts/rails.py) |
+| lane_rz | the same with rz high from reset | z_margin_ps, z_fall_ps, z_low_ps, rz_width_skew_ps, rz_width_t1_ps, laneK_width1_ps, laneK_width0_ps, laneK_leave_ps, laneK_enter_ps, rz_lane_errors, dvdd_power_rz_mw, laneK_q_min_v, q_min_rz_v, q_rest_mv; node_max_v, node_over_supply_mv, node_min_v (post: scripts/rails.py) |
 | logic_tr | the synthesised logic as the kit's transistors at 500 MHz | code_errors, reset_errors, lane_transitions, tcq_max_ps, tcq_min_ps, dvdd_mw |
 | startup | dac_bias and dac_core from an avdd ramp | vbp_v, vbc_v, i_fs_ma, t_vbp_ns, t_vbc_ns, t_ifs_ns |
 | avdd_drop | dac_bias and both arrays with an avdd step between them | i_fs_ma, fs_shift_pct_per_mv, dnl32_lsb, dnl48_lsb, dnl32_shift_lsb_per_mv, dnl48_shift_lsb_per_mv |
@@ -471,7 +475,10 @@ transfer after the pin edge and the enter transfer after the pin clock's falling
 rz_lane_errors counts lane bits wrong 50 ps before z rises, and gates not low 0.2 ns into the
 zero phase, at edges 8 to 11. laneK_q_min_v is the lane's least qp or qn from 8 to 12 ns, and
 q_rest_mv is how far the 0-side q (qn before edge 11, qp before edge 12) still sits from vss
-20 ps before ck rises. The bench runs to 12.2 ns; its first form ran to 18.2 ns with the same
+20 ps before ck rises. Both lane decks write every node to rails.raw, and scripts/rails.py
+prints the highest and lowest node of dac_retime (xdut.) and of the gate lines over the whole run,
+with their names: node_max_v, node_over_supply_mv (against dvdd's highest level) and node_min_v.
+The bench runs to 12.2 ns; its first form ran to 18.2 ns with the same
 events four edges later and read the same figures at tt, ss_cold and ff_hot (dvdd_power_rz_mw
 within 0.05 %).
 

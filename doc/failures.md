@@ -191,6 +191,30 @@ simulate the core's extracted netlist.
   / ff_hot (step bench, zgate_over_dvdd_mv, two-core CI of c071287): Miller bumps of driven nodes
   at the start of a falling edge, under 100 ps long. No node is left floating.
 
+- **Retime nodes over dvdd at ff_hot** (design review W3). The lane benches' scan of every node
+  (scripts/rails.py, lane_rz at ff_hot) read the drivers' series nodes pz 157 to 170 mV over the
+  1.89 V supply in RZ (207 to 211 mV at tt), the divider's flip-flop output qp 184 mV and its NOR's
+  d 163 mV, every lane's q 129 to 138 mV, the mux outputs 110 mV and the synchronisers' q1b 105
+  mV; the kit's own sky130_fd_sc_hd__dfrtp_1, the launching flip-flops of the same run, read
+  148 mV and 358 mV over their supply on two inner nodes. Attempts, each with lane_rz and lane at
+  ff_hot and tt (`signoff sim ... --corner ff_hot,tt` on the working tree):
+  1. A keeper pfet on pz gated by the lane's other q. pz fell to 82 mV at ff_hot and 99 mV at tt
+     with a keeper of a tenth of wzp (a fifth moved the skew from 1.57 to 2.50 ps at ff_hot).
+     Kept, with lane 6's q pfet 4 % narrower for its crossing (0.204 to 0.196 V at ff_hot).
+  2. The slave keeper a third of wt at L 0.15 um in place of the minimum one at L 0.3 um: the
+     lanes' q fell only to 110 to 129 mV and the skew rose to 6.3 ps at ff_hot and 10.1 ps at
+     ss_cold. Dropped.
+  3. Half-size dummy pfets on qp and qn, gated by ck, against the slave pfets' charge as ck
+     falls: the q overshoot through the hold went (divider qp 85 mV), but the dummies' 56 um of
+     gate on ck made every lane 13 to 21 ps later, the skew 3.44 ps at ss_cold and NRZ dvdd
+     0.24 mW higher, and the divider's d (156 mV), the mux outputs (109 mV) and q1b (104 mV)
+     stayed over. Dropped.
+  4. A wider master input gate, a smaller q1b inverter and a stronger divider NOR: d 160 to
+     166 mV, q1b 109 mV, no gain. Dropped.
+  What stays over are driven nodes with small loads, kicked by the clock through transmission
+  gates and by their inputs' fast edges, as in the kit's own flip-flop. The highest is the
+  divider's qp at 184 mV over dvdd at ff_hot (2.076 V); the figure stays on signoff/pending.
+
 ## Benches and tools
 
 - **The step bench's `meas` on `v(a)-v(b)` and on `$cell.` names gave no vector.** Fix: the

@@ -214,22 +214,16 @@ where it says so, from the transistors with the extracted core.
 
 | figure | value | command | commit |
 |---|---|---|---|
-| `sfdr_gap_db` (limit 2 dB) | 0.03 dB: model 46.02 dB, transistors 46.05 dB | `signoff sim signoff/dac.toml model --corner tt` | 1eb4db0 |
-| `error_spur_gap_db` (limit 3 dB) | 1.52 dB: model -57.59 dBc, transistors -59.10 dBc, both at bin 35 | same run | 1eb4db0 |
-| `dnl_lsb` (limit 0.3 LSB) | 0.001 LSB | same run | 1eb4db0 |
-| run time of the model bench | 413 s; 560 s beside another model job on two cores | same bench, two runs | 02966be, 1eb4db0 |
 | `error_spur_gap_db` after the NOR drivers (failure) | 4.12 dB: model -58.03 dBc, transistors -62.15 dBc | `signoff sim signoff/dac.toml model --corner tt` | 438d915 |
 | `error_spur_gap_db` with the lane trims | 1.43 dB: model -60.73 dBc, transistors -62.15 dBc; `sfdr_gap_db` 0.03 dB | the model bench in CI | f9ed0de |
 | lane trims at tt, t0 t1 t2 b3 b2 b1 b0 | rise 4.28 4.19 4.11 3.93 2.96 3.89 1.05 ps; fall 4.92 4.91 4.76 4.89 6.37 6.87 8.47 ps; the fit leaves 6.3 % of the difference | same run | f9ed0de |
 | run time of the model bench with the lanefit record | 310 s alone on eight cores (switching 218 s, lanefit and tone 260 s, each model record 46 s); 615 s in `.ci/run` pinned to two cores | `signoff sim signoff/dac.toml model --corner tt`; `.ci/run` | f96a9ff |
+| `sfdr_gap_db`, `error_spur_gap_db`, `rz_error_spur_gap_db`, `dnl_lsb` (limits 2, 3, 3 dB, 0.3 LSB) | 0.07 dB (model 46.04, transistors 46.11 dB); 1.45 dB (model -60.68 dBc at bin 35, transistors -62.13 dBc at bin 62); 2.09 dB (model -64.56 dBc at bin 62, transistors -66.65 dBc at bin 45); 0.001 LSB (now from the model_static bench) | the model bench in CI | 383839b |
+| the spur gaps at the same bins, from those CI records (recomputed outside CI) | NRZ 2.56 dB (the model reads -61.41 dBc at the transistors' bin 62, the transistors -63.24 dBc at the model's bin 35); RZ 3.62 dB (the model -70.26 dBc at bin 45) | scripts/model_bench.py's tone figures on the CI's records | 383839b |
 | `rz_error_spur_gap_db` (limit 3 dB) | 1.65 dB: model -61.86 dBc at bin 62, transistors -60.22 dBc at bin 33 (their bin 62 -61.5 dBc); `rz_sfdr_gap_db` 0.06 dB (model 46.25, transistors 46.31 dB) | the model bench in CI | 3bae432 |
 | NRZ figures with the RZ runs beside them | `error_spur_gap_db` 1.43 dB, `sfdr_gap_db` 0.03 dB, `dnl_lsb` 0.001 LSB, the lane trims as above | same run | 3bae432 |
 | first RZ model (failure) | `rz_error_spur_gap_db` 9.16 dB: model -69.38 dBc, transistors -60.22 dBc | `signoff sim signoff/dac.toml model --corner tt`, before the fix (doc/failures.md) | the tree before 3bae432 |
 | run time of the model bench with the RZ runs | 460 s in `.ci/run` on eight cores; 558 s alone on eight cores beside the test suite | the model bench in CI; `signoff sim signoff/dac.toml model --corner tt` | 3bae432 |
-| first model bench, one held level (failure) | error spur gap 1.10 dB, but the model's largest error spur at bin 62 (-60.2 dBc) with bin 35 at -64.6 dBc | `signoff sim signoff/dac.toml model --corner tt` | dba8864 |
-| 1024-sample tone, tt | SFDR 51.68 dB, error spur -58.0 dBc | `make spectra` | 1eb4db0 |
-| 1024-sample tone, ss_cold | SFDR 51.67 dB, error spur -57.1 dBc | `make spectra` | 1eb4db0 |
-| 1024-sample tone, ff_hot | SFDR 51.67 dB, error spur -55.5 dBc | `make spectra` | 1eb4db0 |
 | 1024-sample tone, tt, NRZ and RZ | NRZ SFDR 51.69 dB, error spur -61.1 dBc; RZ SFDR 51.96 dB, error spur -62.1 dBc | `make spectra` | 3bae432 |
 | 1024-sample tone, ss_cold, NRZ and RZ | NRZ SFDR 51.69 dB, error spur -58.7 dBc; RZ SFDR 51.96 dB, error spur -64.1 dBc | `make spectra` | 3bae432 |
 | 1024-sample tone, ff_hot, NRZ and RZ | NRZ SFDR 51.69 dB, error spur -59.1 dBc; RZ SFDR 51.88 dB, error spur -65.1 dBc | `make spectra` | 3bae432 |
@@ -240,47 +234,14 @@ where it says so, from the transistors with the extracted core.
 
 The ideal held 1024-sample record reads 51.71 dB and the ideal RZ record 51.92 dB, so the model's
 SFDR is at the quantisation limit at every corner in both modes, and the error spur again shows
-the switching errors. Since 1eb4db0 (the NOR drivers and the lane trims came in between) the NRZ
-error spur reads 1.6 to 3.6 dB lower, and the RZ error spur lies 1.0 to 6.0 dB under the NRZ
-one. The first
-`make spectra` (commit 02966be) measured the parameters and then stopped, because the model
-runs were given paths relative to another folder. After the fix (1eb4db0) its second step was
-run alone on those parameters. The spectra of 3bae432, NRZ on the left and RZ on the right, are
-in doc/model_spectra.png, and the histograms (1eb4db0), with the transistor samples as lines, in
-doc/model_inl_histogram.png.
+the switching errors. The RZ error spur lies 1.0 to 6.0 dB under the NRZ one. The spectra of
+3bae432, NRZ on the left and RZ on the right, are in doc/model_spectra.png. The histograms
+(1eb4db0), with the transistor samples as lines, are in doc/model_inl_histogram.png: they take
+the dc bench's static currents alone, which the drivers made since do not touch.
 
 ![1024-sample NRZ and RZ spectra of the model](model_spectra.png)
 
 ![INL and DNL of the model over mismatch, with the transistor samples](model_inl_histogram.png)
-
-## What sets the error spur
-
-The tone's SFDR sits at the 6-bit quantisation limit in both the model and the transistors,
-so the figure that shows the circuit's own errors is the error spur. At tt the transistors'
-largest error spur is the third harmonic (bin 35, -59.1 dBc), with the second harmonic (bin 62,
--62.1 dBc) next. Taken word by word, nearly all of the transistors' error lies in the first
-quarter of each word after the retiming edge, and the error in the second half of each word
-reads -72 dBc or less at these bins, so static errors do not set it. A fit of each word's
-error charge to its lanes' transitions explains the second harmonic fully and the third to
-within 8 dB.
-
-The mechanism is the transfer of each cell's current. The current follows the gate crossing
-by about 20 ps, a little later on a rise than on a fall and later in the binary cells than in
-the thermometer cells, and the charge of the transfer moves with the drains' difference. A
-16-unit cell's turn-on side moves 21 fC/V and its turn-off side 2 fC/V, so the error of every
-transition is proportional to the output level at that moment, which is a third-order error.
-Without that dependence the model puts bin 35 at -64.6 dBc. Two variants of the model on the tt
-parameters show what else counts: with every lane crossing at one delay, bin 35 stays at -57.6
-dBc and bin 62 falls from -60.4 to -61.8 dBc, and with C_x and C_o held at their on values
-bin 35 moves by 0.2 dB.
-
-The model takes the drains' difference at the crossing, before the output has moved, and reads
-1.5 to 1.7 dB above the transistors at bins 35 and 62. In the circuit the transfer lasts some tens of
-picoseconds while the output already moves towards its new level, so the model overstates the
-dependence a little and errs on the pessimistic side.
-
-These figures are from commit 1eb4db0, with the inverter drivers. Since the NOR drivers came in,
-each lane's rise against its fall sets the model's spur (Lane trims, above).
 
 ## What the model leaves out
 
@@ -291,8 +252,7 @@ transition's charge is measured with one lane switching; the effects of several 
 together, such as a later clock edge, enter only through the lane trims, as one average delay a
 lane and direction over the pseudo-random record. With every lane switching at once, the lane
 bench's crossings (`signoff sim benches/char.toml lane --corner tt`) differ from the switching
-bench's by -0.1 to 0.6 ps. The histograms above were made before the lane trims (commit 1eb4db0)
-and have not been made again.
+bench's by -0.1 to 0.6 ps.
 
 In RZ, each transfer is an ideal step with no glitch of its own, and the steps' slopes with the
 drains' difference come from the held outputs: the leave step takes the word's settled drain
