@@ -352,8 +352,8 @@ named, and the crossings from ``doc/crossings.md``.
        322.5 ps (lane 6) after the pin edge and enter it 337.7 (lane 3) to 342.5 ps (lane 6)
        after the falling crossing, so b1 and b0 are the last on both edges, 3 to 5 ps behind
        the thermometer lanes, and their widths hold within 1.02 ps of t1's (weighted by units).
-       At the crossings RZ reads worse than NRZ at eight of twelve, mostly at bin 33 (fs/2 - f0,
-       the A/B alternation of the RZ gain), worst -51.7 dBc at sf_hot.
+       At the crossings RZ reads worse than NRZ at seven of twelve, mostly at bin 33 (fs/2 - f0,
+       the A/B alternation of the RZ gain), worst -54.9 dBc at sf_hot.
      - lane_rz bench laneK_leave_ps and laneK_enter_ps; both tones at every corner and every
        crossing (doc/crossings.md).
    * - C1
@@ -406,12 +406,13 @@ named, and the crossings from ``doc/crossings.md``.
      - Nodes of the retime rise above dvdd: every driver's series node pz (2.05 V at ff_hot),
        the divider's qp (2.080 V) and its NOR's d (2.056 V).
      - medium
-     - pz has a keeper pfet gated by the lane's other q (ip/rt_drv.sp): 82 mV over dvdd at
-       ff_hot, 99 mV at tt, against 170 and 211 mV. The lane benches print the highest node with
-       its name (scripts/rails.py). Three more attempts on the rest are recorded in
-       doc/failures.md; what stays over are driven nodes with small loads kicked through
-       transmission gates, as in the kit's own flip-flop in the same run (148 mV). Open: the
-       highest is the divider's qp, 184 mV over dvdd at ff_hot (2.076 V), on signoff/pending.
+     - Open. The lane benches print the highest node with its name (scripts/rails.py). A
+       keeper on pz held it to 82 mV at ff_hot and met every lane and tone row, but moved
+       rz_model_gap to 3.11 dB in CI, so it waits for W1; three more attempts on the other nodes
+       are recorded in doc/failures.md. What stays over beside pz are driven nodes with small
+       loads kicked through transmission gates, as in the kit's own flip-flop in the same run
+       (148 mV). The highest is the divider's qp, 184 mV over dvdd at ff_hot (2.074 V), on
+       signoff/pending.
      - lane and lane_rz benches: node_max_v, node_over_supply_mv; tests/test_rails.py.
    * - W4
      - Documents carry figures that CI contradicts or that name no run (the model's SFDR gap as

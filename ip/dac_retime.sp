@@ -24,7 +24,7 @@ XMr2p rstn rst dvdd dvdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xsync dvdd vss ck ckb rst rstn run runb rt_sync
 xdiv dvdd vss ck ckb rst run runb clk_div sel selb rt_div2
 * return-to-zero gate: z high holds both gates of every lane low
-xz dvdd vss ck ckb rst rstn rz z rt_zgate wm=3.34 wt=3.34 wn=15.26 wp=5.396 wzp=11.99
+xz dvdd vss ck ckb rst rstn rz z rt_zgate wm=3.34 wt=3.34 wn=15.26 wp=5.396
 * wire load estimate: the z spine along the lanes, driven at lane 3 (~25 um of metal 2 a segment)
 Rz3 z z3 2
 Rz2 z3 z2 10
@@ -54,5 +54,5 @@ xl2 dvdd vss ck ckb sel selb rst z2 a2 b2 g2p g2n rt_lane wm=3.064 wt=3.064 wn=1
 xl3 dvdd vss ck ckb sel selb rst z3 a3 b3 g3p g3n rt_lane wm=1.944 wt=1.944 wn=7.8 wp=2.632 wzn=7.678 wzp=5.85
 xl4 dvdd vss ck ckb sel selb rst z4 a4 b4 g4p g4n rt_lane wm=1.435 wt=1.435 wn=5.137 wp=1.655 wzn=5.136 wzp=3.678
 xl5 dvdd vss ck ckb sel selb rst z5 a5 b5 g5p g5n rt_lane wm=1.202 wt=1.202 wn=3.547 wp=1.113 wzn=3.708 wzp=2.473
-xl6 dvdd vss ck ckb sel selb rst z6 a6 b6 g6p g6n rt_lane wm=1.13 wt=1.13 wn=2.85 wp=0.83 wzn=3.048 wzp=1.93
+xl6 dvdd vss ck ckb sel selb rst z6 a6 b6 g6p g6n rt_lane wm=1.13 wt=1.13 wn=2.85 wp=0.8687 wzn=3.048 wzp=1.93
 .ends dac_retime

@@ -2,7 +2,7 @@
 
 * Skewed hard towards the pull-down, so gp and gn cross near vss and both switches stay on.
 * z high pulls the gate low whatever q is: both switches on, the cell's return-to-zero state.
-.subckt rt_drv dvdd vss in inb z out wn=14 wp=5.5 wzn=14 wzp=11
+.subckt rt_drv dvdd vss in z out wn=14 wp=5.5 wzn=14 wzp=11
 * pull-down: q input, z input (z input sets the enter-zero edge)
 * The two pull-downs share their drain strip at the output, half of it each.
 XMn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.145} as={wn*0.29} pd={wn+0.29} ps={2*wn+0.58} nf=1
@@ -12,7 +12,4 @@ XMnz out z vss vss sky130_fd_pr__nfet_01v8 w={wzn} l=0.15 ad={wzn*0.145} as={wzn
 * so the node between them stays at dvdd while z is low and NRZ edges see no extra charge.
 XMpz pz z dvdd dvdd sky130_fd_pr__pfet_01v8 w={wzp} l=0.15 ad={wzp*0.29} as={wzp*0.29} pd={2*wzp+0.58} ps={2*wzp+0.58} nf=1
 XMp out in pz dvdd sky130_fd_pr__pfet_01v8 w={2*wp} l=0.15 ad={2*wp*0.29} as={2*wp*0.29} pd={4*wp+0.58} ps={4*wp+0.58} nf=1
-* keeper: while in is high, pz floats between two off pfets and z's rise kicks it above dvdd;
-* the lane's other q (inb, low then) holds it at dvdd. It is off whenever the q pfet conducts.
-XMk pz inb dvdd dvdd sky130_fd_pr__pfet_01v8 w={max(0.42, 0.1*wzp)} l=0.15 ad={max(0.42, 0.1*wzp)*0.29} as={max(0.42, 0.1*wzp)*0.29} pd={2*max(0.42, 0.1*wzp)+0.58} ps={2*max(0.42, 0.1*wzp)+0.58} nf=1
 .ends rt_drv

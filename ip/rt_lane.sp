@@ -5,9 +5,9 @@
 xl dvdd vss b sel selb rst bl rt_latch
 xm dvdd vss a bl sel selb y rt_mux
 xf dvdd vss ck ckb y rst qp qn rt_tgff wm={wm} wt={wt}
-* one driver a gate line: qp drives gp, qn drives gn, each keeping the other's series node
-xdp dvdd vss qp qn z gp rt_drv wn={wn} wp={wp} wzn={wzn} wzp={wzp}
-xdn dvdd vss qn qp z gn rt_drv wn={wn} wp={wp} wzn={wzn} wzp={wzp}
+* one driver a gate line: qp drives gp, qn drives gn
+xdp dvdd vss qp z gp rt_drv wn={wn} wp={wp} wzn={wzn} wzp={wzp}
+xdn dvdd vss qn z gn rt_drv wn={wn} wp={wp} wzn={wzn} wzp={wzp}
 * wire load estimate: route of each gate line from the lane to the core's edge (~60 um of metal-3)
 Cwp gp vss 10f
 Cwn gn vss 10f

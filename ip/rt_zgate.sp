@@ -1,14 +1,13 @@
 * rt_zgate: return-to-zero clock gate
 
-.subckt rt_zgate dvdd vss ck ckb rst rstn rz z wm=2.725 wt=2.725 wn=15.26 wp=5.995 wzp=11.99
+.subckt rt_zgate dvdd vss ck ckb rst rstn rz z wm=2.725 wt=2.725 wn=15.26 wp=5.995
 * take rz into the ck domain: two flip-flops on ck rising
 x1 dvdd vss ck ckb rz rst rstn q1 q1b rt_dffr
 x2 dvdd vss ck ckb q1 rst rstn en enb rt_dffr
 
 * replica of a lane's clock-to-q: the slave gate passing a low level onto a lane's driver input
 * r is set high while ck is low and falls through the replica slave gate as ck rises, as a lane's
-* q does; lane 0's sizes, with its driver, the other driver's keeper gate and about its gate
-* line's load.
+* q does; lane 0's sizes, with its driver and about its gate line's load.
 XMdn m3r dvdd vss vss sky130_fd_pr__nfet_01v8 w={wm} l=0.15 ad={wm*0.29} as={wm*0.29} pd={2*wm+0.58} ps={2*wm+0.58} nf=1
 XMdp m3r dvdd dvdd dvdd sky130_fd_pr__pfet_01v8 w={4*wm} l=0.15 ad={4*wm*0.29} as={4*wm*0.29} pd={8*wm+0.58} ps={8*wm+0.58} nf=1
 XMsn m3r ck r vss sky130_fd_pr__nfet_01v8 w={wt} l=0.15 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} nf=1
@@ -22,8 +21,7 @@ XMqp pc ckb dvdd dvdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XMqep pc ena dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMqen pc ena qs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMqn qs ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-xrd dvdd vss r dvdd vss rd rt_drv wn={wn} wp={wp} wzn=0.42 wzp={2*wp}
-XMkr dvdd r dvdd dvdd sky130_fd_pr__pfet_01v8 w={0.1*wzp} l=0.15 ad={0.1*wzp*0.29} as={0.1*wzp*0.29} pd={0.2*wzp+0.58} ps={0.2*wzp+0.58} nf=1
+xrd dvdd vss r vss rd rt_drv wn={wn} wp={wp} wzn=0.42 wzp={2*wp}
 Crd rd vss 100f
 
 * enable latch, transparent while z is low, clocked by z and zg themselves; cleared in reset

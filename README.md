@@ -72,10 +72,9 @@ in RZ (avdd 8.35, dvdd 6.37 mW). avdd does not move with the mode. dvdd rises in
 lane's drivers switch twice a period; in NRZ the RZ hardware adds 0.37 mW of dvdd, and the
 datasheet splits it by cause.
 
-**Crossings.** At the twelve crossings of the specification's ranges (doc/crossings.md, the
-lane, lane_rz and both tone benches of `make crossings` on the circuit of this CI run) the error
-spur reads at worst -57.4 dBc in NRZ (fs_hot_rchigh) and -51.7 dBc in RZ (sf_hot), against the
-rows' -50 dBc.
+**Crossings.** At the twelve crossings of the specification's ranges (doc/crossings.md, `make
+crossings` on commit c071287, whose circuit this CI run keeps) the error spur reads at worst
+-57.1 dBc in NRZ (fs_hot_rchigh) and -54.9 dBc in RZ (sf_hot), against the rows' -50 dBc.
 
 **CI time.** `bash .ci/run` took 1114 s on eight cores (commit 383839b: the tests 195 s,
 signoff/core.toml 55 s of rows and 50 s of faults, signoff/dac.toml 678 s of rows and 120 s of

@@ -167,45 +167,46 @@ crossing, which stays under 0.2 V at every corner (0.192 V at ff_hot, 0.185 V at
 ## Both modes at the crossings
 
 The z gate was rebuilt so that nothing after its replica toggles with rz low and no node sits
-between two series pfets, each driver's series node got a keeper (doc/design.md), and the lane
-bench was split into lane (NRZ) and lane_rz (RZ from reset). Both lane benches and both tones then
-ran at every crossing on the circuit of the keepers (`signoff sim benches/char.toml lane lane_rz
-tone tone_rz --corner NAME`, extracted core, the decks and scripts of signoff/dac.toml's benches),
-and the margins bench on commit c071287 (`margins`; the keepers do not touch it). The sign-off
-corners' rows are the clean-clone CI of CIHASH.
+between two series pfets (doc/design.md), and the lane bench was split into lane (NRZ) and
+lane_rz (RZ from reset). Both lane benches, both tones and the margins bench then ran at every
+crossing on commit c071287, extracted core, with the decks and scripts of signoff/dac.toml's
+benches (`signoff sim benches/char.toml lane lane_rz tone tone_rz --corner NAME`, and `margins`).
+The sign-off corners' rows are the lane and lane_rz benches at those corners and the tones of the
+two-core CI run of c071287.
 
-| Corner | NRZ error spur, dBc (bin) | RZ error spur, dBc (bin) | NRZ SFDR, dB | RZ SFDR, dB | Skew, ps | Crossing, V | z margin, ps | Width skew, ps | X switch margin, mV | Highest retime node over dvdd, mV |
-|---|---|---|---|---|---|---|---|---|---|---|
-SIGNOFF_ROWS
-| ss_hot_low | -62.57 (35) | -54.09 (33) | 46.03 | 46.32 | 1.60 | 0.136 | 226.4 | 1.19 | 284.0 | 169 |
-| ff_hot_low | -60.42 (35) | -66.80 (35) | 46.01 | 46.29 | 2.82 | 0.173 | 174.5 | 1.20 | 71.8 | 170 |
-| ff_hot_rchigh | -59.41 (35) | -59.48 (33) | 46.03 | 46.18 | 1.69 | 0.195 | 154.1 | 1.03 | 91.9 | 186 |
-| sf_hot | -61.41 (35) | -51.71 (33) | 46.02 | 46.27 | 1.65 | 0.130 | 195.9 | 1.14 | 321.1 | 166 |
-| fs_hot | -58.02 (35) | -57.82 (33) | 46.04 | 46.33 | 1.36 | 0.187 | 199.6 | 1.27 | 30.9 | 175 |
-| fs_hot_rchigh | -57.38 (35) | -57.70 (33) | 46.03 | 46.33 | 1.39 | 0.187 | 199.6 | 1.31 | 19.2 | 175 |
-| ff_cold_high | -60.61 (62) | -58.68 (33) | 46.03 | 45.95 | 4.77 | 0.146 | 131.5 | 0.79 | 328.9 | 190 |
-| ss_cold_rclow | -63.72 (62) | -56.64 (35) | 46.04 | 46.76 | 1.81 | 0.106 | 207.3 | 1.06 | 525.4 | 189 |
-| sf_cold | -62.63 (35) | -56.90 (64) | 46.03 | 46.19 | 2.55 | 0.104 | 178.0 | 1.01 | 562.2 | 169 |
-| fs_cold | -62.43 (62) | -62.00 (33) | 46.05 | 46.22 | 2.44 | 0.136 | 180.0 | 1.06 | 269.8 | 196 |
-| sf_typ | -62.53 (62) | -66.36 (63) | 46.01 | 45.93 | 1.47 | 0.122 | 175.3 | 1.00 | 443.7 | 170 |
-| fs_typ | -61.58 (62) | -58.66 (33) | 46.08 | 46.40 | 1.36 | 0.177 | 177.3 | 1.03 | 151.5 | 185 |
+| Corner | NRZ error spur, dBc (bin) | RZ error spur, dBc (bin) | NRZ SFDR, dB | RZ SFDR, dB | Skew, ps | Crossing, V | z margin, ps | Width skew, ps | X switch margin, mV |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -62.13 (62) | -66.65 (45) | 46.11 | 46.15 | 1.21 | 0.150 | 175.1 | 1.02 | 300.6 |
+| ss_cold | -63.49 (35) | -57.22 (29) | 46.03 | 45.76 | 1.79 | 0.104 | 206.3 | 1.07 | 503.1 |
+| ff_hot | -60.25 (62) | -59.35 (62) | 46.03 | 46.23 | 1.57 | 0.197 | 154.1 | 1.01 | 114.2 |
+| ss_hot_low | -62.26 (35) | -56.28 (33) | 46.04 | 46.29 | 1.52 | 0.139 | 225.4 | 1.17 | 284.0 |
+| ff_hot_low | -60.44 (35) | -65.61 (35) | 46.02 | 46.29 | 2.76 | 0.174 | 174.4 | 1.20 | 71.8 |
+| ff_hot_rchigh | -59.51 (35) | -59.84 (62) | 46.03 | 46.28 | 1.61 | 0.197 | 154.1 | 1.04 | 91.9 |
+| sf_hot | -61.62 (35) | -54.89 (33) | 46.03 | 46.36 | 1.53 | 0.131 | 195.1 | 1.13 | 321.1 |
+| fs_hot | -57.71 (35) | -57.38 (33) | 46.02 | 46.13 | 1.32 | 0.189 | 199.3 | 1.26 | 30.9 |
+| fs_hot_rchigh | -57.06 (35) | -57.55 (33) | 46.01 | 46.15 | 1.36 | 0.189 | 199.3 | 1.29 | 19.2 |
+| ff_cold_high | -60.69 (62) | -55.49 (33) | 46.05 | 46.25 | 4.66 | 0.146 | 131.2 | 0.81 | 328.9 |
+| ss_cold_rclow | -63.48 (62) | -56.60 (29) | 46.04 | 45.68 | 1.82 | 0.104 | 206.3 | 1.04 | 525.4 |
+| sf_cold | -62.27 (35) | -55.59 (33) | 45.98 | 46.30 | 2.37 | 0.101 | 177.6 | 0.98 | 562.2 |
+| fs_cold | -62.34 (62) | -56.71 (33) | 46.05 | 46.34 | 2.14 | 0.137 | 179.0 | 1.06 | 269.8 |
+| sf_typ | -62.22 (62) | -62.72 (33) | 46.03 | 46.22 | 1.28 | 0.123 | 174.4 | 1.00 | 443.7 |
+| fs_typ | -61.79 (62) | -64.00 (33) | 46.10 | 46.38 | 1.14 | 0.179 | 176.8 | 1.03 | 151.5 |
 
 The error spurs are tone.error_spur_dbc and tone_rz.error_spur_dbc (scripts/sfdr.py, with
 --rz for RZ), skew and crossing the lane bench's skew_ps and cross_v_worst, z margin and width
-skew the lane_rz bench's z_margin_ps and rz_width_skew_ps, the X switch margin the margins
-bench's sat_sw_x_mv (the X cells' on switch at codes 0 and 63), and the highest retime node the
-lane_rz bench's node_over_supply_mv (scripts/rails.py; the lane bench reads within 2 mV of it).
-lane_errors and rz_lane_errors were 0 and reset_lanes_zero 1 at every corner.
+skew the lane_rz bench's z_margin_ps and rz_width_skew_ps, and the X switch margin the margins
+bench's sat_sw_x_mv (the X cells' on switch at codes 0 and 63). lane_errors and rz_lane_errors
+were 0 and reset_lanes_zero 1 at every corner.
 
 Every crossing holds the error spur rows (-50 dBc) in both modes, the z margin (20 ps) and the
-widths (2 ps). The worst NRZ error spur is -57.38 dBc at fs_hot_rchigh, where the X switches keep
+widths (2 ps). The worst NRZ error spur is -57.06 dBc at fs_hot_rchigh, where the X switches keep
 19.2 mV on the extracted core (20.5 mV on the schematic, see above). The worst RZ error spur is
--51.71 dBc at sf_hot, at bin 33 (fs/2 - f0), the A/B alternation of the RZ gain, 1.7 dB inside
-the row: before the keepers it read -54.89 dBc there. RZ reads worse than NRZ at eight of the
-twelve crossings, mostly at bin 33. The z margin is least at ff_cold_high (131.5 ps), where the
-skew is largest (4.77 ps, against its 3 ps target at tt). The crossing is highest at ff_hot_rchigh,
-0.195 V against the 0.2 V rule. Every crossing has a retime node 166 to 196 mV over dvdd (design
-review W3, signoff/pending).
+-54.89 dBc at sf_hot, at bin 33 (fs/2 - f0), which is the A/B alternation of the RZ gain: RZ is
+worse than NRZ at seven of the twelve crossings, at bin 33 in all of them but ss_cold_rclow (bin
+29). The z margin is least at ff_cold_high (131.2 ps), where the skew is largest (4.66 ps, against
+its 3 ps target at tt). The crossing is highest at ff_hot_rchigh, 0.197 V against the 0.2 V rule.
+The retime's highest node was not read at the crossings (scripts/rails.py came in later); at ff_hot
+it stands 184 mV over dvdd (design review W3).
 
 ## Start-up
 

@@ -258,10 +258,9 @@ to the core's edge (about 60 um of metal 3).
   stay on through a transition. wn is the q nfet, sized to the line (on a 16-unit line of about
   105 fF, wn = 14 um reaches the crossing in about 55 ps at tt). The pull-up is two pfets in
   series, the z pfet (wzp) at dvdd and the q pfet (2 wp) at the output, so that the node between
-  them (pz) stays at dvdd while z is low and NRZ edges see no extra charge. While q is high, pz
-  sits between two off pfets in RZ and z's rise kicked it 0.17 to 0.21 V over dvdd, so a keeper
-  pfet (a tenth of wzp, 0.42 um at least) gated by the lane's other q holds it at dvdd. The
-  keeper is off whenever the q pfet conducts, so it moves no edge but loads the other q. The pull-up sets the slow
+  them (pz) stays at dvdd while z is low and NRZ edges see no extra charge. Note that in RZ,
+  while q is high, pz sits between two off pfets and z's rise kicks it 0.16 to 0.21 V over dvdd
+  (design review W3, signoff/pending). The pull-up sets the slow
   rise, and with it the crossing voltage and the turn-off edge. z high pulls both gates of the
   lane low through the z nfet (wzn) whatever q is, which is the return-to-zero state.
 - In RZ mode a lane's data phase starts when z falls and the off gate rises through both pfets
@@ -298,10 +297,9 @@ their load ratio, because the route and the flip-flop's fixed parts weigh more i
 binary lanes' pull-ups are a quarter stronger than their load ratio gives (an eighth on lane 3),
 because their slow turn-off edges cost 3 dB of error spur at ss_cold, and their z nfets are a
 fifth wider (a tenth on lane 3) to bring their RZ widths back to t1's (doc/failures.md). The lane
-bench on the extracted core reads a skew of 1.43 ps at tt, 1.79 ps at ss_cold and 1.65 ps at
-ff_hot and a crossing of at most 0.196 V, and the lane_rz bench RZ widths within 1.09 ps of t1's,
-weighted by units (`make lane` with the pz keepers). The keepers' load on q raised lane 6's
-crossing to 0.204 V at ff_hot, so its q pfet was made 4 % narrower.
+bench on the extracted core reads a skew of 1.21 ps at tt, 1.79 ps at ss_cold and 1.57 ps at
+ff_hot and a crossing of at most 0.197 V (commit c86f517), and the lane_rz bench RZ widths within
+1.07 ps of t1's, weighted by units (two-core CI of c071287).
 
 | lane | wm, wt | wn | wp (q pfet 2 wp) | wzn | wzp |
 |---|---|---|---|---|---|
@@ -310,7 +308,7 @@ crossing to 0.204 V at ff_hot, so its q pfet was made 4 % narrower.
 | 3 (b3) | 1.944 um | 7.8 um | 2.632 um | 7.678 um | 5.85 um |
 | 4 (b2) | 1.435 um | 5.137 um | 1.655 um | 5.136 um | 3.678 um |
 | 5 (b1) | 1.202 um | 3.547 um | 1.113 um | 3.708 um | 2.473 um |
-| 6 (b0) | 1.13 um | 2.85 um | 0.83 um | 3.048 um | 1.93 um |
+| 6 (b0) | 1.13 um | 2.85 um | 0.8687 um | 3.048 um | 1.93 um |
 
 ## Input logic (dac_logic)
 

@@ -199,8 +199,11 @@ simulate the core's extracted netlist.
   148 mV and 358 mV over their supply on two inner nodes. Attempts, each with lane_rz and lane at
   ff_hot and tt (`signoff sim ... --corner ff_hot,tt` on the working tree):
   1. A keeper pfet on pz gated by the lane's other q. pz fell to 82 mV at ff_hot and 99 mV at tt
-     with a keeper of a tenth of wzp (a fifth moved the skew from 1.57 to 2.50 ps at ff_hot).
-     Kept, with lane 6's q pfet 4 % narrower for its crossing (0.204 to 0.196 V at ff_hot).
+     with a keeper of a tenth of wzp (a fifth moved the skew from 1.57 to 2.50 ps at ff_hot),
+     with lane 6's q pfet 4 % narrower for its crossing (0.204 to 0.196 V at ff_hot). Every lane
+     and tone row held at every corner and crossing, but the RZ model no longer followed: the
+     clean-clone CI of 69b141f read rz_model_gap 3.11 dB against its 3 dB (SIGNOFF FAIL). Taken
+     out again until the model's lane transfers come from a block bench (design review W1).
   2. The slave keeper a third of wt at L 0.15 um in place of the minimum one at L 0.3 um: the
      lanes' q fell only to 110 to 129 mV and the skew rose to 6.3 ps at ff_hot and 10.1 ps at
      ss_cold. Dropped.
@@ -211,9 +214,10 @@ simulate the core's extracted netlist.
      stayed over. Dropped.
   4. A wider master input gate, a smaller q1b inverter and a stronger divider NOR: d 160 to
      166 mV, q1b 109 mV, no gain. Dropped.
-  What stays over are driven nodes with small loads, kicked by the clock through transmission
-  gates and by their inputs' fast edges, as in the kit's own flip-flop. The highest is the
-  divider's qp at 184 mV over dvdd at ff_hot (2.076 V); the figure stays on signoff/pending.
+  Beside pz, what stays over are driven nodes with small loads, kicked by the clock through
+  transmission gates and by their inputs' fast edges, as in the kit's own flip-flop. The highest
+  is the divider's qp at 184 mV over dvdd at ff_hot (2.074 V, lane_rz; 186 mV in the lane bench),
+  with pz at 157 to 170 mV; the figure stays on signoff/pending.
 
 ## Benches and tools
 
