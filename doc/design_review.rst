@@ -291,7 +291,8 @@ named, and the crossings from ``doc/crossings.md``.
      - high
      - Every bench's minutes are at least twice its slowest run in a ``.ci/run`` pinned to two
        cores (signoff/dac.toml gives the run).
-     - CI of 383839b on eight cores: no row 'not measured', sfdr_1g25 46.04 dB (README).
+     - CI of 383839b and of a1a658f on eight cores: no row 'not measured', sfdr_1g25 46.04 dB
+       (README).
    * - V3
      - With rz low the z gate's replica and margin stage toggle at 1 GHz: NRZ dvdd 3.99 mW
        against 2.91 mW before the RZ mode (total 12.34 against 11.26 mW, tt).
@@ -381,7 +382,7 @@ named, and the crossings from ``doc/crossings.md``.
        DNL, 0.03 LSB, mismatch off, three dc runs), the model fault the model_static bench's
        model_dnl (the dc run alone), the logic bench stops after 1000 failures, and the RZ rows
        come from the lane_rz bench, 12 ns of RZ from reset.
-     - CI of 383839b on eight cores: faults 50 s (core.toml) and 120 s (dac.toml), every one
+     - CI of a1a658f on eight cores: faults 30 s (core.toml) and 122 s (dac.toml), every one
        caught (README).
    * - W1
      - The lane trims absorb any error of the block benches, so error_spur_gap is a fit, not a

@@ -31,9 +31,10 @@ core's extracted netlist.
 
 ## Results
 
-From the clean-clone CI of commit 383839b on eight cores (`bash .ci/run` with an empty HOME and
+From the clean-clone CI of commit a1a658f on eight cores (`bash .ci/run` with an empty HOME and
 ../shared beside it): signoff/core.toml and signoff/dac.toml SIGNOFF PASS, every row met and
-measured, the stretch row too, every fault caught, nothing on `signoff/pending`. *Extracted* means the drawn core's
+measured, the stretch row too, every fault caught. `signoff/pending` lists three items that no
+signoff row holds (Status, below). The figures equal those of the CI of 383839b. *Extracted* means the drawn core's
 extracted netlist (Magic, capacitance only, with the poly contact heads; scripts/core_netlist.py)
 with every other block as transistors. Worst over the row's corners (tt; ss_cold: ss, 1.71 V,
 -40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res and cap low) and, where the row has them,
@@ -76,8 +77,8 @@ datasheet splits it by cause.
 crossings` on commit c071287, whose circuit this CI run keeps) the error spur reads at worst
 -57.1 dBc in NRZ (fs_hot_rchigh) and -54.9 dBc in RZ (sf_hot), against the rows' -50 dBc.
 
-**CI time.** `bash .ci/run` took 1114 s on eight cores (commit 383839b: the tests 195 s,
-signoff/core.toml 55 s of rows and 50 s of faults, signoff/dac.toml 678 s of rows and 120 s of
+**CI time.** `bash .ci/run` took 942 s on eight cores (commit a1a658f: the tests 198 s,
+signoff/core.toml 60 s of rows and 30 s of faults, signoff/dac.toml 516 s of rows and 122 s of
 faults) and 2602 s pinned to two cores (commit c071287, whose circuits and figures are the same
 but for core.toml's systematic row and a shorter lane_rz run: the tests 173 s, signoff/core.toml
 141 s of rows and 376 s of faults, signoff/dac.toml 1670 s of rows and 228 s of faults).
