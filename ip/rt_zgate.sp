@@ -7,7 +7,7 @@ x2 dvdd vss ck ckb q1 rst rstn en enb rt_dffr
 
 * replica of a lane's clock-to-q: the slave gate passing a low level onto a lane's driver input
 * r is set high while ck is low and falls through the replica slave gate as ck rises, as a lane's
-* q does; lane 0's sizes, with its driver and about its gate line's load.
+* q does; lane 0's sizes, with its driver and its gate line's load.
 XMdn m3r dvdd vss vss sky130_fd_pr__nfet_01v8 w={wm} l=0.15 ad={wm*0.29} as={wm*0.29} pd={2*wm+0.58} ps={2*wm+0.58} nf=1
 XMdp m3r dvdd dvdd dvdd sky130_fd_pr__pfet_01v8 w={4*wm} l=0.15 ad={4*wm*0.29} as={4*wm*0.29} pd={8*wm+0.58} ps={8*wm+0.58} nf=1
 XMsn m3r ck r vss sky130_fd_pr__nfet_01v8 w={wt} l=0.15 ad={wt*0.29} as={wt*0.29} pd={2*wt+0.58} ps={2*wt+0.58} nf=1
@@ -22,7 +22,11 @@ XMqep pc ena dvdd dvdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.5
 XMqen pc ena qs vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMqn qs ckb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 xrd dvdd vss r vss rd rt_drv wn={wn} wp={wp} wzn=0.42 wzp={2*wp}
-Crd rd vss 100f
+* rd's load: a MIM capacitor of 100 fF at typical (6.92 um square, 2 fF/um^2), the load the z
+* timing was set on, somewhat above lane 0's line (t0's 16 switch gates and route). rd moves r only
+* through the driver's Miller charge; a dummy of t0's switch here moved z or the RZ spurs
+* (doc/failures.md).
+XCrd rd vss sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
 * enable latch, transparent while z is low, clocked by z and zg themselves; cleared in reset
 xl dvdd vss en z zg rst enl rt_latch

@@ -275,8 +275,10 @@ only while z is low, so that a change of rz never cuts a zero phase short. The l
 by z and zg themselves. Its output, buffered twice, is ena. z must fall only after every lane's q
 has taken its new word, or the old word shows for a moment. Its clock therefore comes from a
 replica of a lane's clock-to-q path: r is precharged high while ck is low and falls through a
-slave transmission gate of lane 0's sizes as ck rises, into a copy of lane 0's driver with about
-its gate line's load (100 fF). The margin stage zg = nand(r, ena) is low through each zero phase,
+slave transmission gate of lane 0's sizes as ck rises, into a copy of lane 0's driver loaded by
+a kit MIM capacitor of 100 fF at typical (sky130_fd_pr__cap_mim_m3_1, 6.92 um square), the load
+on which the z timing was set, somewhat above lane 0's own line. rd reaches r only through the
+driver's Miller charge (doc/failures.md). The margin stage zg = nand(r, ena) is low through each zero phase,
 and one inverter, z = not zg, drives the spine from lane 3, the middle of the seven lanes. Its
 nfet (36 um) ends each zero phase, so it is the wide device, and its pfet is 40 um.
 

@@ -218,6 +218,39 @@ simulate the core's extracted netlist.
   transmission gates and by their inputs' fast edges, as in the kit's own flip-flop. The highest
   is the divider's qp at 184 mV over dvdd at ff_hot (2.074 V, lane_rz; 186 mV in the lane bench),
   with pz at 157 to 170 mV; the figure stays on signoff/pending.
+- **The z gate's replica drove an ideal 100 fF capacitor.** The copy of lane 0's driver in the
+  replica (output rd) was loaded by `Crd rd vss 100f`, a designed load standing for the switch
+  gates of lane 0's line, which a drawn retime could not build. tests/test_ip_netlists.py fails
+  on any ideal R or C in ip/ that is not a marked wire-load estimate, and failed on it. A
+  gate-charge deck at tt (outside the benches, not kept) reads over rd's 0 to 1.8 V rise: t0's
+  16-unit switch with its source at the common node (0.94 V) 42 fF, the same device with source
+  and drain at vss 29 fF, with source, drain and well at dvdd 108 fF. The attempts, each with
+  `signoff sim signoff/dac.toml` at the corner named and the model bench at tt:
+  1. A dummy of t0's switch (pfet_01v8_lvt 48/0.35 um, nf 16) with source and drain at vss, off
+     as t0's switch is over most of the rise, and 10 fF of route. The lighter load lets rd fall
+     faster as r is precharged, and the driver's Miller charge holds r back: at ss_cold r rose
+     3.6 ps and z 7.0 ps later, t1's width read 544.2 ps (539.1) and the RZ error spur -50.28 dBc
+     at bin 33 (-57.22). At tt the transistors' RZ error spur moved to bin 2 (-64.93 dBc), where
+     the model reads -84.59, so the same-bin RZ spur gap (model-spur-gap-bins) read 19.66 dB.
+     A precharge pfet of 7 or 8 um in place of 6 brought ss_cold's spur to -55.97 and -60.65 dBc
+     but moved the z margin to 212.78 and 217.97 ps and t1's width to 521.9 and 504.9 ps.
+     Dropped.
+  2. The same dummy with source, drain and well at dvdd, on while rd is low, and 10 fF of route:
+     z margin 174.8 / 205.9 / 153.9 ps, t1's width within 1.2 ps of before, RZ error spur -63.77 /
+     -59.10 / -62.05 dBc at tt / ss_cold / ff_hot, the highest retime node unchanged (183.9 mV
+     over dvdd at ff_hot). But at tt the transistors' largest RZ error spur sits at bin 29
+     (-63.77 dBc) where the model reads -88.44, and the same-bin RZ gap read 24.67 dB against
+     3.62; with 5 to 15 fF of route it stays at 23.97 to 24.70 dB. Left out as a worsening of a
+     listed miss.
+  The same-bin RZ gap of the old circuit is itself unsettled. With the model record of the old
+  circuit and its transistor tone at tt, the ideal load at 99.97, 100.03, 99, 101, 95 and 105 fF
+  reads 4.14, 4.99, 22.51, 5.08, 5.85 and 24.00 dB: the transistors' RZ error holds spurs of -64
+  to -68 dBc at bins 29, 33 and 45, and which one is largest turns on 0.03 fF. Fix: a kit MIM
+  capacitor, sky130_fd_pr__cap_mim_m3_1 6.92 um square, 99.97 fF at typical, 114.5 fF with cap
+  high and 86.6 fF with cap low. At tt it reads as the ideal load of 99.97 fF (same-bin RZ gap
+  4.15 dB against 4.14, rz_model_gap 1.56 dB); z margin 175.07 / 206.13 / 154.23 ps, RZ error
+  spur -66.12 / -61.95 / -60.44 dBc at tt / ss_cold / ff_hot, the fault rz_z_nfet_from_ck still
+  3.53 ps at ff_hot, and the highest retime node 183.9 mV over dvdd at ff_hot as before.
 
 ## Benches and tools
 
