@@ -31,10 +31,10 @@ core's extracted netlist.
 
 ## Results
 
-From the clean-clone CI of commit a1a658f on eight cores (`bash .ci/run` with an empty HOME and
+From the clean-clone CI of commit 97422bb on eight cores (`bash .ci/run` with an empty HOME and
 ../shared beside it): signoff/core.toml and signoff/dac.toml SIGNOFF PASS, every row met and
 measured, the stretch row too, every fault caught. `signoff/pending` lists three items that no
-signoff row holds (Status, below). The figures equal those of the CI of 383839b. *Extracted* means the drawn core's
+signoff row holds (Status, below). *Extracted* means the drawn core's
 extracted netlist (Magic, capacitance only, with the poly contact heads; scripts/core_netlist.py)
 with every other block as transistors. Worst over the row's corners (tt; ss_cold: ss, 1.71 V,
 -40 C, res and cap high; ff_hot: ff, 1.89 V, 85 C, res and cap low) and, where the row has them,
@@ -54,16 +54,16 @@ both temperature ends and 16 fixed-seed mismatch samples. doc/datasheet.md gives
 | power at 1 GS/s | <= 30 mW | 11.63 mW | tt | extracted |
 | sfdr_1g25 (stretch): 31/128 fs at 1.25 GS/s | >= 40 dB | 46.04 dB | tt | extracted |
 | rz_function (own row): RZ words within 0.5 LSB_rz | 0 | 0 | tt, ss_cold, ff_hot | extracted |
-| rz_sfdr (own row): the tone in RZ | >= 36 dB | 45.76 dB | ss_cold | extracted |
-| rz_error_spur (own row): against the ideal RZ record | <= -50 dBc | -57.2 dBc | ss_cold | extracted |
-| rz_z_margin (own row): z against the lanes' flip-flops | >= 20 ps | 154.1 ps | ff_hot | extracted |
-| rz_width_skew (own row): data-phase widths against t1's | <= 2 ps | 1.07 ps | ss_cold | extracted |
+| rz_sfdr (own row): the tone in RZ | >= 36 dB | 46.12 dB | ss_cold | extracted |
+| rz_error_spur (own row): against the ideal RZ record | <= -50 dBc | -60.4 dBc | ff_hot | extracted |
+| rz_z_margin (own row): z against the lanes' flip-flops | >= 20 ps | 154.2 ps | ff_hot | extracted |
+| rz_width_skew (own row): data-phase widths against t1's | <= 2 ps | 1.08 ps | ss_cold | extracted |
 | rz_power (own row): power in RZ | <= 30 mW | 14.72 mW | tt | extracted |
 | dac_core DRC (Magic full rules, KLayout deck), LVS | 0 errors, match | 0, match | | drawn |
 | model_agreement: SFDR of the model against the transistors, same record | <= 2 dB | 0.07 dB | tt | model; extracted |
 | error_spur_gap (own row): error spur of the model against the transistors | <= 3 dB | 1.45 dB | tt | model; extracted |
 | model_dnl (own row): DNL of the model's cell currents | <= 0.3 LSB | 0.001 LSB | tt | model |
-| rz_model_gap (own row): RZ error spur of the model against the transistors | <= 3 dB | 2.09 dB | tt | model; extracted |
+| rz_model_gap (own row): RZ error spur of the model against the transistors | <= 3 dB | 1.56 dB | tt | model; extracted |
 | logic_bench, logic_reset: failed checks, unknown outputs after reset | 0 | 0, 0 | | RTL and model |
 | logic_routed: routing and antenna violations | 0 | 0 | | routed (flow) |
 | logic_setup, logic_hold: slow and fast corners, 5 % derate | >= 0 ns | +0.039, +0.029 ns | | routed (flow) |
@@ -73,15 +73,16 @@ in RZ (avdd 8.35, dvdd 6.37 mW). avdd does not move with the mode. dvdd rises in
 lane's drivers switch twice a period; in NRZ the RZ hardware adds 0.37 mW of dvdd, and the
 datasheet splits it by cause.
 
-**Crossings.** At the twelve crossings of the specification's ranges (doc/crossings.md, `make
-crossings` on commit c071287, whose circuit this CI run keeps) the error spur reads at worst
--57.1 dBc in NRZ (fs_hot_rchigh) and -54.9 dBc in RZ (sf_hot), against the rows' -50 dBc.
+**Crossings.** At the twelve crossings of the specification's ranges (doc/crossings.md: the lane
+benches and both tones on commit 97422bb, this CI run's circuit) the error spur reads at worst
+-57.1 dBc in NRZ (fs_hot_rchigh) and -54.8 dBc in RZ (ss_hot_low), against the rows' -50 dBc.
 
-**CI time.** `bash .ci/run` took 942 s on eight cores (commit a1a658f: the tests 198 s,
-signoff/core.toml 60 s of rows and 30 s of faults, signoff/dac.toml 516 s of rows and 122 s of
-faults) and 2602 s pinned to two cores (commit c071287, whose circuits and figures are the same
-but for core.toml's systematic row and a shorter lane_rz run: the tests 173 s, signoff/core.toml
-141 s of rows and 376 s of faults, signoff/dac.toml 1670 s of rows and 228 s of faults).
+**CI time.** `bash .ci/run` took 1206 s on eight cores (commit 97422bb: the tests 252 s,
+signoff/core.toml 60 s of rows and 39 s of faults, signoff/dac.toml 669 s of rows and 162 s of
+faults) and 2602 s pinned to two cores (commit c071287, whose benches are the same but for
+core.toml's systematic row and a shorter lane_rz run, with the replica's ideal 100 fF load: the
+tests 173 s, signoff/core.toml 141 s of rows and 376 s of faults, signoff/dac.toml 1670 s of rows
+and 228 s of faults).
 
 The held quantised record alone reads 46.06 dB, so the tone's SFDR is at the quantisation limit,
 and the error spur is the figure that shows the circuit's own linearity. The model (doc/model.md),

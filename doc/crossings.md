@@ -168,29 +168,31 @@ crossing, which stays under 0.2 V at every corner (0.192 V at ff_hot, 0.185 V at
 
 The z gate was rebuilt so that nothing after its replica toggles with rz low and no node sits
 between two series pfets (doc/design.md), and the lane bench was split into lane (NRZ) and
-lane_rz (RZ from reset). Both lane benches, both tones and the margins bench then ran at every
-crossing on commit c071287, extracted core, with the decks and scripts of signoff/dac.toml's
-benches (`signoff sim benches/char.toml lane lane_rz tone tone_rz --corner NAME`, and `margins`).
-The sign-off corners' rows are the lane and lane_rz benches at those corners and the tones of the
-two-core CI run of c071287.
+lane_rz (RZ from reset). The margins bench ran at every crossing on commit c071287 (the X
+switch margin column). Once the replica's load had become a kit MIM capacitor, both lane benches
+and both tones ran at every crossing on commit 97422bb, extracted core, with the decks and
+scripts of signoff/dac.toml's benches (`signoff sim benches/char.toml lane lane_rz tone tone_rz
+--corner NAME`). With rz low the replica is still, and the NRZ columns read as on c071287 within
+0.01 dB. The sign-off corners' rows are the tones and the lane_rz bench of the clean-clone CI of
+97422bb, and the lane bench at those corners on c071287.
 
 | Corner | NRZ error spur, dBc (bin) | RZ error spur, dBc (bin) | NRZ SFDR, dB | RZ SFDR, dB | Skew, ps | Crossing, V | z margin, ps | Width skew, ps | X switch margin, mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -62.13 (62) | -66.65 (45) | 46.11 | 46.15 | 1.21 | 0.150 | 175.1 | 1.02 | 300.6 |
-| ss_cold | -63.49 (35) | -57.22 (29) | 46.03 | 45.76 | 1.79 | 0.104 | 206.3 | 1.07 | 503.1 |
-| ff_hot | -60.25 (62) | -59.35 (62) | 46.03 | 46.23 | 1.57 | 0.197 | 154.1 | 1.01 | 114.2 |
-| ss_hot_low | -62.26 (35) | -56.28 (33) | 46.04 | 46.29 | 1.52 | 0.139 | 225.4 | 1.17 | 284.0 |
-| ff_hot_low | -60.44 (35) | -65.61 (35) | 46.02 | 46.29 | 2.76 | 0.174 | 174.4 | 1.20 | 71.8 |
-| ff_hot_rchigh | -59.51 (35) | -59.84 (62) | 46.03 | 46.28 | 1.61 | 0.197 | 154.1 | 1.04 | 91.9 |
-| sf_hot | -61.62 (35) | -54.89 (33) | 46.03 | 46.36 | 1.53 | 0.131 | 195.1 | 1.13 | 321.1 |
-| fs_hot | -57.71 (35) | -57.38 (33) | 46.02 | 46.13 | 1.32 | 0.189 | 199.3 | 1.26 | 30.9 |
-| fs_hot_rchigh | -57.06 (35) | -57.55 (33) | 46.01 | 46.15 | 1.36 | 0.189 | 199.3 | 1.29 | 19.2 |
-| ff_cold_high | -60.69 (62) | -55.49 (33) | 46.05 | 46.25 | 4.66 | 0.146 | 131.2 | 0.81 | 328.9 |
-| ss_cold_rclow | -63.48 (62) | -56.60 (29) | 46.04 | 45.68 | 1.82 | 0.104 | 206.3 | 1.04 | 525.4 |
-| sf_cold | -62.27 (35) | -55.59 (33) | 45.98 | 46.30 | 2.37 | 0.101 | 177.6 | 0.98 | 562.2 |
-| fs_cold | -62.34 (62) | -56.71 (33) | 46.05 | 46.34 | 2.14 | 0.137 | 179.0 | 1.06 | 269.8 |
-| sf_typ | -62.22 (62) | -62.72 (33) | 46.03 | 46.22 | 1.28 | 0.123 | 174.4 | 1.00 | 443.7 |
-| fs_typ | -61.79 (62) | -64.00 (33) | 46.10 | 46.38 | 1.14 | 0.179 | 176.8 | 1.03 | 151.5 |
+| tt | -62.13 (62) | -66.12 (45) | 46.11 | 46.15 | 1.21 | 0.150 | 175.1 | 1.02 | 300.6 |
+| ss_cold | -63.49 (35) | -61.95 (33) | 46.03 | 46.12 | 1.79 | 0.104 | 206.1 | 1.08 | 503.1 |
+| ff_hot | -60.25 (62) | -60.44 (33) | 46.03 | 46.21 | 1.57 | 0.197 | 154.2 | 1.03 | 114.2 |
+| ss_hot_low | -62.26 (35) | -54.79 (33) | 46.03 | 46.26 | 1.52 | 0.139 | 225.6 | 1.18 | 284.0 |
+| ff_hot_low | -60.44 (35) | -66.20 (35) | 46.02 | 46.30 | 2.76 | 0.174 | 174.3 | 1.18 | 71.8 |
+| ff_hot_rchigh | -59.51 (35) | -60.13 (62) | 46.03 | 45.98 | 1.61 | 0.197 | 154.1 | 1.02 | 91.9 |
+| sf_hot | -61.62 (35) | -54.87 (33) | 46.03 | 46.37 | 1.53 | 0.131 | 195.1 | 1.12 | 321.1 |
+| fs_hot | -57.70 (35) | -57.41 (33) | 46.02 | 46.13 | 1.32 | 0.189 | 199.3 | 1.26 | 30.9 |
+| fs_hot_rchigh | -57.06 (35) | -56.68 (33) | 46.01 | 46.37 | 1.36 | 0.189 | 199.1 | 1.27 | 19.2 |
+| ff_cold_high | -60.70 (62) | -60.11 (33) | 46.05 | 45.85 | 4.66 | 0.146 | 131.1 | 0.77 | 328.9 |
+| ss_cold_rclow | -63.48 (62) | -57.38 (35) | 46.04 | 46.18 | 1.82 | 0.104 | 206.4 | 1.02 | 525.4 |
+| sf_cold | -62.27 (35) | -55.58 (33) | 45.98 | 46.29 | 2.37 | 0.101 | 177.6 | 0.99 | 562.2 |
+| fs_cold | -62.34 (62) | -56.54 (33) | 46.05 | 46.29 | 2.14 | 0.137 | 179.0 | 1.05 | 269.8 |
+| sf_typ | -62.22 (62) | -62.94 (33) | 46.03 | 46.24 | 1.28 | 0.123 | 174.4 | 1.00 | 443.7 |
+| fs_typ | -61.79 (62) | -64.04 (33) | 46.10 | 46.38 | 1.14 | 0.179 | 176.8 | 1.03 | 151.5 |
 
 The error spurs are tone.error_spur_dbc and tone_rz.error_spur_dbc (scripts/sfdr.py, with
 --rz for RZ), skew and crossing the lane bench's skew_ps and cross_v_worst, z margin and width

@@ -208,16 +208,17 @@ times, and it sets the gain, not the linearity.
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| LSB_rz, area of one code step | 3172 fV s | 3343 fV s | 3109 fV s | extracted |
+| LSB_rz, area of one code step | 3172 fV s | 3333 fV s | 3112 fV s | extracted |
 | LSB_run x 1 ns, NRZ | 6349 fV s | 6498 fV s | 6214 fV s | extracted |
-| RZ gain, LSB_rz / (LSB_run x 1 ns) | 0.500 | 0.514 | 0.500 | extracted |
-| RZ full scale, 63 LSB_rz | 199.9 pV s | 210.6 pV s | 195.9 pV s | extracted |
-| t1's data-phase width (lane_rz bench) | 520.1 ps | 539.1 ps | 517.6 ps | extracted |
-| z margin over the latest flip-flop | 175.1 ps | 206.3 ps | 154.1 ps | extracted |
-| worst lane's width against t1's, times units/16 | 1.02 ps | 1.07 ps | 1.01 ps | extracted |
+| RZ gain, LSB_rz / (LSB_run x 1 ns) | 0.500 | 0.513 | 0.501 | extracted |
+| RZ full scale, 63 LSB_rz | 199.9 pV s | 210.0 pV s | 196.0 pV s | extracted |
+| t1's data-phase width (lane_rz bench) | 520.1 ps | 537.7 ps | 517.9 ps | extracted |
+| z margin over the latest flip-flop | 175.1 ps | 206.1 ps | 154.2 ps | extracted |
+| worst lane's width against t1's, times units/16 | 1.02 ps | 1.08 ps | 1.03 ps | extracted |
 
 The step bench gives the areas (rz_lsb_area_fvs, lsb_run_mv) and the lane_rz bench the widths,
-the margin and the skew (rz_width_t1_ps, z_margin_ps, rz_width_skew_ps), in the same CI run. The
+the margin and the skew (rz_width_t1_ps, z_margin_ps, rz_width_skew_ps), in the clean-clone CI of
+commit 97422bb on eight cores, as every figure of this section. The
 lane_rz bench's widths are taken between the 50 % points of each cell's current transfer, so they
 are longer than the share of the period that the areas give.
 
@@ -226,12 +227,12 @@ are longer than the share of the period that the areas give.
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | RZ words read wrong, step pattern (rz_function) | 0 | 0 | 0 | 0 | extracted |
-| SFDR in RZ, 31/128 fs at 1 GS/s (rz_sfdr) | >= 36 dB | 46.15 dB | 45.76 dB | 46.23 dB | extracted |
-| error spur against the ideal RZ record (rz_error_spur) | <= -50 dBc | -66.6 dBc | -57.2 dBc | -59.4 dBc | extracted |
-| z margin (rz_z_margin) | >= 20 ps | 175.1 ps | 206.3 ps | 154.1 ps | extracted |
-| width skew (rz_width_skew) | <= 2 ps | 1.02 ps | 1.07 ps | 1.01 ps | extracted |
+| SFDR in RZ, 31/128 fs at 1 GS/s (rz_sfdr) | >= 36 dB | 46.15 dB | 46.12 dB | 46.21 dB | extracted |
+| error spur against the ideal RZ record (rz_error_spur) | <= -50 dBc | -66.1 dBc | -62.0 dBc | -60.4 dBc | extracted |
+| z margin (rz_z_margin) | >= 20 ps | 175.1 ps | 206.1 ps | 154.2 ps | extracted |
+| width skew (rz_width_skew) | <= 2 ps | 1.02 ps | 1.08 ps | 1.03 ps | extracted |
 | power in RZ (rz_power) | <= 30 mW | 14.72 mW | | | extracted |
-| error spur of the model against the transistors in RZ (rz_model_gap) | <= 3 dB | 2.09 dB (model -64.6 dBc at bin 62, transistors -66.6 dBc at bin 45) | | | model, extracted |
+| error spur of the model against the transistors in RZ (rz_model_gap) | <= 3 dB | 1.56 dB (model -64.6 dBc at bin 62, transistors -66.1 dBc at bin 45) | | | model, extracted |
 
 All rows are the project's own. The ideal RZ record reads 46.29 dB, so the RZ SFDR is at the
 quantisation limit as in NRZ, and the error spur shows the circuit's own errors.
@@ -241,10 +242,10 @@ quantisation limit as in NRZ, and the error spur shows the circuit's own errors.
 | supply | NRZ tt | RZ tt | NRZ ss_cold | RZ ss_cold | NRZ ff_hot | RZ ff_hot |
 |---|---|---|---|---|---|---|
 | avdd | 8.35 mW | 8.35 mW | 7.90 mW | 7.91 mW | 8.79 mW | 8.79 mW |
-| dvdd | 3.28 mW | 6.37 mW | 2.87 mW | 5.50 mW | 3.81 mW | 7.44 mW |
-| total | 11.63 mW | 14.72 mW | 10.78 mW | 13.41 mW | 12.60 mW | 16.23 mW |
+| dvdd | 3.28 mW | 6.37 mW | 2.87 mW | 5.53 mW | 3.81 mW | 7.39 mW |
+| total | 11.63 mW | 14.72 mW | 10.78 mW | 13.44 mW | 12.60 mW | 16.18 mW |
 
-From the tone and the RZ tone of the same CI run (power_avdd_mw, power_dvdd_mw, power_mw,
+From the tone and the RZ tone of the CI of 97422bb (power_avdd_mw, power_dvdd_mw, power_mw,
 averaged over the record's 128 words). avdd does not move with the mode, because the zero state
 keeps each cell's current. dvdd rises in RZ because every lane's driver switches twice a period.
 

@@ -220,6 +220,8 @@ where it says so, from the transistors with the extracted core.
 | run time of the model bench with the lanefit record | 310 s alone on eight cores (switching 218 s, lanefit and tone 260 s, each model record 46 s); 615 s in `.ci/run` pinned to two cores | `signoff sim signoff/dac.toml model --corner tt`; `.ci/run` | f96a9ff |
 | `sfdr_gap_db`, `error_spur_gap_db`, `rz_error_spur_gap_db`, `dnl_lsb` (limits 2, 3, 3 dB, 0.3 LSB) | 0.07 dB (model 46.04, transistors 46.11 dB); 1.45 dB (model -60.68 dBc at bin 35, transistors -62.13 dBc at bin 62); 2.09 dB (model -64.56 dBc at bin 62, transistors -66.65 dBc at bin 45); 0.001 LSB (now from the model_static bench) | the model bench in CI | 383839b |
 | the spur gaps at the same bins, from those CI records (recomputed outside CI) | NRZ 2.56 dB (the model reads -61.41 dBc at the transistors' bin 62, the transistors -63.24 dBc at the model's bin 35); RZ 3.62 dB (the model -70.26 dBc at bin 45) | scripts/model_bench.py's tone figures on the CI's records | 383839b |
+| the same figures with the replica's MIM load | 0.07 dB; 1.45 dB (as above); 1.56 dB (model -64.56 dBc at bin 62, transistors -66.12 dBc at bin 45); 0.001 LSB | the model bench in CI | 97422bb |
+| the spur gaps at the same bins, from those CI records (recomputed outside CI) | NRZ 2.56 dB (as above); RZ 4.15 dB (the model -70.26 dBc at the transistors' bin 45). The RZ figure turns on which of the transistors' RZ spurs at bins 29, 33 and 45 is largest (doc/failures.md) | a script outside the repository that takes them as on 383839b's records | 97422bb |
 | `rz_error_spur_gap_db` (limit 3 dB) | 1.65 dB: model -61.86 dBc at bin 62, transistors -60.22 dBc at bin 33 (their bin 62 -61.5 dBc); `rz_sfdr_gap_db` 0.06 dB (model 46.25, transistors 46.31 dB) | the model bench in CI | 3bae432 |
 | NRZ figures with the RZ runs beside them | `error_spur_gap_db` 1.43 dB, `sfdr_gap_db` 0.03 dB, `dnl_lsb` 0.001 LSB, the lane trims as above | same run | 3bae432 |
 | first RZ model (failure) | `rz_error_spur_gap_db` 9.16 dB: model -69.38 dBc, transistors -60.22 dBc | `signoff sim signoff/dac.toml model --corner tt`, before the fix (doc/failures.md) | the tree before 3bae432 |
