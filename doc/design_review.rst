@@ -6,8 +6,8 @@ second review (S1-S3), the review of the first whole circuit (T1-T5), the review
 design and of the return-to-zero plan (U1-U2, P1-P5), the review of the return-to-zero circuit
 (V1-V7), the findings read off the clean-clone CI of 461026c (C1-C3), the review of the RZ
 model, the re-sized drivers and the documents (W1-W5), the review of the drawn-macro plan
-(M1-M5) and a finding on the z gate's replica (Z1). For each you get the case that fails, how serious it is, what was done,
-and the test or run that shows it handled. Findings still open say so in the fix column.
+(M1-M5) and a finding on the z gate's replica (Z1). For each you get the case that fails, how
+serious it is, what was done, and the test or run that shows it handled. Findings still open say so in the fix column.
 Severity is *high* where a binding row would fail or a run would be void, *medium* where a budget
 or margin is eaten but no row fails, and *low* where a figure is only reported wrongly or a
 condition is left unstated.
@@ -470,4 +470,4 @@ named, and the crossings from ``doc/crossings.md``.
      - rt_zgate's replica driver was loaded by an ideal 100 fF capacitor.
      - low
      - A kit MIM capacitor, 100 fF at typical; two switch dummies tried (doc/failures.md).
-     - tests/test_ip_netlists.py; lane_rz and tone_rz at the corners and crossings.
+     - tests/test_ip_netlists.py; CI of 97422bb; lane_rz and tone_rz at the crossings.

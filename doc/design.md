@@ -278,9 +278,9 @@ replica of a lane's clock-to-q path: r is precharged high while ck is low and fa
 slave transmission gate of lane 0's sizes as ck rises, into a copy of lane 0's driver loaded by
 a kit MIM capacitor of 100 fF at typical (sky130_fd_pr__cap_mim_m3_1, 6.92 um square), the load
 on which the z timing was set, somewhat above lane 0's own line. rd reaches r only through the
-driver's Miller charge (doc/failures.md). The margin stage zg = nand(r, ena) is low through each zero phase,
-and one inverter, z = not zg, drives the spine from lane 3, the middle of the seven lanes. Its
-nfet (36 um) ends each zero phase, so it is the wide device, and its pfet is 40 um.
+driver's Miller charge (doc/failures.md). The margin stage zg = nand(r, ena) is low through each
+zero phase, and one inverter, z = not zg, drives the spine from lane 3, the middle of the seven
+lanes. Its nfet (36 um) ends each zero phase, so it is the wide device, and its pfet is 40 um.
 
 The precharge pfet takes pc = nand(ckb, ena) at its gate, so with rz low r stays low and
 nothing after the replica toggles: only the flip-flops' and the replica's clock gates load ck
